@@ -1,0 +1,79 @@
+vitaclock stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pass + R_vi), Tian's method
+* The V-to-I loop is the macro's feedback amplifier. Its loop gain is taken with the Tian probe left in the
+* cell (vstb in series from R_vi's top to the OTA input, istb into that input): one .ac with the voltage
+* half at 1 V, one with the current half at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
+* Bias as in use: 10 uA sunk from iota (the bench's stand-in for the bias block, whose input is a bias
+* current), vco_on high, trim code 32, icp_ref into an NMOS diode as in the charge pump, clk/clkb loaded
+* by 40 fF. The ring is held clamped (clamp=1), its defined power-up state: the V-to-I loop does not pass
+* through the ring, and a clamped ring has a well-defined operating point.
+* Prints pm_deg (worst phase margin of the four) and ugf_mhz (lowest unity-gain frequency).
+* Corner, temperature, vdd and the models come from the sign-off tool.
+
+.param sv=0 si=0 vc=0.55
+
+vsup vdd vss {vdd}
+vgnd vss 0 0
+vctrl vctrl vss {vc}
+* trim code 32 (trim5 high), vco_on high, clamp high: rails from the supply
+vt0 trim0 vss 0
+vt1 trim1 vss 0
+vt2 trim2 vss 0
+vt3 trim3 vss 0
+vt4 trim4 vss 0
+vt5 trim5 vss {vdd}
+von vco_on vss {vdd}
+vonb vco_onb vss 0
+vcl clamp vss {vdd}
+vclb clampb vss 0
+iiota iota vss 10u
+xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cclk clk vss 40f
+cclkb clkb vss 40f
+
+xvco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb vco
++ stb_v={sv} stb_i={si}
+
+.control
+set num_threads=1
+let pm_worst = 1000
+let ugf_low = 1e15
+foreach vcv 0.55 1.10
+  alterparam vc=$vcv
+  alterparam sv=1
+  alterparam si=0
+  reset
+  ac dec 40 1k 10g
+  let vx_v = v(xvco.fb)
+  let ix_v = i(v.xvco.vstb)
+  set p_v = $curplot
+  alterparam sv=0
+  alterparam si=1
+  reset
+  ac dec 40 1k 10g
+  let vx_i = v(xvco.fb)
+  let ix_i = i(v.xvco.vstb)
+  let vx_vv = {$p_v}.vx_v
+  let ix_vv = {$p_v}.ix_v
+  let dd = 2*(ix_vv*vx_i - vx_vv*ix_i) + vx_vv + ix_i
+  let tloop = -1/(1 - 1/dd)
+  let tmag = mag(tloop)
+  let tph = cph(tloop)*180/pi
+  let ph_dc = tph[0]
+  meas ac fu when tmag=1 fall=1
+  meas ac phu find tph when tmag=1 fall=1
+  let pm_here = 180 + phu - ph_dc
+  let gdc = tmag[0]
+  echo "vctrl = $vcv V: dc loop gain $&gdc, unity gain at $&fu Hz, phase margin $&pm_here deg"
+  if pm_here < pm_worst
+    let pm_worst = pm_here
+  end
+  if fu < ugf_low
+    let ugf_low = fu
+  end
+end
+let ugf_mhz = ugf_low/1e6
+echo "pm_deg = $&pm_worst"
+echo "ugf_mhz = $&ugf_mhz"
+.endc
+
+.end

@@ -1,0 +1,62 @@
+* bbpd: transition-gated Alexander bang-bang phase detector, retimers and recovered outputs,
+* built from sky130_fd_sc_hd standard cells (their transistor netlists come from the kit).
+*
+* Ports (in order):
+*   vdd, vss   supply, 1.62-1.98 V
+*   clk, clkb  in, CMOS: the VCO's complementary clocks (100 MHz)
+*   rx_on      in, CMOS: 1 runs the samplers' clocks; 0 (OFF, TEST) stops them
+*   d, e       in, CMOS: the data sampler's and the edge sampler's latched decisions (q)
+*   sclk_d     out: data sampler clock = clk & rx_on (samples on clk rising)
+*   sclk_e     out: edge sampler clock = clkb & rx_on (samples on clk falling)
+*   up, upb    out: pump up (and its complement) for one bit; up = (D^Dp)&(Dp^E)
+*   dn, dnb    out: pump down (and its complement) for one bit; dn = (D^Dp)&(E^D)
+*   dout       out: retimed data, launched on rclk rising
+*   rclk       out: recovered clock, buffered clk
+*
+* Timing (architecture, section 4 and the design review, minor finding): the latch outputs are
+* retimed on the clock edge opposite to the one that made them, so no path rests on a same-edge
+* hold race. With D(n) decided at clk rising n and E(n+1/2) at clk falling n+1/2:
+*   dp  <- d  on clk falling        (dp = D(n) from n+1/2)
+*   er  <- e  on clk rising         (er = E(n+1/2) from n+1)
+*   up, dn <- gated XORs of d = D(n+1), dp = D(n), er = E(n+1/2) on clk falling n+3/2
+* so the pump pulse lasts one bit centred 1.5 bits after the edge sample (loop latency budget
+* L <= 1.5 bits). An idle line (d constant) gives d^dp = 0: no pumping (design review, R6).
+*
+* Budget: logic about 60 uA at 100 MHz with ctrl (architecture, section 5).
+
+.subckt bbpd vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk
+
+* Sampler clock gates: and2_2 drives the StrongARM clock input (about 15 fF with wire).
+xgd clk  rx_on vss vss vdd vdd sclk_d sky130_fd_sc_hd__and2_2
+xge clkb rx_on vss vss vdd vdd sclk_e sky130_fd_sc_hd__and2_2
+
+* Retimers on the opposite edge.
+xdp clkb d  vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
+xer clk  e  vss vss vdd vdd er sky130_fd_sc_hd__dfxtp_1
+
+* Transition gate and the two phase decisions.
+xtr d  dp vss vss vdd vdd trans sky130_fd_sc_hd__xor2_1
+xlt dp er vss vss vdd vdd late  sky130_fd_sc_hd__xor2_1
+xel er d  vss vss vdd vdd early sky130_fd_sc_hd__xor2_1
+xau trans late  vss vss vdd vdd up_d sky130_fd_sc_hd__and2_1
+xad trans early vss vss vdd vdd dn_d sky130_fd_sc_hd__and2_1
+
+* Pump flops: Q and Q_N drive the charge pump's complementary switches, glitch-free for one bit.
+xfu clkb up_d vss vss vdd vdd up upb sky130_fd_sc_hd__dfxbp_1
+xfd clkb dn_d vss vss vdd vdd dn dnb sky130_fd_sc_hd__dfxbp_1
+
+* Recovered clock and retimed data: clkbuf_4 drives rclk's load (a kit flop and 20 fF); dout
+* is launched on rclk rising from dp.
+xrb clk vss vss vdd vdd rclk sky130_fd_sc_hd__clkbuf_4
+xfo rclk dp vss vss vdd vdd dout sky130_fd_sc_hd__dfxtp_1
+
+* Estimated wire loads, until the block is drawn.
+cw_clk   clk   vss 6f $ 30 um of met1 from the VCO buffer to the cells
+cw_clkb  clkb  vss 6f $ 30 um of met1
+cw_sd    sclk_d vss 8f $ 40 um of met1 to the data sampler
+cw_se    sclk_e vss 8f $ 40 um of met1 to the edge sampler
+cw_up    up    vss 4f $ 20 um of met1 to the charge pump
+cw_upb   upb   vss 4f $ 20 um of met1
+cw_dn    dn    vss 4f $ 20 um of met1
+cw_dnb   dnb   vss 4f $ 20 um of met1
+.ends bbpd

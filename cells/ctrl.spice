@@ -1,0 +1,73 @@
+* ctrl: mode decode and sequencing of the macro, built from sky130_fd_sc_hd standard cells.
+*
+* Ports (in order):
+*   vdd, vss        supply, 1.62-1.98 V
+*   en              in, CMOS: 1 run, 0 power-down with the control voltage held
+*   rst_n           in, CMOS: 0 clears warm (asynchronously), so the next enable presets vctrl
+*   test            in, CMOS: trim mode: VCO on, vctrl forced to mid-range, RX, samplers, CP off
+*   clk             in, CMOS: the VCO clock, counts the preset window
+*   vco_on, vco_onb out: bias, OTA, V-to-I and ring on (en | test), released after clamp rises
+*   rx_on, rx_onb   out: receiver, samplers and charge pump on (en & !test)
+*   hold, holdb     out: hold switch closed (en | test); open in OFF so C_lf holds vctrl
+*   preset, presetb out: C_lf tied to vmid (test, or the first 16 VCO cycles after enable with warm=0)
+*   clamp, clampb   out: ring nodes pulled to the rails; raised before vco_on falls, dropped after
+*                   vco_on rises, so the ring restarts from a defined state with a full edge
+*
+* States (architecture, section 3): OFF (en=0, test=0), FIRST (en=1, warm=0), RUN (en=1, warm=1),
+* TEST (test=1). Static in OFF: the only clock is the clamped VCO.
+* Budget: logic about 60 uA at 100 MHz with bbpd (architecture, section 5).
+
+.subckt ctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb
+
+* Mode decode.
+xrun en test vss vss vdd vdd run sky130_fd_sc_hd__or2_1
+xrxo test en vss vss vdd vdd rx_on sky130_fd_sc_hd__and2b_1
+xrxi rx_on vss vss vdd vdd rx_onb sky130_fd_sc_hd__inv_1
+
+* Clamp before bias-off, bias before clamp release: run_dly trails run by two delay gates
+* (about 1.5 ns at tt); vco_on = run | run_dly, clamp = !(run & run_dly).
+xd1 run  vss vss vdd vdd run_d1  sky130_fd_sc_hd__dlygate4sd3_1
+xd2 run_d1 vss vss vdd vdd run_dly sky130_fd_sc_hd__dlygate4sd3_1
+xvon run run_dly vss vss vdd vdd vco_on sky130_fd_sc_hd__or2_1
+xvoi vco_on vss vss vdd vdd vco_onb sky130_fd_sc_hd__inv_1
+xclb run run_dly vss vss vdd vdd clampb sky130_fd_sc_hd__and2_1
+xcli clampb vss vss vdd vdd clamp sky130_fd_sc_hd__inv_1
+
+* Hold switch closed whenever the loop runs or the test forces vmid.
+xhld run vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
+xhli run vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
+
+* warm: set after 16 VCO cycles of FIRST; cleared asynchronously by rst_n=0 or test=1.
+xwrb test rst_n vss vss vdd vdd warm_rb sky130_fd_sc_hd__and2b_1
+xfst warm rx_on vss vss vdd vdd first sky130_fd_sc_hd__and2b_1
+xwd  warm tc vss vss vdd vdd warm_d sky130_fd_sc_hd__or2_1
+xwf  clk warm_d warm_rb vss vss vdd vdd warm sky130_fd_sc_hd__dfrtp_1
+
+* 4-bit preset counter, held at 0 outside FIRST; tc = count 15, so warm rises on the 16th edge.
+xc0 clk q0n first vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfrbp_1
+xx1 q1 q0 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
+xc1 clk d1 first vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xa2 q1 q0 vss vss vdd vdd c2 sky130_fd_sc_hd__and2_1
+xx2 q2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
+xc2 clk d2 first vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+xa3 q2 q1 q0 vss vss vdd vdd c3 sky130_fd_sc_hd__and3_1
+xx3 q3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__xor2_1
+xc3 clk d3 first vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+xtc q3 q2 q1 q0 vss vss vdd vdd tc sky130_fd_sc_hd__and4_1
+
+* Preset: test, or FIRST before the count ends.
+xpre test first vss vss vdd vdd preset sky130_fd_sc_hd__or2_1
+xpri preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1
+
+* Estimated wire loads, until the block is drawn.
+cw_vco_on vco_on vss 10f $ 50 um of met1 to bias and VCO
+cw_vco_onb vco_onb vss 10f $ 50 um of met1
+cw_rx_on  rx_on  vss 10f $ 50 um of met1 to bias, RX, CP, bbpd
+cw_rx_onb rx_onb vss 10f $ 50 um of met1
+cw_clamp  clamp  vss 8f $ 40 um of met1 to the ring
+cw_clampb clampb vss 8f $ 40 um of met1
+cw_hold   hold   vss 6f $ 30 um of met1 to the loop filter
+cw_holdb  holdb  vss 6f $ 30 um of met1
+cw_pre    preset vss 6f $ 30 um of met1 to the loop filter
+cw_preb   presetb vss 6f $ 30 um of met1
+.ends ctrl

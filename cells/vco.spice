@@ -1,0 +1,146 @@
+* vco: trimmed current-starved ring VCO of vitaclock.
+* V-to-I: a symmetric OTA (low-Vt PMOS pair) drives the gate of a PMOS pass device; a cascode (gate on the
+* quiet iota node) carries the pass current into R_vi (res_high_po, 45.4 kOhm), whose top is fed back, so
+* I_vi = vctrl/R_vi (17.6 uA at 0.80 V). The pass gate also drives PMOS mirror units (0.5/1 um, I_vi/160
+* each): the 6-bit trim DAC gives I_osc = I_vi*(68+code)/160 (11.0 uA at code 32; LSB 1.0 % there; range
+* -32..+31 %), and 8 units give icp_ref = I_vi/20. I_osc biases a five-stage current-starved ring (NMOS and
+* PMOS starve mirrors, 5.8 fF MIM on each node, about 2/3 of the node's capacitance): f ~ I_osc/(5*C*vdd),
+* so f is proportional to vctrl and, at vctrl = vmid (0.444*vdd), first-order free of supply.
+* clk/clkb are buffered from ring2.
+*
+* Ports (in order):
+*   vdd, vss     supply, 1.62..1.98 V
+*   vctrl        in, analog: control voltage, gate load only; 0.80 V nominal, range 0.55..1.10 V
+*   trim0..trim5 in, 1.8 V CMOS: trim code, trim0 = LSB; a 1 adds its units to I_osc
+*   vco_on       in, CMOS: 1 = run; 0 = OTA, V-to-I, DAC and ring draw nothing, bias gates at the rails
+*   vco_onb      in, CMOS: complement of vco_on
+*   clamp        in, CMOS: 1 = ring0/2/4 to vss, ring1/3 to vdd (ring2 is the clock buffer input);
+*                raised before vco_on falls and held until vco_on is up, so the ring restarts with a full edge
+*   clampb       in, CMOS: complement of clamp
+*   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:4 to the
+*                OTA tail; also the cascode's gate bias)
+*   icp_ref      out, current: sources I_vi/20 (0.88 uA at vctrl 0.80 V) into the charge pump's NMOS diode
+*   clk, clkb    out, CMOS: complementary clocks, 100 MHz at vctrl 0.80 V / code 32, each loaded by about 40 fF
+* Parameters: stb_v, stb_i: Tian stability probe in the V-to-I loop (vstb in series from R_vi's top to the
+*   OTA feedback input, istb into that input); both zero in operation.
+* Budget (plan, tt): OTA/V-to-I 30 uA (here: tail 2.5 + mirrors 1.9 + I_vi 17.6), ring 40 uA, clocks 60 uA;
+*   off: under 1 uA.
+* Junction areas: 0.29 um of diffusion at ends and between fingers. Wire loads estimated until drawn.
+
+.subckt vco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb
++ params: stb_v=0 stb_i=0
+
+* ---- OTA (symmetric, one high-impedance node: the pass gate) ----
+xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail finger
+xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail 2.5 uA (1:4 of iota): with the 3:4 output mirror sets Gm, hence the UGF (21..33 MHz at tt over the vctrl range)
+xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ lvt pair at 1.25 uA: Vsg about 0.55 V, so it works for vctrl up to 1.1 V; small drains keep the mirror poles high; bulk at source for headroom
+xpinref outb vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ matched to pinfb; W*L = 1 um2: offset moves I_vi, the trim absorbs it
+xnloada outa outa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load 1.25 uA, four fingers so the output mirror can be 3/4
+xnouta pgate outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror: Gm = 0.75 gm of the pair, low enough for 60 deg of phase margin; sinks 0.94 uA from the pass gate
+xnloadb outb outb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load matched to nloada
+xnoutb pmir outb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror into the PMOS mirror diode
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ PMOS mirror diode 0.94 uA; small so its pole (half the signal) stays near 250 MHz
+xpout pgate pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ sources 0.94 uA into the pass gate: the OTA's only high-impedance node
+
+* ---- V-to-I: pass device, R_vi, stability probe ----
+xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=160 ad=11.6 as=11.7 pd=46.4 ps=48  $ pass device, 160 units of 0.5/1 (I_vi/160 a unit); L=1 keeps its fT above the loop
+xpcas fbr iota pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ cascode, gate on the quiet iota node: hides the pass drain (about 140 fF with its Cgd) from R_vi, its pole well above the UGF; holds the pass Vsd near 0.45 V
+xrvi fbr vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
+vstb fb fbr dc 0 ac {stb_v}  $ Tian probe, voltage half (0 V in operation)
+istb vss fb dc 0 ac {stb_i}  $ Tian probe, current half (0 A in operation)
+
+* ---- icp_ref and trim DAC (units 0.5/1 um, moderate inversion) ----
+xpicp icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 8 units: I_vi/20 to the charge pump
+xpdacbase dacbase pgate vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1 nf=68 ad=4.93 as=5.07 pd=19.7 ps=21.3  $ DAC base: 68 units, always on while vco_on
+xpdac0 dac0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ DAC bit 0: 1 unit (LSB = 1 % of I_osc at code 32)
+xpdac1 dac1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ DAC bit 1: 2 units
+xpdac2 dac2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ DAC bit 2: 4 units
+xpdac3 dac3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ DAC bit 3: 8 units
+xpdac4 dac4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ DAC bit 4: 16 units
+xpdac5 dac5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ DAC bit 5: 32 units
+xnswbase dacbase vco_on osc_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ base switch, lvt and wide: under 50 mV at 9 uA with its source at osc_n (0.7 V), vdd 1.62 V
+xnsw0 dac0 trim0 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+xnsw1 dac1 trim1 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+xnsw2 dac2 trim2 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+xnsw3 dac3 trim3 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+xnsw4 dac4 trim4 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+xnsw5 dac5 trim5 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+
+* ---- power-down switches: no node left mid-rail, no current ----
+xpoffiota iota vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: iota to vdd, tail cut
+xpoffpg pgate vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: pass gate to vdd, V-to-I, DAC and icp_ref cut
+xpoffpm pmir vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA mirror gate to vdd
+xnoffna outa vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA load gate to vss
+xnoffnb outb vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA load gate to vss
+xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: NMOS starve gate to vss
+xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
+
+* ---- ring bias: I_osc to the NMOS and PMOS starve references ----
+xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ ring NMOS reference diode, I_osc 7.6..14.7 uA; Vov about 0.2 V
+xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ copies I_osc into the PMOS reference
+xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ ring PMOS reference diode, lvt: Vsg about 0.65 V leaves headroom at 1.62 V
+
+* ---- five-stage current-starved ring ----
+xps0 sp0 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi0 ring0 ring4 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni0 ring0 ring4 sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns0 sn0 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 0, 1:1 copy of nref
+xps1 sp1 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi1 ring1 ring0 sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni1 ring1 ring0 sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns1 sn1 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 1, 1:1 copy of nref
+xps2 sp2 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi2 ring2 ring1 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni2 ring2 ring1 sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns2 sn2 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 2, 1:1 copy of nref
+xps3 sp3 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi3 ring3 ring2 sp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni3 ring3 ring2 sn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns3 sn3 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 3, 1:1 copy of nref
+xps4 sp4 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi4 ring4 ring3 sp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni4 ring4 ring3 sn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns4 sn4 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 4, 1:1 copy of nref
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+
+* ---- clamps ----
+xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring0 to vss: its stage fights it, so it restarts with a full rising edge
+xpclamp1 ring1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring1 to vdd, overpowers 15 uA of starve current
+xnclamp2 ring2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring2 (the buffer input) to vss
+xpclamp3 ring3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring3 to vdd
+xnclamp4 ring4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring4 to vss
+
+* ---- clock buffers: clk = not ring2, clkb = ring2 ----
+xnbuf1 buf1 ring2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ first buffer: minimum size, least load and crowbar on the slow ring edge
+xpbuf1 buf1 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4.8x the NMOS: trip point set for 50 % duty on the ring's edges (simulated at tt)
+xnbuf2 buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ second buffer, restores the edge
+xpbuf2 buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x the NMOS for equal edges
+xntgn buf1d vdd buf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate: matches the delay of buf2 on the clkb side
+xptgn buf1d vss buf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate, PMOS half
+xnkeepa buf1d buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair aligns buf2 and buf1d
+xpkeepa buf1d buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnkeepb buf2 buf1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xpkeepb buf2 buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clk driver: 40 fF load in about 100 ps
+xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
+xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
+xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
+
+* ---- estimated wire loads ----
+cw_pgate pgate vss 10f  $ 50 um of met1 across the DAC and icp_ref mirror
+cw_fb fb vss 2f  $ 10 um of met1, R_vi to the OTA input
+cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
+cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
+cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages
+cw_ring1 ring1 vss 1f  $ 5 um of met1
+cw_ring2 ring2 vss 1f  $ 5 um of met1
+cw_ring3 ring3 vss 1f  $ 5 um of met1
+cw_ring4 ring4 vss 1f  $ 5 um of met1
+cw_icp icp_ref vss 10f  $ 50 um of met1 to the charge pump
+cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
+cw_clkb clkb vss 4f  $ 20 um of met1
+.ends vco

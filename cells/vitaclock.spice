@@ -1,0 +1,42 @@
+* vitaclock: 100 Mb/s reference-less clock and data recovery hard macro (top level).
+* Included by the decks, not listed as a cell: its leaf blocks are the cells of the configuration.
+*
+* Ports (in order; architecture, section 2):
+*   vdd, vss           supply, 1.62-1.98 V
+*   rxp, rxn           in: NRZ line, 200 mV pp differential, common mode 1.2 V, 50 ohm a leg
+*   ibias              in: 10 uA pushed into the pin (zero TC); on in power-down
+*   en                 in, CMOS: 1 run, 0 power-down with the control voltage held
+*   rst_n              in, CMOS: 0 clears warm, so the next enable presets vctrl to mid-range
+*   test               in, CMOS: trim mode (VCO on at mid-range; RX, samplers, CP off)
+*   trim0 .. trim5     in, CMOS: oscillator code (trim0 is the LSB) from the trim register
+*   dout               out, CMOS: retimed data, launched on rclk rising
+*   rclk               out, CMOS: recovered clock, 100 MHz
+* The trim-search logic (tck, tcode[5:0], tdone) is not part of this netlist yet.
+*
+* Loop (architecture, section 4): I_vi = vctrl / R_vi; I_cp = I_vi / 20; proportional step
+* I_cp * R_lf / vctrl = R_lf / (20 * R_vi) = 7 %; integral slew I_cp * T / (C_lf * vctrl) = 0.05 %/bit.
+
+.subckt vitaclock vdd vss rxp rxn ibias en rst_n test trim0 trim1 trim2 trim3 trim4 trim5 dout rclk
+
+xctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb ctrl
+xbias vdd vss ibias vco_on vco_onb rx_on rx_onb iota irx bias
+xrx   vdd vss rxp rxn rxop rxon irx rx_on rx_onb rx
+xsd   vdd vss rxop rxon sclk_d d db sampler
+xse   vdd vss rxop rxon sclk_e e eb sampler
+xbb   vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk bbpd
+xcp   vdd vss up upb dn dnb rx_on rx_onb icp_ref vctrl cp
+xlf   vdd vss vctrl hold holdb preset presetb lf
+xvco  vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb vco
+
+* Estimated wire loads between blocks, until the macro is drawn.
+cw_rxop  rxop  vss 10f $ 50 um of met1, receiver to both samplers
+cw_rxon  rxon  vss 10f $ 50 um of met1
+cw_d     d     vss 5f $ 25 um of met1, data sampler to the detector
+cw_e     e     vss 5f $ 25 um of met1, edge sampler to the detector
+cw_vctrl vctrl vss 10f $ 50 um of met1, charge pump to filter and VCO
+cw_iota  iota  vss 5f $ 25 um of met1, bias to the OTA
+cw_irx   irx   vss 5f $ 25 um of met1, bias to the receiver
+cw_icp   icp_ref vss 5f $ 25 um of met1, VCO to the charge pump
+cw_dout  dout  vss 10f $ 50 um of met1 to the macro's pin
+cw_rclk  rclk  vss 10f $ 50 um of met1 to the macro's pin
+.ends vitaclock

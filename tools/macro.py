@@ -1,0 +1,182 @@
+"""The macro in its bench: decks around the top subcircuit `vitaclock`, and the trim search.
+
+Every deck feeds the macro as the plan's port table says (architecture, section 2): one supply pin
+from {vdd}; ibias 10 uA pushed into its pin by a zero-TC source that is not counted in I(vdd); the
+line from a 50 ohm a leg source, +-50 mV a leg around 1.2 V with 1 ns edges; digital inputs through
+kit buffers on a separate bench supply; dout and rclk loaded by a kit flop (dout on its D, rclk on
+its clock) and 20 fF each.
+
+The trim search is the algorithm of the trim logic (architecture, sections 5 and 6), run on the
+VCO alone in one ngspice process (design review, R10): vctrl forced to mid-range as test mode
+forces it, clock rising edges counted over 2.56 us (256 at 100 MHz), six binary-search steps keep
+the highest code whose count is at most 256, and a seventh window at code+1 keeps the nearer of the
+two codes (design review, R1). A zero count is a failure.
+"""
+import os
+
+from tools import edges
+from tools import ngshared
+
+GATE_S = 2.56e-6          # count window: 32 periods of the 12.5 MHz tester clock
+TARGET = 256              # edges of 100 MHz in the window
+SETTLE_S = 50e-9          # the ring started from its clamp and its bias settled
+CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
+MAXSTEP = "100p"
+
+
+def env(name, default=None):
+    v = os.environ.get(name, default)
+    if v is None:
+        raise SystemExit("environment variable %s is not set: run this bench through signoff" % name)
+    return v
+
+
+BENCH_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
+
+
+def bench_kit_cells():
+    """The kit cells that the bench itself uses (input buffers, output loads), as a file in the run
+    folder: each copied from the kit's SPICE unless the netlist of the blocks already defines it."""
+    netlist = open(env("SIGNOFF_NETLIST")).read().lower()
+    kit = os.path.join(env("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                       "sky130_fd_sc_hd.spice")
+    text = open(kit).read()
+    out = []
+    for name in BENCH_KIT_CELLS:
+        if (".subckt %s " % name) in netlist:
+            continue
+        i = text.find(".subckt %s " % name)
+        if i < 0:
+            raise SystemExit("kit cell %s not found in %s" % (name, kit))
+        j = text.find(".ends", i)
+        out.append(text[i:j] + ".ends\n")
+    path = os.path.join(env("SIGNOFF_DIR"), "bench_kit_cells.spice")
+    with open(path, "w") as f:
+        f.write("* kit cells used by the bench, copied from the kit's SPICE\n" + "\n".join(out))
+    return path
+
+
+def header_lines(vdd=None, temp=None):
+    """Include lines: the run's corner header, then an own .temp and supply where given."""
+    out = [".include %s" % env("SIGNOFF_HEADER")]
+    if temp is not None:
+        out.append(".temp %g" % temp)
+    if vdd is not None:
+        out.append(".param vdd=%g" % vdd)
+    out.append(".include %s" % env("SIGNOFF_NETLIST"))
+    out.append(".include %s" % bench_kit_cells())
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    out.append(".include %s" % os.path.join(root, "cells", "vitaclock.spice"))
+    return out
+
+
+def digital_input(name, pwl_or_dc):
+    """A digital pin driven from a bench source through a kit buffer on the bench supply vbench."""
+    return ["v%s %s_src 0 %s" % (name, name, pwl_or_dc),
+            "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name)]
+
+
+def trim_sources(code, prefix="vtrim"):
+    lines = []
+    for b in range(6):
+        lines += digital_input("trim%d" % b, "dc {%s}" % ("vdd" if (code >> b) & 1 else "0"))
+    return lines
+
+
+def macro_lines(line_p="dc 0", line_n="dc 0"):
+    """Supplies, bias, line source and loads around the macro instance xdut."""
+    return [
+        "vdd vdd 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        "iib 0 ibias 10u",
+        "vlp lp 0 %s" % line_p,
+        "vln ln 0 %s" % line_n,
+        "vcmp lpc lp 1.2",
+        "vcmn lnc ln 1.2",
+        "rsp lpc rxp 50",
+        "rsn lnc rxn 50",
+        "xdut vdd 0 rxp rxn ibias en rst_n test trim0 trim1 trim2 trim3 trim4 trim5 dout rclk vitaclock",
+        "xld rclk dout 0 0 vbench vbench ld_q sky130_fd_sc_hd__dfxtp_1",
+        "cld_dout dout 0 20f",
+        "cld_rclk rclk 0 20f",
+        ".options bypass=1",
+    ]
+
+
+def vco_alone_deck(path, vdd, temp, code=32):
+    """The trim search's circuit: the VCO alone at mid-range, as test mode runs it.
+
+    bias, lf and vco as in the macro, with the charge pump (off, as in test mode) on icp_ref; the
+    control pins that ctrl drives in TEST (vco_on, hold, preset on; rx_on off; clamp released after a
+    clamped start) come from kit buffers on the bench supply; clk and clkb carry 40 fF each, the gate
+    and wire load of the detector and sampler clock gates. The operating point starts with the ring
+    clamped and C_lf preset, so the ring starts with a full edge at mid-range.
+    """
+    hi_lo = [
+        "vhi hi_src 0 {vdd}",
+        "vlo lo_src 0 0",
+        "xbuf_hi hi_src 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
+        "xbuf_lo lo_src 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
+    ]
+    lines = ["* vitaclock trim search: the VCO alone at mid-range (test mode)"]
+    lines += header_lines(vdd=vdd, temp=temp)
+    lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
+    lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    lines += trim_sources(code)
+    lines += [
+        "xbias vdd 0 ibias hi lo lo hi iota irx bias",
+        "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xlf vdd 0 vctrl hi lo hi lo lf",
+        "xcp vdd 0 lo hi lo hi lo hi icp_ref vctrl cp",
+        "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref clk clkb vco",
+        "cld_clk clk 0 40f",
+        "cld_clkb clkb 0 40f",
+        ".options bypass=1",
+        ".save clk",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def set_code(sim, code, vdd):
+    for b in range(6):
+        sim.command("alter vtrim%d dc=%g" % (b, vdd if (code >> b) & 1 else 0.0))
+
+
+def count_window(sim, code, vdd):
+    """Clock rising edges over the 2.56 us gate at this code, from a fresh clamped start."""
+    set_code(sim, code, vdd)
+    sim.command("destroy all")
+    sim.command("tran 50p %g 0 %s" % (SETTLE_S + GATE_S + 20e-9, MAXSTEP))
+    t = sim.vector("time")
+    v = sim.vector("clk")
+    n = edges.count(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, SETTLE_S + GATE_S)
+    if n == 0:
+        raise ngshared.SimError("zero count at code %d: the VCO does not run in test mode" % code)
+    return n, edges.frequency(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, SETTLE_S + GATE_S)
+
+
+def search(sim, log=print, vdd=1.8):
+    """Binary search plus the rounding window; returns (code, count, frequency_hz) at that code."""
+    code = 0
+    counts = {}
+    for b in range(5, -1, -1):
+        trial = code | (1 << b)
+        counts[trial] = count_window(sim, trial, vdd)
+        log("search: code %2d count %d" % (trial, counts[trial][0]))
+        if counts[trial][0] <= TARGET:
+            code = trial
+    if code < 63:
+        # the seventh window; when step six already counted code+1, that count is the same
+        # simulation and is used again
+        if code + 1 not in counts:
+            counts[code + 1] = count_window(sim, code + 1, vdd)
+        log("search: code %2d count %d (rounding window)" % (code + 1, counts[code + 1][0]))
+        if code not in counts:
+            counts[code] = count_window(sim, code, vdd)
+        if abs(counts[code + 1][0] - TARGET) < abs(TARGET - counts[code][0]):
+            code += 1
+    n, f = counts[code]
+    return code, n, f

@@ -1,0 +1,5 @@
+# VCO: ring period set by parasitics
+
+Seen: the period did not follow the node capacitors.
+Cause: stage switches at L=0.5 put about 8 fF of gate load on each node, as much as the MIM.
+Fix: switches at L=0.15; the MIM is now about 2/3 of each node's capacitance.
