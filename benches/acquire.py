@@ -63,7 +63,7 @@ def main():
         fh.write("\n".join(lines) + "\n")
     sim.command("remcirc")
     sim.command("source %s" % deck)
-    sim.command("tran 50p %g 0 %s" % (t_stop, macro.MAXSTEP))
+    sim.command("tran %s %g 0 %s" % (macro.MAXSTEP_MACRO, t_stop, macro.MAXSTEP_MACRO))
     t = sim.vector("time")
     rclk = sim.vector("rclk")
     dout = sim.vector("dout")

@@ -51,8 +51,20 @@ meas tran i4 avg i(vdd) from=6.2560u to=7.2560u
 meas tran i5 avg i(vdd) from=8.0580u to=9.0580u
 * the ring must have run before the first power-down, or the figure means nothing
 meas tran t_ring when v(rclk)=0.9 rise=5 from=0.1u to=0.45u
-compose idd values $&i1 $&i2 $&i3 $&i4 $&i5
-let worst = -1e6 * vecmin(idd) + 0 * t_ring
+* worst of the five: the largest current drawn from vdd (i(vdd) is negative when drawn)
+let worst = -1e6 * i1 + 0 * t_ring
+if -1e6 * i2 > worst
+  let worst = -1e6 * i2
+end
+if -1e6 * i3 > worst
+  let worst = -1e6 * i3
+end
+if -1e6 * i4 > worst
+  let worst = -1e6 * i4
+end
+if -1e6 * i5 > worst
+  let worst = -1e6 * i5
+end
 echo "idd_ua = $&worst"
 .endc
 .end

@@ -48,7 +48,7 @@ def main():
         fh.write("\n".join(lines) + "\n")
     sim.command("remcirc")
     sim.command("source %s" % deck)
-    sim.command("tran 50p %g 0 %s" % (PIN_RUN_S, macro.MAXSTEP))
+    sim.command("tran %s %g 0 %s" % (macro.MAXSTEP_MACRO, PIN_RUN_S, macro.MAXSTEP_MACRO))
     n_pins = edges.count(sim.vector("time"), sim.vector("rclk"), 0.3 * vdd, 0.7 * vdd, *PIN_GATE)
     if n_pins == 0:
         raise ngshared.SimError("rclk does not run in test mode from the pins (en=0, test=1)")

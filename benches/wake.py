@@ -38,7 +38,7 @@ def main():
     print("search: code %d, %d edges in the gate" % (code, n))
 
     tb = pattern.bit_period(ppm)
-    first = pattern.burst(160, 10, seed=1)
+    first = pattern.burst(160, 2, seed=1)
     second = pattern.burst(40, 11, seed=2)
     t_off = T0 + len(first) * tb + IDLE_S
     t_on = t_off + SLEEP_S
@@ -60,7 +60,7 @@ def main():
         fh.write("\n".join(lines) + "\n")
     sim.command("remcirc")
     sim.command("source %s" % deck)
-    sim.command("tran 50p %g 0 %s" % (t_stop, macro.MAXSTEP))
+    sim.command("tran %s %g 0 %s" % (macro.MAXSTEP_MACRO, t_stop, macro.MAXSTEP_MACRO))
     t = sim.vector("time")
     rclk = sim.vector("rclk")
     dout = sim.vector("dout")

@@ -21,7 +21,12 @@ GATE_S = 2.56e-6          # count window: 32 periods of the 12.5 MHz tester cloc
 TARGET = 256              # edges of 100 MHz in the window
 SETTLE_S = 50e-9          # the ring started from its clamp and its bias settled
 CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
+# Step caps: the ring's simulated frequency depends on the step (at code 33, tt: 99.52 MHz at 50 ps,
+# 99.08 at 100 ps, 97.56 at 0.3 ns, 97.02 at 1 ns; doc/notes/step-cap-frequency.md). The search and
+# the free-running figures use 100 ps; the whole-macro transients use 0.3 ns, four times fewer
+# points, where the loop takes up the 1.5 % shift as a frequency offset.
 MAXSTEP = "100p"
+MAXSTEP_MACRO = "0.3n"
 
 
 def env(name, default=None):
@@ -149,7 +154,7 @@ def count_window(sim, code, vdd):
     """Clock rising edges over the 2.56 us gate at this code, from a fresh clamped start."""
     set_code(sim, code, vdd)
     sim.command("destroy all")
-    sim.command("tran 50p %g 0 %s" % (SETTLE_S + GATE_S + 20e-9, MAXSTEP))
+    sim.command("tran %s %g 0 %s" % (MAXSTEP, SETTLE_S + GATE_S + 20e-9, MAXSTEP))
     t = sim.vector("time")
     v = sim.vector("clk")
     n = edges.count(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, SETTLE_S + GATE_S)
