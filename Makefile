@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff lock clean
+.PHONY: all sim test unit signoff clean
 
 all: test
 
@@ -20,9 +20,6 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-# The locked limits, copied unchanged from the specification's folder beside the project.
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 """acquire: trim search, then the macro from the field condition on one burst (command bench).
 
 1. The trim search in test mode at 1.8 V and 27 C on the run's process (tools/macro.py).
-2. The macro at the run's supply and temperature, from the field condition (design review, R7):
+2. The macro at the run's supply and temperature, from the field condition (vitaclock design review, R7):
    C_lf at 0 V, rst_n pulsed low, trim[] at the searched code, en raised as the burst begins.
    The burst: 160 bits of alternating preamble, then 8b/10b data opening with K28.5 (seeded), at
    100 Mb/s offset by rate_ppm, from the 50 ohm a leg source with 1 ns edges.

@@ -1,7 +1,7 @@
 vitaclock sleep current: power-down at five phases of the ring, worst mean I(vdd)
 * The macro runs (rst_n pulsed, en high, line idle at 0 V differential, trim code 32) and is powered
 * down five times; its on-times differ by 2 ns, so the ring is stopped at five phases of its 10 ns
-* period (design review, R3). I(vdd) is averaged from 0.4 to 1.4 us after each power-down. ibias
+* period (vitaclock design review, R3). I(vdd) is averaged from 0.4 to 1.4 us after each power-down. ibias
 * comes from its own source and the input buffers from the bench supply: neither counts.
 .include cells/vitaclock.spice
 vdd vdd 0 {vdd}

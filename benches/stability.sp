@@ -30,7 +30,11 @@ xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 cclk clk vss 40f
 cclkb clkb vss 40f
 
-xvco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb vco
+* the charge pump's up source on pgate: 8 units of 0.5/1 into a diode load
+xcpup cpup pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9
+xcpupl cpup cpup vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_pgate pgate vss 4f
+xvco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref pgate clk clkb vco
 + stb_v={sv} stb_i={si}
 
 .control

@@ -3,8 +3,8 @@
 1. The trim search at 1.8 V and 27 C on the run's process (tools/macro.py).
 2. At the run's supply and temperature, from the field condition (C_lf at 0 V, rst_n pulsed), the
    macro locks on a first burst (160 bits of preamble, then 8b/10b data) sent at rate_ppm; the line
-   then idles at 0 V differential for 10 us with the macro enabled (design review, R6), en falls for
-   100 us (the hold switch keeps vctrl on C_lf; design review, R3 and R7), and en rises as a second
+   then idles at 0 V differential for 10 us with the macro enabled (vitaclock design review, R6), en falls for
+   100 us (the hold switch keeps vctrl on C_lf; vitaclock design review, R3 and R7), and en rises as a second
    burst begins: 40 bits of preamble, then 8b/10b data.
 Prints errors (retimed bits wrong, missing or extra, 40 to 100 UI after enable) and wake_ui (the
 first bit after enable from which every bit to 100 UI is right). Exits non-zero when a simulation

@@ -13,16 +13,17 @@
 *   dout       out: retimed data, launched on rclk rising
 *   rclk       out: recovered clock, buffered clk
 *
-* Timing (architecture, section 4 and the design review, minor finding): the latch outputs are
-* retimed on the clock edge opposite to the one that made them, so no path rests on a same-edge
-* hold race. With D(n) decided at clk rising n and E(n+1/2) at clk falling n+1/2:
+* Timing (vitaclock architecture, section 4 and the design review, minor finding): each latch output
+* is taken by a flop on the clock edge opposite to the one that made it, so no path rests on a
+* same-edge hold race. With D(n) decided at clk rising n and E(n+1/2) at clk falling n+1/2:
 *   dp  <- d  on clk falling        (dp = D(n) from n+1/2)
+*   dp2 <- dp on clk rising         (dp2 = D(n) from n+1)
 *   er  <- e  on clk rising         (er = E(n+1/2) from n+1)
-*   up, dn <- gated XORs of d = D(n+1), dp = D(n), er = E(n+1/2) on clk falling n+3/2
-* so the pump pulse lasts one bit centred 1.5 bits after the edge sample (loop latency budget
-* L <= 1.5 bits). An idle line (d constant) gives d^dp = 0: no pumping (design review, R6).
-*
-* Budget: logic about 60 uA at 100 MHz with ctrl (architecture, section 5).
+*   up, dn = gated XORs of d = D(n+1), dp2 = D(n), er = E(n+1/2), valid from just after n+1
+* so the pump pulse lasts one bit, centred about 1.05 bits after the edge sample (loop latency budget
+* L <= 1.5 bits; doc/notes/loop-latency.md). An idle line (d constant) gives d^dp2 = 0: no pumping
+* (vitaclock design review, R6). dout is dp launched on rclk rising.
+* Budget: logic about 60 uA at 100 MHz with ctrl (vitaclock architecture, section 5).
 
 .subckt bbpd vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk
 
@@ -30,20 +31,25 @@
 xgd clk  rx_on vss vss vdd vdd sclk_d sky130_fd_sc_hd__and2_2
 xge clkb rx_on vss vss vdd vdd sclk_e sky130_fd_sc_hd__and2_2
 
-* Retimers on the opposite edge.
-xdp clkb d  vss vss vdd vdd dp sky130_fd_sc_hd__dfxtp_1
-xer clk  e  vss vss vdd vdd er sky130_fd_sc_hd__dfxtp_1
+* Retimers. dp takes the data latch on the falling edge (the opposite edge, no same-edge race);
+* dp2 and er are on the rising edge, from dp and from the edge latch (itself made on the falling
+* edge), so from just after clk rising n+1 they hold D(n) and E(n+1/2) for one whole bit.
+xdp  clkb d  vss vss vdd vdd dp  sky130_fd_sc_hd__dfxtp_1
+xdp2 clk  dp vss vss vdd vdd dp2 sky130_fd_sc_hd__dfxtp_1
+xer  clk  e  vss vss vdd vdd er  sky130_fd_sc_hd__dfxtp_1
 
-* Transition gate and the two phase decisions.
-xtr d  dp vss vss vdd vdd trans sky130_fd_sc_hd__xor2_1
-xlt dp er vss vss vdd vdd late  sky130_fd_sc_hd__xor2_1
-xel er d  vss vss vdd vdd early sky130_fd_sc_hd__xor2_1
-xau trans late  vss vss vdd vdd up_d sky130_fd_sc_hd__and2_1
-xad trans early vss vss vdd vdd dn_d sky130_fd_sc_hd__and2_1
-
-* Pump flops: Q and Q_N drive the charge pump's complementary switches, glitch-free for one bit.
-xfu clkb up_d vss vss vdd vdd up upb sky130_fd_sc_hd__dfxbp_1
-xfd clkb dn_d vss vss vdd vdd dn dnb sky130_fd_sc_hd__dfxbp_1
+* Transition gate and the two phase decisions, from the data latch itself (d = D(n+1) from just
+* after clk rising n+1): the pump pulse lasts one bit from n+1, centred about 1.05 bits after the
+* edge sample (loop latency budget L <= 1.5 bits, vitaclock architecture, section 4). An idle line
+* (d constant) gives d^dp2 = 0: no pumping (vitaclock design review, R6).
+xtr d   dp2 vss vss vdd vdd trans sky130_fd_sc_hd__xor2_1
+xlt dp2 er  vss vss vdd vdd late  sky130_fd_sc_hd__xor2_1
+xel er  d   vss vss vdd vdd early sky130_fd_sc_hd__xor2_1
+* up and dn with their complements from and/nand of the same inputs, so both switch together
+xau trans late  vss vss vdd vdd up  sky130_fd_sc_hd__and2_1
+xaub trans late vss vss vdd vdd upb sky130_fd_sc_hd__nand2_1
+xad trans early vss vss vdd vdd dn  sky130_fd_sc_hd__and2_1
+xadb trans early vss vss vdd vdd dnb sky130_fd_sc_hd__nand2_1
 
 * Recovered clock and retimed data: clkbuf_4 drives rclk's load (a kit flop and 20 fF); dout
 * is launched on rclk rising from dp.

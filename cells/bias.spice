@@ -14,7 +14,7 @@
 *   irx      out      sources 10 uA into the receiver's diode NMOS (irx to vss) while rx_on; 0 off
 *
 * Bias: ibias 10 uA in; out of vdd 30 uA with both on (iota 10, PMOS reference 10, irx 10).
-* Budget (architecture.md section 5): 10 uA in, <= 60 uA out; with both enables low nothing but
+* Budget (vitaclock architecture, section 5): 10 uA in, <= 60 uA out; with both enables low nothing but
 * leakage from vdd (sleep: 5 uA for the whole macro at 85 C, ff). Off: mirror gate pulled to a
 * rail by a switch and a series switch opened in the output.
 

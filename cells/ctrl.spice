@@ -13,9 +13,9 @@
 *   clamp, clampb   out: ring nodes pulled to the rails; raised before vco_on falls, dropped after
 *                   vco_on rises, so the ring restarts from a defined state with a full edge
 *
-* States (architecture, section 3): OFF (en=0, test=0), FIRST (en=1, warm=0), RUN (en=1, warm=1),
+* States (vitaclock architecture, section 3): OFF (en=0, test=0), FIRST (en=1, warm=0), RUN (en=1, warm=1),
 * TEST (test=1). Static in OFF: the only clock is the clamped VCO.
-* Budget: logic about 60 uA at 100 MHz with bbpd (architecture, section 5).
+* Budget: logic about 60 uA at 100 MHz with bbpd (vitaclock architecture, section 5).
 
 .subckt ctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb
 
@@ -41,18 +41,22 @@ xhli run vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
 xwrb test rst_n vss vss vdd vdd warm_rb sky130_fd_sc_hd__and2b_1
 xfst warm rx_on vss vss vdd vdd first sky130_fd_sc_hd__and2b_1
 xwd  warm tc vss vss vdd vdd warm_d sky130_fd_sc_hd__or2_1
-xwf  clk warm_d warm_rb vss vss vdd vdd warm sky130_fd_sc_hd__dfrtp_1
+xwf  ck_cnt warm_d warm_rb vss vss vdd vdd warm sky130_fd_sc_hd__dfrtp_1
 
+* The counter and warm flop are clocked only in FIRST (ck_cnt = !clk & first, so they count clk
+* falling edges and the clamped clock, high at enable, makes no edge): outside FIRST their
+* clocks stand still, so in RUN, TEST and OFF they draw no clock power.
+xck clk first vss vss vdd vdd ck_cnt sky130_fd_sc_hd__and2b_1
 * 4-bit preset counter, held at 0 outside FIRST; tc = count 15, so warm rises on the 16th edge.
-xc0 clk q0n first vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfrbp_1
+xc0 ck_cnt q0n first vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfrbp_1
 xx1 q1 q0 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
-xc1 clk d1 first vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+xc1 ck_cnt d1 first vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 xa2 q1 q0 vss vss vdd vdd c2 sky130_fd_sc_hd__and2_1
 xx2 q2 c2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
-xc2 clk d2 first vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+xc2 ck_cnt d2 first vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 xa3 q2 q1 q0 vss vss vdd vdd c3 sky130_fd_sc_hd__and3_1
 xx3 q3 c3 vss vss vdd vdd d3 sky130_fd_sc_hd__xor2_1
-xc3 clk d3 first vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
+xc3 ck_cnt d3 first vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
 xtc q3 q2 q1 q0 vss vss vdd vdd tc sky130_fd_sc_hd__and4_1
 
 * Preset: test, or FIRST before the count ends.

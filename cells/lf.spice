@@ -14,9 +14,10 @@
 * Structure: vctrl -- R_lf -- lfr -- hold TG -- ctop -- C_lf -- vss; ctop -- preset TG -- vmid;
 * divider vdd -- PMOS switch -- res_high_po -- vmid -- res_generic_nd -- NMOS switch -- vss.
 * Bias: none; the divider draws current only while preset=1 (about 0.6 mA at tt, 1.8 V).
-* Budget (architecture.md sections 4, 5):
-*   R_lf = 1.4 * R_vi (63 kOhm res_high_po, w=1 um as the VCO's R_vi) -> step k*R_lf/R_vi = 7 %
-*   C_lf about 22 pF cap_mim_m3_1 -> integral slew 0.05 %/bit
+* Budget (vitaclock architecture, sections 4 and 5):
+*   R_lf = 0.7 * R_vi (31.5 kOhm res_high_po, w=1 um as the VCO's R_vi) -> step k*R_lf/R_vi = 7 %
+*     with k = 1/10 (the plan's R_lf and R_vi scaled down together for bandwidth, doc/notes/loop-latency.md)
+*   C_lf about 22 pF cap_mim_m3_1 -> integral slew 0.1 %/bit (the plan's faster integral path)
 *   vmid = 0.444*vdd, TC = (1-x)*(1422-514) ppm/K, about +500 ppm/K, to cancel R_vi's TC
 *   divider Thevenin <= 1 kOhm, preset path about 1 kOhm in all: C_lf settles in 7 tau = 16 VCO cycles
 *   hold leakage into C_lf <= 1.5 nA at ff_hot (droop <= 9 mV in 100 us on 19.6 pF)
@@ -25,8 +26,9 @@
 
 * --- proportional resistor -----------------------------------------------------------------
 * R_lf: w=1 um, the width of the VCO's R_vi, so k*R_lf/R_vi is a ratio of like resistors;
-* l=192.8 um gives 63.0 kOhm at tt (325 ohm/sq body plus one head)
-xr_lf vctrl lfr vss sky130_fd_pr__res_high_po w=1 l=192.8
+* l=96.3 um gives about 31.5 kOhm at tt (325 ohm/sq body plus one head); with vctrl's capacitance
+* (about 50 fF) it sets a 1.6 ns pole in the proportional path
+xr_lf vctrl lfr vss sky130_fd_pr__res_high_po w=1 l=96.3
 
 * --- hold switch (transmission gate lfr-ctop) ------------------------------------------------
 * NMOS W=2 L=0.15: about 0.4 kOhm at vctrl 0.8 V (under 1 % of R_lf); off leakage about 40 pA at ff_hot

@@ -3,7 +3,7 @@
 * quiet iota node) carries the pass current into R_vi (res_high_po, 45.4 kOhm), whose top is fed back, so
 * I_vi = vctrl/R_vi (17.6 uA at 0.80 V). The pass gate also drives PMOS mirror units (0.5/1 um, I_vi/160
 * each): the 6-bit trim DAC gives I_osc = I_vi*(68+code)/160 (11.0 uA at code 32; LSB 1.0 % there; range
-* -32..+31 %), and 8 units give icp_ref = I_vi/20. I_osc biases a five-stage current-starved ring (NMOS and
+* -32..+31 %), and 16 units give icp_ref = I_vi/10. I_osc biases a five-stage current-starved ring (NMOS and
 * PMOS starve mirrors, 5.8 fF MIM on each node, about 2/3 of the node's capacitance): f ~ I_osc/(5*C*vdd),
 * so f is proportional to vctrl and, at vctrl = vmid (0.444*vdd), first-order free of supply.
 * clk/clkb are buffered from ring2.
@@ -19,7 +19,9 @@
 *   clampb       in, CMOS: complement of clamp
 *   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:4 to the
 *                OTA tail; also the cascode's gate bias)
-*   icp_ref      out, current: sources I_vi/20 (0.88 uA at vctrl 0.80 V) into the charge pump's NMOS diode
+*   icp_ref      out, current: sources I_vi/10 (1.76 uA at vctrl 0.80 V) into the charge pump's NMOS diode
+*   pgate        out, bias: the pass gate (vdd-referred), on which the charge pump's up source copies the
+*                icp_ref device (16 units: I_vi/10); a gate load of 16 units plus 20 um of wire
 *   clk, clkb    out, CMOS: complementary clocks, 100 MHz at vctrl 0.80 V / code 32, each loaded by about 40 fF
 * Parameters: stb_v, stb_i: Tian stability probe in the V-to-I loop (vstb in series from R_vi's top to the
 *   OTA feedback input, istb into that input); both zero in operation.
@@ -27,7 +29,7 @@
 *   off: under 1 uA.
 * Junction areas: 0.29 um of diffusion at ends and between fingers. Wire loads estimated until drawn.
 
-.subckt vco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb
+.subckt vco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref pgate clk clkb
 + params: stb_v=0 stb_i=0
 
 * ---- OTA (symmetric, one high-impedance node: the pass gate) ----
@@ -50,7 +52,7 @@ vstb fb fbr dc 0 ac {stb_v}  $ Tian probe, voltage half (0 V in operation)
 istb vss fb dc 0 ac {stb_i}  $ Tian probe, current half (0 A in operation)
 
 * ---- icp_ref and trim DAC (units 0.5/1 um, moderate inversion) ----
-xpicp icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ 8 units: I_vi/20 to the charge pump
+xpicp icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 16 units: I_vi/10 to the charge pump
 xpdacbase dacbase pgate vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1 nf=68 ad=4.93 as=5.07 pd=19.7 ps=21.3  $ DAC base: 68 units, always on while vco_on
 xpdac0 dac0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ DAC bit 0: 1 unit (LSB = 1 % of I_osc at code 32)
 xpdac1 dac1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ DAC bit 1: 2 units

@@ -13,8 +13,9 @@
 *   rclk               out, CMOS: recovered clock, 100 MHz
 * The trim-search logic (tck, tcode[5:0], tdone) is not part of this netlist yet.
 *
-* Loop (architecture, section 4): I_vi = vctrl / R_vi; I_cp = I_vi / 20; proportional step
-* I_cp * R_lf / vctrl = R_lf / (20 * R_vi) = 7 %; integral slew I_cp * T / (C_lf * vctrl) = 0.05 %/bit.
+* Loop (vitaclock architecture, section 4): I_vi = vctrl / R_vi; I_cp = I_vi / 10; proportional step
+* I_cp * R_lf / vctrl = R_lf / (10 * R_vi) = 7 % (R_lf 31.5 kOhm, R_vi 45 kOhm); integral slew
+* I_cp * T / (C_lf * vctrl) = 0.1 %/bit (C_lf 22 pF).
 
 .subckt vitaclock vdd vss rxp rxn ibias en rst_n test trim0 trim1 trim2 trim3 trim4 trim5 dout rclk
 
@@ -24,9 +25,9 @@ xrx   vdd vss rxp rxn rxop rxon irx rx_on rx_onb rx
 xsd   vdd vss rxop rxon sclk_d d db sampler
 xse   vdd vss rxop rxon sclk_e e eb sampler
 xbb   vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk bbpd
-xcp   vdd vss up upb dn dnb rx_on rx_onb icp_ref vctrl cp
+xcp   vdd vss up upb dn dnb rx_on rx_onb icp_ref pgate vctrl cp
 xlf   vdd vss vctrl hold holdb preset presetb lf
-xvco  vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref clk clkb vco
+xvco  vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref pgate clk clkb vco
 
 * Estimated wire loads between blocks, until the macro is drawn.
 cw_rxop  rxop  vss 10f $ 50 um of met1, receiver to both samplers
@@ -37,6 +38,7 @@ cw_vctrl vctrl vss 10f $ 50 um of met1, charge pump to filter and VCO
 cw_iota  iota  vss 5f $ 25 um of met1, bias to the OTA
 cw_irx   irx   vss 5f $ 25 um of met1, bias to the receiver
 cw_icp   icp_ref vss 5f $ 25 um of met1, VCO to the charge pump
+cw_pgate pgate vss 4f   $ 20 um of met1, VCO pass gate to the up source of the pump
 cw_dout  dout  vss 10f $ 50 um of met1 to the macro's pin
 cw_rclk  rclk  vss 10f $ 50 um of met1 to the macro's pin
 .ends vitaclock

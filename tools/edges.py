@@ -5,7 +5,7 @@ counts again (and the reverse for falling edges), so a slow or ringing edge coun
 crossing time is interpolated linearly where the waveform passes the mid level (lo + hi) / 2.
 
 This is the count that the trim search makes: rclk rising edges inside a gate of 2.56 us, so that
-100 MHz gives 256 (architecture, sections 5 and 6).
+100 MHz gives 256 (vitaclock architecture, sections 5 and 6).
 """
 import numpy as np
 

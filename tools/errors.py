@@ -1,4 +1,4 @@
-"""Bit-error counter: the retimed bits against the bits sent (architecture, section 6).
+"""Bit-error counter: the retimed bits against the bits sent (vitaclock architecture, section 6).
 
 Each recovered-clock rising edge k at time t_k carries one retimed bit r_k (dout launched on that
 edge, read half a period later). The edge's place on the sent bit grid is x_k = (t_k - t0) / tb, with

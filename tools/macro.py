@@ -1,16 +1,16 @@
 """The macro in its bench: decks around the top subcircuit `vitaclock`, and the trim search.
 
-Every deck feeds the macro as the plan's port table says (architecture, section 2): one supply pin
+Every deck feeds the macro as the plan's port table says (vitaclock architecture, section 2): one supply pin
 from {vdd}; ibias 10 uA pushed into its pin by a zero-TC source that is not counted in I(vdd); the
 line from a 50 ohm a leg source, +-50 mV a leg around 1.2 V with 1 ns edges; digital inputs through
 kit buffers on a separate bench supply; dout and rclk loaded by a kit flop (dout on its D, rclk on
 its clock) and 20 fF each.
 
-The trim search is the algorithm of the trim logic (architecture, sections 5 and 6), run on the
-VCO alone in one ngspice process (design review, R10): vctrl forced to mid-range as test mode
+The trim search is the algorithm of the trim logic (vitaclock architecture, sections 5 and 6), run on the
+VCO alone in one ngspice process (vitaclock design review, R10): vctrl forced to mid-range as test mode
 forces it, clock rising edges counted over 2.56 us (256 at 100 MHz), six binary-search steps keep
 the highest code whose count is at most 256, and a seventh window at code+1 keeps the nearer of the
-two codes (design review, R1). A zero count is a failure.
+two codes (vitaclock design review, R1). A zero count is a failure.
 """
 import os
 
@@ -23,10 +23,11 @@ SETTLE_S = 50e-9          # the ring started from its clamp and its bias settled
 CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
 # Step caps: the ring's simulated frequency depends on the step (at code 33, tt: 99.52 MHz at 50 ps,
 # 99.08 at 100 ps, 97.56 at 0.3 ns, 97.02 at 1 ns; doc/notes/step-cap-frequency.md). The search and
-# the free-running figures use 100 ps; the whole-macro transients use 0.3 ns, four times fewer
-# points, where the loop takes up the 1.5 % shift as a frequency offset.
+# the free-running figures use 100 ps. The whole-macro transients use 0.2 ns, where the loop takes
+# up the shift as a frequency offset; at 0.3 ns the kit flops of the retiming chain missed a bit now
+# and then (doc/notes/step-cap-retiming.md).
 MAXSTEP = "100p"
-MAXSTEP_MACRO = "0.3n"
+MAXSTEP_MACRO = "0.2n"
 
 
 def env(name, default=None):
@@ -133,8 +134,8 @@ def vco_alone_deck(path, vdd, temp, code=32):
         "xbias vdd 0 ibias hi lo lo hi iota irx bias",
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
-        "xcp vdd 0 lo hi lo hi lo hi icp_ref vctrl cp",
-        "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref clk clkb vco",
+        "xcp vdd 0 lo hi lo hi lo hi icp_ref pgate vctrl cp",
+        "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
         ".options bypass=1",

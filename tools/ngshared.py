@@ -1,7 +1,7 @@
 """One ngspice process for a sequence of simulations, through ngspice's shared library.
 
 A trim search runs several transients of one circuit, each deciding the next trim code from the
-count of the last; the shared library keeps the kit's models loaded once (architecture, section 6;
+count of the last; the shared library keeps the kit's models loaded once (vitaclock architecture, section 6;
 design review, R10). Every line that ngspice prints goes to a log; a line that reports an error, or
 a vector that is missing after an analysis, raises SimError, so a failed simulation never reads as
 a figure.

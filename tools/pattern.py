@@ -4,7 +4,7 @@ The 8b/10b code is the one of IEEE Std 802.3, "IEEE Standard for Ethernet", clau
 (Physical Coding Sublayer for 1000BASE-X), section 36.2.4 "8B/10B transmission code": 5b/6b and
 3b/4b sub-blocks chosen by the running disparity, sent in the order a b c d e i f g h j.
 
-The stimulus is the macro's line (architecture, sections 2 and 6): a differential source of 50 ohm
+The stimulus is the macro's line (vitaclock architecture, sections 2 and 6): a differential source of 50 ohm
 a leg, +-50 mV a leg around a 1.2 V common mode, with 1 ns 10-90 % edges, at 100 Mb/s offset by
 rate_ppm. The source's EMF is written here; the 50 ohm resistors are in the deck.
 """

@@ -1,0 +1,84 @@
+# vitaclock
+
+vitaclock is a 100 Mb/s reference-less clock and data recovery hard macro on SKY130 (sky130A) for a
+microcontroller's wired serial port. It takes 8b/10b-coded NRZ bursts that open with an alternating
+preamble, and returns a recovered 100 MHz clock and the retimed data. It runs from 1.62 to 1.98 V
+over -40 to 85 C, with no reference clock in mission mode: a ring oscillator trimmed once in
+production at 1.8 V and 27 C. The loop is an Alexander bang-bang phase detector in a type-2
+charge-pump loop whose proportional step (7 %) and integral slew (0.05 % a bit) are ratios of like
+components, so they hold over process, supply and temperature.
+
+This is the first cut of the whole circuit in transistors (schematic level, hand-written SPICE);
+no block is drawn yet.
+
+## Block diagram
+
+```
+ rxp,rxn --> RX --+--> SAMPLER (data, clk rising) --> BBPD (kit cells) --up/dn--> CP --> LF --vctrl--+
+ (50 ohm a leg)   +--> SAMPLER (edge, clk falling) -->   | dout, rclk          ^ icp_ref  hold/preset |
+                                                          v                     |                    v
+ ibias --> BIAS --> RX tail, OTA tail                   retimed data            +-- VCO: V-to-I (OTA + R_vi)
+ en, rst_n, test --> CTRL (kit cells): vco_on, rx_on, preset, hold, clamp          x trim DAC --> 5-stage
+ trim[5:0] --------------------------------------------------------------->       starved ring --> clk, clkb
+```
+
+| cell | file | what it is |
+|---|---|---|
+| bias | cells/bias.spice | ibias diode, gated mirrors to the receiver and the OTA |
+| rx | cells/rx.spice | resistively loaded NMOS pair, gain about 3.7, 40 uA |
+| sampler | cells/sampler.spice | StrongARM with SR latch, used twice (data on clk rising, edge on clk falling) |
+| bbpd | cells/bbpd.spice | transition-gated Alexander detector, retimers, pump flops, rclk and dout (kit cells) |
+| cp | cells/cp.spice | switched up/down currents mirrored 1:1 from icp_ref, dummy branch held by a follower |
+| lf | cells/lf.spice | R_lf 63 kOhm, C_lf 22 pF MIM, hold and preset switches, TC-compensated vmid divider |
+| vco | cells/vco.spice | OTA V-to-I (I_vi = vctrl/R_vi), 6-bit trim DAC, clamped five-stage starved ring, clock buffers, icp_ref = I_vi/20 |
+| ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter and warm flop (kit cells) |
+| vitaclock | cells/vitaclock.spice | the top subcircuit, included by the benches |
+
+The trim-search logic (tck, tcode[5:0], tdone), the layout, the real-number model, the datasheet
+and the production trim procedure are not built yet; `signoff/pending` lists them.
+
+## Results
+
+All figures are schematic (transistor netlists with junction areas and estimated wire loads, no
+layout), from the benches in `benches/` through `signoff`. Each names its run.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
+that list.
+
+## Integration
+
+- Pins as in the port table of the plan: rxp/rxn 200 mV pp differential around 1.2 V from 50 ohm
+  a leg; ibias 10 uA into the pin (zero TC, on in power-down); en, rst_n, test and trim[5:0] are
+  1.8 V CMOS; dout and rclk each drive a flop input and 20 fF.
+- After power-up, and after any power-down longer than the retention time t_ret (at least 100 us;
+  the datasheet will give the value measured at ff_hot), pulse rst_n low so that the next enable
+  presets the control voltage to mid-range.
+- When the line has idled with the macro enabled for longer than 10 us, pulse rst_n low as the next
+  burst begins: with en high this clears warm and presets the control voltage for 16 VCO cycles
+  (doc/design_review.rst, case 1).
+- Trim: in test mode (en=0, test=1) the VCO runs at mid-range; the code that puts it nearest
+  100 MHz at 1.8 V and 27 C is stored in the trim register and drives trim[5:0].
+
+## Set-up, simulation and tests
+
+The project needs these tools on the machine: ngspice 45 with its shared library (libngspice), the
+SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, GNU make, and `signoff`,
+the project's sign-off command (installed in /opt/signoff, on PATH). Only SIGNOFF PASS, the last
+line of `signoff run`, is signed off; SIGNOFF OPEN means every failure stands in `signoff/pending`.
+
+On a fresh machine two commands do the work:
+
+    make sim     # the main job: trim search and acquisition of the macro at the typical corner
+    make test    # the unit tests of the measurement code, then signoff run on every configuration
+
+`bash .ci/run` installs what the checks use (pip and apt), runs `make test`, prints
+`signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+
+## Repository
+
+`cells/` leaf SPICE and the top `vitaclock.spice` - `benches/` decks and command benches -
+`tools/` measurement code: pattern maker (8b/10b bursts), edge counter, bit-error counter, trim
+search and the ngspice session - `tests/` unit tests - `signoff/` configuration, the locked limits,
+pending - `doc/` review table, second plan review, design notes (`doc/notes/`).
