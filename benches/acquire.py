@@ -1,10 +1,10 @@
 """acquire: trim search, then the macro from the field condition on one burst (command bench).
 
-1. The trim search in test mode at 1.8 V and 27 C on the run's process (tools/macro.py).
-2. The macro at the run's supply and temperature, from the field condition (vitaclock design review, R7):
-   C_lf at 0 V, rst_n pulsed low, trim[] at the searched code, en raised as the burst begins.
-   The burst: 160 bits of alternating preamble, then 8b/10b data opening with K28.5 (seeded), at
-   100 Mb/s offset by rate_ppm, from the 50 ohm a leg source with 1 ns edges.
+1. The trim search at 1.8 V and 27 C on the run's process, on the VCO alone (tools/macro.py).
+2. The macro at the run's supply and temperature, from the field condition (vitaclock design
+   review, R7): C_lf at 0 V, rst_n pulsed low, trim[] at the searched code, en raised as the burst
+   begins. The burst: 160 bits of alternating preamble, then 8b/10b data opening with K28.5
+   (seeded), at 100 Mb/s offset by rate_ppm, from the 50 ohm a leg source with 1 ns edges.
 Prints (name = value):
    code          the searched trim code
    errors        retimed bits that differ from those sent, 160 to 240 UI after preamble start
@@ -12,6 +12,7 @@ Prints (name = value):
    lock_ui       the first bit after preamble start from which every bit to 240 UI is right
    residual_pct  rclk frequency error from the line rate, mean over 150 to 170 UI
    power_mw      vdd times the mean supply current over 180 to 240 UI (locked, on data)
+   latency_ui    the whole-bit latency that the error count aligned by
 Exits non-zero when a simulation fails.
 """
 import os
@@ -34,47 +35,25 @@ def main():
     wd = macro.env("SIGNOFF_DIR")
     vdd = float(macro.env("SIGNOFF_VDD"))
     ppm = float(macro.env("SIGNOFF_RATE_PPM", "0"))
-    sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
+    sim, code, _ = macro.searched_session(wd)
 
-    # 1. trim search at 1.8 V, 27 C
-    deck = os.path.join(wd, "trim_search.sp")
-    macro.vco_alone_deck(deck, vdd=1.8, temp=27)
-    sim.command("source %s" % deck)
-    code, n, f = macro.search(sim)
-    print("search: code %d, %d edges in the gate, %.4f MHz" % (code, n, f / 1e6))
-
-    # 2. the burst
     tb = pattern.bit_period(ppm)
     bits = pattern.burst(PREAMBLE, DATA_BYTES, SEED)
-    leg = pattern.pwl(bits, T0, tb, 0.05)
-    t_stop = T0 + (len(bits) + 2) * tb
     lines = ["* vitaclock acquisition from the field condition"]
     lines += macro.header_lines()
-    lines += macro.macro_lines(
-        line_p="pwl(%s)" % pattern.pwl_text(leg),
-        line_n="pwl(%s)" % pattern.pwl_text([(t, -v) for t, v in leg]))
+    lines += macro.macro_lines(**macro.line_sources(pattern.pwl(bits, T0, tb, 0.05)))
     lines += macro.digital_input("en", "pwl(0 0 %g 0 %g {vdd})" % (T0, T0 + 0.1e-9))
     lines += macro.digital_input("rst_n", "pwl(0 0 20n 0 20.1n {vdd})")
     lines += macro.digital_input("test", "dc 0")
     lines += macro.trim_sources(code)
     lines += [".ic v(xdut.xlf.ctop)=0", ".save rclk dout i(vdd)", ".end"]
-    deck = os.path.join(wd, "acquire.sp")
-    with open(deck, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    sim.command("remcirc")
-    sim.command("source %s" % deck)
-    sim.command("tran %s %g 0 %s" % (macro.MAXSTEP_MACRO, t_stop, macro.MAXSTEP_MACRO))
-    t = sim.vector("time")
-    rclk = sim.vector("rclk")
-    dout = sim.vector("dout")
-    idd = -sim.vector("i(vdd)")
+    macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb)
 
-    rises = edges.crossings(t, rclk, 0.3 * vdd, 0.7 * vdd, "rise")
-    rises = rises[rises < t[-1] - tb]
-    # each edge's bit: dout half a period after the edge that launched it
-    rx = (np.interp(rises + 0.5 * tb, t, dout) > 0.5 * vdd).astype(int)
+    rises, rx = macro.retimed_bits(sim, vdd, tb)
     errs, lat, lock = errors.judge(bits, rises, rx, T0, tb, WINDOW[0], WINDOW[1])
-    f_rclk = edges.frequency(t, rclk, 0.3 * vdd, 0.7 * vdd, T0 + 150 * tb, T0 + 170 * tb)
+    t = sim.vector("time")
+    f_rclk = edges.frequency(t, sim.vector("rclk"), 0.3 * vdd, 0.7 * vdd, T0 + 150 * tb, T0 + 170 * tb)
+    idd = -sim.vector("i(vdd)")
     sel = (t >= T0 + 180 * tb) & (t < T0 + 240 * tb)
     i_mean = np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
     print("latency_ui = %d" % lat)

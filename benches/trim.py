@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools import edges, macro, ngshared  # noqa: E402
 
-PIN_RUN_S = 0.4e-6        # test raised at 20 ns; C_lf preset from 0 V within about 0.2 us
+PIN_RUN_S = 0.42e-6       # test raised at 20 ns; C_lf preset from 0 V within about 0.2 us
 PIN_GATE = (0.2e-6, 0.4e-6)
 
 
@@ -26,13 +26,7 @@ def main():
     wd = macro.env("SIGNOFF_DIR")
     vdd = float(macro.env("SIGNOFF_VDD"))
     temp = float(macro.env("SIGNOFF_TEMP"))
-    sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
-
-    deck = os.path.join(wd, "trim_search.sp")
-    macro.vco_alone_deck(deck, vdd=1.8, temp=27)
-    sim.command("source %s" % deck)
-    code, n, f_trim = macro.search(sim)
-    print("search: code %d, %d edges in the gate" % (code, n))
+    sim, code, f_trim = macro.searched_session(wd)
 
     # production pin sequence on the whole macro
     lines = ["* vitaclock test mode from its pins: en=0, test=1"]
@@ -43,12 +37,7 @@ def main():
     lines += macro.digital_input("test", "pwl(0 0 20n 0 20.1n {vdd})")
     lines += macro.trim_sources(code)
     lines += [".ic v(xdut.xlf.ctop)=0", ".save rclk", ".end"]
-    deck = os.path.join(wd, "test_pins.sp")
-    with open(deck, "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-    sim.command("remcirc")
-    sim.command("source %s" % deck)
-    sim.command("tran %s %g 0 %s" % (macro.MAXSTEP_MACRO, PIN_RUN_S, macro.MAXSTEP_MACRO))
+    macro.run_macro(sim, os.path.join(wd, "test_pins.sp"), lines, PIN_RUN_S)
     n_pins = edges.count(sim.vector("time"), sim.vector("rclk"), 0.3 * vdd, 0.7 * vdd, *PIN_GATE)
     if n_pins == 0:
         raise ngshared.SimError("rclk does not run in test mode from the pins (en=0, test=1)")

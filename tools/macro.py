@@ -14,8 +14,11 @@ two codes (vitaclock design review, R1). A zero count is a failure.
 """
 import os
 
+import numpy
+
 from tools import edges
 from tools import ngshared
+from tools import pattern
 
 GATE_S = 2.56e-6          # count window: 32 periods of the 12.5 MHz tester clock
 TARGET = 256              # edges of 100 MHz in the window
@@ -186,3 +189,39 @@ def search(sim, log=print, vdd=1.8):
             code += 1
     n, f = counts[code]
     return code, n, f
+
+
+def searched_session(wd, log=print):
+    """A new ngspice session in the run folder, and the trim code searched at 1.8 V and 27 C."""
+    sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
+    deck = os.path.join(wd, "trim_search.sp")
+    vco_alone_deck(deck, vdd=1.8, temp=27)
+    sim.command("source %s" % deck)
+    code, n, f = search(sim, log=log)
+    log("search: code %d, %d edges in the gate, %.4f MHz" % (code, n, f / 1e6))
+    return sim, code, f
+
+
+def line_sources(leg):
+    """The two legs' PWL arguments for macro_lines, from one leg's (time, value) pairs."""
+    return dict(line_p="pwl(%s)" % pattern.pwl_text(leg),
+                line_n="pwl(%s)" % pattern.pwl_text([(t, -v) for t, v in leg]))
+
+
+def run_macro(sim, path, lines, t_stop):
+    """Write a whole-macro deck, load it in place of the last circuit, and run its transient."""
+    with open(path, "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+    sim.command("remcirc")
+    sim.command("source %s" % path)
+    sim.command("tran %s %g 0 %s" % (MAXSTEP_MACRO, t_stop, MAXSTEP_MACRO))
+
+
+def retimed_bits(sim, vdd, tb, after=0.0):
+    """rclk rising edges after `after` (each at least a bit before the record ends) and the bit that
+    each launches on dout, read half a bit later."""
+    t = sim.vector("time")
+    rises = edges.crossings(t, sim.vector("rclk"), 0.3 * vdd, 0.7 * vdd, "rise")
+    rises = rises[(rises > after) & (rises < t[-1] - tb)]
+    rx = (numpy.interp(rises + 0.5 * tb, t, sim.vector("dout")) > 0.5 * vdd).astype(int)
+    return rises, rx

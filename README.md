@@ -42,7 +42,30 @@ and the production trim procedure are not built yet; `signoff/pending` lists the
 All figures are schematic (transistor netlists with junction areas and estimated wire loads, no
 layout), from the benches in `benches/` through `signoff`. Each names its run.
 
-RESULTS_TABLE
+Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing, on the
+commit that adds this table; runs named `CI` are the whole `signoff run` of `.ci/run` on that
+commit (its printed table is the full record, every corner).
+
+| row (limit) | figure | corner | source | run |
+|---|---|---|---|---|
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 25 UI, +3000 ppm | tt | schematic | sim acquire |
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 21 UI, -3000 ppm | tt | schematic | plain deck of the acquire bench, code 33 (scratch) |
+| power (1.2 mW) | 0.372 mW locked on data, +3000 ppm | tt | schematic | sim acquire |
+| residual frequency error at 160 UI | -0.76 % | tt, +3000 ppm | schematic | sim acquire |
+| trim_residue (+-1.5 %) | +0.07 % (code 33) | tt | schematic | sim trim, first cut |
+| trim_drift (+-5 %) | -5.70 %, not met | tt, 1.98 V, 85 C | schematic | sim trim, first cut |
+| sleep (5 uA at 85 C) | 0.48 uA worst of five ring phases | ff_hot | schematic | sim sleep |
+| stability (60 deg) | 67.5 deg (tt), 67.8 deg (ss_hot) | tt, ss_hot | schematic | sim stability |
+| offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | schematic | sim offset |
+| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | schematic | sim offset |
+| acquire, wake, trim and sleep at every corner | printed by CI | all | schematic | CI |
+| model_lock, jitter rows, logic and flow rows | not built | | | |
+
+First-cut figures of the blocks (scratch runs, not benches): receiver gain 3.66 and bandwidth 370
+MHz at tt (316 MHz at ss_hot); sampler clock-to-q 0.35-0.47 ns at tt, 0.70-0.86 ns at ss_cold with
+4 mV in; VCO 100.3 MHz at code 32 and mid-range, LSB about 1 %, range -32 % to +30 % (tt);
+V-to-I unity-gain frequency 21-33 MHz at tt, short of the plan's 50 MHz; vmid +512 ppm/K from 27
+to 85 C.
 
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.

@@ -6,6 +6,7 @@ Cause: ngspice's trapezoidal integration loses a little of each edge at coarse s
 error accumulates over the ring's period; it shrinks about linearly with the cap, so the figure at
 100 ps is about 0.9 % under the converged value.
 Fix: the trim search and the free-running figures (residue, drift) use a 100 ps cap, stated in
-tools/macro.py; the whole-macro transients use 0.3 ns (2.2 times faster), where the loop takes up the
-further 1.5 % as a frequency offset inside its 7 % pull-in. A converged search (20 ps or less) is
+tools/macro.py; the whole-macro transients use 0.2 ns (0.3 ns dropped bits in the kit flops,
+doc/notes/step-cap-retiming.md), where the loop takes up the further shift (about 1 %) as a
+frequency offset inside its 7 % pull-in. A converged search (20 ps or less) is
 a recorded run still to make.
