@@ -42,23 +42,25 @@ and the production trim procedure are not built yet; `signoff/pending` lists the
 All figures are schematic (transistor netlists with junction areas and estimated wire loads, no
 layout), from the benches in `benches/` through `signoff`. Each names its run.
 
-Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing, on the
-commit that adds this table; runs named `CI` are the whole `signoff run` of `.ci/run` on that
-commit (its printed table is the full record, every corner).
+Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing; runs
+named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit b87ffa0 (the
+circuits and benches are those of this commit; later commits reordered the bench list and added
+the trim_residue and wake figures to the pending list). The table that CI prints is the full
+record, every corner.
 
 | row (limit) | figure | corner | source | run |
 |---|---|---|---|---|
-| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 25 UI, +3000 ppm | tt | schematic | sim acquire |
-| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 21 UI, -3000 ppm | tt | schematic | plain deck of the acquire bench, code 33 (scratch) |
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 25 UI (+3000 ppm); 0 errors, lock at 21 UI (-3000 ppm) | tt | schematic | CI |
+| acquire (0 errors, every corner) | 0 errors at tt and ss_hot (both offsets); 34 / 31 errors at ss_cold (-3000 / +3000 ppm, residual -20.1 / -22.1 %); 6 / 7 at ff_cold; 9 at ff_hot, +3000 ppm (sim) | all | schematic | CI, sim acquire |
 | power (1.2 mW) | 0.372 mW locked on data, +3000 ppm | tt | schematic | sim acquire |
-| residual frequency error at 160 UI | -0.76 % | tt, +3000 ppm | schematic | sim acquire |
-| trim_residue (+-1.5 %) | +0.07 % (code 33) | tt | schematic | sim trim, first cut |
-| trim_drift (+-5 %) | -5.70 %, not met | tt, 1.98 V, 85 C | schematic | sim trim, first cut |
-| sleep (5 uA at 85 C) | 0.48 uA worst of five ring phases | ff_hot | schematic | sim sleep |
-| stability (60 deg) | 67.5 deg (tt), 67.8 deg (ss_hot) | tt, ss_hot | schematic | sim stability |
+| residual frequency error at 160 UI | -0.76 % (+3000 ppm), -0.33 % (-3000 ppm) | tt | schematic | CI |
+| trim_residue (+-1.5 %) | +0.07 % (tt, code 33); -0.77 % (ff_hot, code 8); -1.78 % (ss_hot, code 63, end of range), not met | tt, ff_hot, ss_hot | schematic | CI |
+| trim_drift (+-5 %) | +0.67 to -10.9 % (tt); -0.13 to -2.9 % (ff_hot, three of four points); -0.98 to -20.3 % (ss_hot); not met | 1.62-1.98 V, -40 and 85 C | schematic | CI |
+| sleep (5 uA at 85 C) | 0.48 uA worst of five ring phases (ff_hot); 0.79 uA and 0.07 uA at the other two | ff_hot, tt, ss_hot | schematic | sim sleep, CI |
+| stability (60 deg) | 67.8 to 74.7 deg at the five corners | all | schematic | CI |
 | offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | schematic | sim offset |
 | offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | schematic | sim offset |
-| acquire, wake, trim and sleep at every corner | printed by CI | all | schematic | CI |
+| wake (0 errors 40-100 UI after enable) | not measured here: the CI run was still in its wake transients when this table was written; expected to miss, since the V-to-I starts in 170-230 ns (scratch runs of the VCO) | all | schematic | CI prints it |
 | model_lock, jitter rows, logic and flow rows | not built | | | |
 
 First-cut figures of the blocks (scratch runs, not benches): receiver gain 3.66 and bandwidth 370
