@@ -7,8 +7,9 @@
    100 us (the hold switch keeps vctrl on C_lf; vitaclock design review, R3 and R7), and en rises as a second
    burst begins: 40 bits of preamble, then 8b/10b data.
 Prints errors (retimed bits wrong, missing or extra, 40 to 100 UI after enable) and wake_ui (the
-first bit after enable from which every bit to 100 UI is right). Exits non-zero when a simulation
-fails.
+first bit after enable from which every bit to 100 UI is right). The transient runs at a 1 ns step
+cap, not the 0.2 ns of the other whole-macro benches (doc/notes/wake-step-cap.md): its figures are
+coarser, and an error here may be the simulator's. Exits non-zero when a simulation fails.
 """
 import os
 import sys
@@ -44,7 +45,8 @@ def main():
     lines += macro.digital_input("test", "dc 0")
     lines += macro.trim_sources(code)
     lines += [".ic v(xdut.xlf.ctop)=0", ".save rclk dout", ".end"]
-    macro.run_macro(sim, os.path.join(wd, "wake.sp"), lines, t_on + (len(second) + 2) * tb)
+    macro.run_macro(sim, os.path.join(wd, "wake.sp"), lines, t_on + (len(second) + 2) * tb,
+                    maxstep=macro.MAXSTEP_WAKE)
 
     rises, rx = macro.retimed_bits(sim, vdd, tb, after=t_on)
     errs, lat, lock = errors.judge(second, rises, rx, t_on, tb, WINDOW[0], WINDOW[1])

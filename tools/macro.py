@@ -31,6 +31,9 @@ CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
 # and then (doc/notes/step-cap-retiming.md).
 MAXSTEP = "100p"
 MAXSTEP_MACRO = "0.2n"
+# The wake bench's 113 us transient holds 100 us of power-down, where a 0.2 ns cap alone would take
+# 500,000 steps; it runs at a 1 ns cap (doc/notes/wake-step-cap.md).
+MAXSTEP_WAKE = "1n"
 
 
 def env(name, default=None):
@@ -208,13 +211,15 @@ def line_sources(leg):
                 line_n="pwl(%s)" % pattern.pwl_text([(t, -v) for t, v in leg]))
 
 
-def run_macro(sim, path, lines, t_stop):
-    """Write a whole-macro deck, load it in place of the last circuit, and run its transient."""
+def run_macro(sim, path, lines, t_stop, maxstep=None):
+    """Write a whole-macro deck, load it in place of the last circuit, and run its transient
+    (step cap MAXSTEP_MACRO unless another is given)."""
+    maxstep = maxstep or MAXSTEP_MACRO
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     sim.command("remcirc")
     sim.command("source %s" % path)
-    sim.command("tran %s %g 0 %s" % (MAXSTEP_MACRO, t_stop, MAXSTEP_MACRO))
+    sim.command("tran %s %g 0 %s" % (maxstep, t_stop, maxstep))
 
 
 def retimed_bits(sim, vdd, tb, after=0.0):
