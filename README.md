@@ -72,6 +72,14 @@ to 85 C.
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
 
+CI time on 8 cores: not yet measured in a finished run. The first whole run on a clean clone
+(commit b87ffa0) had finished acquire (10 runs), trim (12), sleep (3), offset (30) and stability
+(5) within about 45 minutes and was stopped at 61 minutes inside its five wake transients, which
+then ran at a 0.2 ns step cap through 100 us of power-down; the wake bench now runs at 1 ns
+(doc/notes/wake-step-cap.md). The specification's aim of 30 minutes is not met: a whole-macro
+transient costs about 3 to 4 minutes of one core for each microsecond simulated, and a trim search
+about 8 minutes.
+
 ## Integration
 
 - Pins as in the port table of the plan: rxp/rxn 200 mV pp differential around 1.2 V from 50 ohm

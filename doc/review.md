@@ -16,7 +16,7 @@ answers it and its state. "Run" names the command and the corner; figures are sc
 | R7 a held control voltage is trusted for any sleep | integration contract (README, Integration); the acquire bench starts from the field condition (C_lf at 0 V, rst_n, enable) | acquire bench | answered by the bench; the recorded sweep of wake against power-down time (t_ret) is open |
 | R8 the trim counter crosses clock domains unguarded | belongs to the trim logic, not built | logic bench with a non-ratio rclk | open (trim logic pending) |
 | R9 the offset budget had no room for its estimate | RX pair and samplers sized to the planned 4 mV sigma | offset rows, 30 samples at tt: data -7.98 to 8.22 mV, edge -8.61 to 8.75 mV (mean +- 3 sigma) | answered with 30 samples; the recorded 300-sample run is open |
-| R10 the searches set the CI time | search on the VCO alone in one ngspice process (libngspice), whole-macro transients at a 0.2 ns step cap | CI wall time, measured and reported with each landing | answered by measurement (README) |
+| R10 the searches set the CI time | search on the VCO alone in one ngspice process (libngspice), whole-macro transients at a 0.2 ns step cap | CI wall time, measured and reported with each landing | open: the first whole run was stopped at 61 minutes inside its wake transients (README); the aim of 30 minutes is not met |
 | minor: hold droop at the cap-low corner | hold switches sized for leakage (cells/lf.spice) | scratch droop run at ff_hot: 55-67 uV in 100 us (budget 9 mV) | answered in scratch; no committed bench |
 | minor: same-edge hold race | retimers on the opposite clock edge (cells/bbpd.spice) | acquire bench | answered by design |
 | mismatch and corner sweeps | | acquire, wake, trim at every corner; offset 30 samples | run in CI: acquisition met at tt and ss_hot, missed at ss_cold, ff_cold and ff_hot (README); open |
