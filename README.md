@@ -55,8 +55,8 @@ record, every corner.
 | power (1.2 mW) | 0.372 mW locked on data, +3000 ppm | tt | schematic | sim acquire |
 | residual frequency error at 160 UI | -0.76 % (+3000 ppm), -0.33 % (-3000 ppm) | tt | schematic | CI |
 | trim_residue (+-1.5 %) | +0.07 % (tt, code 33); -0.77 % (ff_hot, code 8); -1.78 % (ss_hot, code 63, end of range), not met | tt, ff_hot, ss_hot | schematic | CI |
-| trim_drift (+-5 %) | +0.67 to -10.9 % (tt); -0.13 to -2.9 % (ff_hot, three of four points); -0.98 to -20.3 % (ss_hot); not met | 1.62-1.98 V, -40 and 85 C | schematic | CI |
-| sleep (5 uA at 85 C) | 0.48 uA worst of five ring phases (ff_hot); 0.79 uA and 0.07 uA at the other two | ff_hot, tt, ss_hot | schematic | sim sleep, CI |
+| trim_drift (+-5 %) | +0.67 to -10.9 % (tt); -0.13 to -9.85 % (ff_hot); -0.98 to -20.3 % (ss_hot); not met | 1.62-1.98 V, -40 and 85 C | schematic | CI |
+| sleep (5 uA at 85 C) | worst of five ring phases: 0.79 uA (ss_hot), 0.48 uA (ff_hot), 0.07 uA (tt) | 85 C | schematic | CI |
 | stability (60 deg) | 67.8 to 74.7 deg at the five corners | all | schematic | CI |
 | offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | schematic | sim offset |
 | offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | schematic | sim offset |
