@@ -44,8 +44,8 @@ layout), from the benches in `benches/` through `signoff`. Each names its run.
 
 Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing; runs
 named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit b87ffa0 (the
-circuits and benches are those of this commit; later commits reordered the bench list and added
-the trim_residue and wake figures to the pending list). The table that CI prints is the full
+circuits are those of this commit; later commits reordered the bench list, moved the wake bench to
+a 1 ns step cap, and added the trim_residue and other figures to the pending list). The table that CI prints is the full
 record, every corner.
 
 | row (limit) | figure | corner | source | run |
