@@ -7,7 +7,7 @@
    100 us (the hold switch keeps vctrl on C_lf; vitaclock design review, R3 and R7), and en rises as a second
    burst begins: 40 bits of preamble, then 8b/10b data.
 Prints errors (retimed bits wrong, missing or extra, 40 to 100 UI after enable) and wake_ui (the
-first bit after enable from which every bit to 100 UI is right). The transient runs at a 1 ns step
+first bit after enable from which every bit to 100 UI is right). The transient runs at a 5 ns step
 cap, not the 0.2 ns of the other whole-macro benches (doc/notes/wake-step-cap.md): its figures are
 coarser, and an error here may be the simulator's. Exits non-zero when a simulation fails.
 """

@@ -32,8 +32,9 @@ CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
 MAXSTEP = "100p"
 MAXSTEP_MACRO = "0.2n"
 # The wake bench's 113 us transient holds 100 us of power-down, where a 0.2 ns cap alone would take
-# 500,000 steps; it runs at a 1 ns cap (doc/notes/wake-step-cap.md).
-MAXSTEP_WAKE = "1n"
+# 500,000 steps; it runs at a 5 ns cap, where the circuit's own edges set the step while it moves
+# (doc/notes/wake-step-cap.md).
+MAXSTEP_WAKE = "5n"
 
 
 def env(name, default=None):

@@ -45,7 +45,7 @@ layout), from the benches in `benches/` through `signoff`. Each names its run.
 Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing; runs
 named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit b87ffa0 (the
 circuits are those of this commit; later commits reordered the bench list, moved the wake bench to
-a 1 ns step cap, and added the trim_residue and other figures to the pending list). The table that CI prints is the full
+a 5 ns step cap, and added the trim_residue and other figures to the pending list). The table that CI prints is the full
 record, every corner.
 
 | row (limit) | figure | corner | source | run |
@@ -75,7 +75,7 @@ that list.
 CI time on 8 cores: not yet measured in a finished run. The first whole run on a clean clone
 (commit b87ffa0) had finished acquire (10 runs), trim (12), sleep (3), offset (30) and stability
 (5) within about 45 minutes and was stopped at 61 minutes inside its five wake transients, which
-then ran at a 0.2 ns step cap through 100 us of power-down; the wake bench now runs at 1 ns
+then ran at a 0.2 ns step cap through 100 us of power-down; the wake bench now runs at 5 ns
 (doc/notes/wake-step-cap.md). The specification's aim of 30 minutes is not met: a whole-macro
 transient costs about 3 to 4 minutes of one core for each microsecond simulated, and a trim search
 about 8 minutes.

@@ -5,8 +5,10 @@ Seen: in the first whole CI run (clean clone), each wake run was still in its tr
 113 us still to go; the run as a whole was heading past CI's two hours.
 Cause: the whole-macro step cap of 0.2 ns (doc/notes/step-cap-retiming.md) holds in the 100 us of
 power-down too, where nothing moves: 500,000 steps of the whole netlist.
-Fix: the wake bench runs at a 1 ns cap. Its figures are coarser than the other whole-macro
-benches' (at 0.3 ns the retiming flops already dropped an occasional bit), so an error that the
+Fix: the wake bench runs at a 5 ns cap, so that the circuit's own edges (the ring's, about one
+in every nanosecond) set the step while it runs and the power-down takes large steps. A first try
+at 1 ns ran at about 0.4 us of simulated time a minute on an idle machine, too slow for CI. Its
+figures are coarser than the other whole-macro benches' (at 0.3 ns the retiming flops already dropped an occasional bit), so an error that the
 wake bench counts may be the simulator's; a wake bench in three transients (lock and idle, power-
 down, wake), handing the state on, would keep 0.2 ns where the circuit moves. It is listed as
 pending (wake_state_handoff).
