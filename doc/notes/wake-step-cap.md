@@ -7,7 +7,8 @@ Cause: the whole-macro step cap of 0.2 ns (doc/notes/step-cap-retiming.md) holds
 power-down too, where nothing moves: 500,000 steps of the whole netlist.
 Fix: the wake bench runs at a 5 ns cap, so that the circuit's own edges (the ring's, about one
 in every nanosecond) set the step while it runs and the power-down takes large steps. A first try
-at 1 ns ran at about 0.4 us of simulated time a minute on an idle machine, too slow for CI. Its
+at 1 ns ran its moving part at about 0.4 us of simulated time a minute on an otherwise idle
+machine, and would have added 100,000 steps for the power-down. Its
 figures are coarser than the other whole-macro benches' (at 0.3 ns the retiming flops already dropped an occasional bit), so an error that the
 wake bench counts may be the simulator's; a wake bench in three transients (lock and idle, power-
 down, wake), handing the state on, would keep 0.2 ns where the circuit moves. It is listed as
