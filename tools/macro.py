@@ -11,7 +11,17 @@ VCO alone in one ngspice process (vitaclock design review, R10): vctrl forced to
 forces it, clock rising edges counted over 2.56 us (256 at 100 MHz), six binary-search steps keep
 the highest code whose count is at most 256, and a seventh window at code+1 keeps the nearer of the
 two codes (vitaclock design review, R1). A zero count is a failure.
+
+The search runs at 1.8 V and 27 C on the run's process alone, so every run of one process (the
+benches at each supply, temperature and rate) makes the same simulation. Its result is kept in
+build/trim_search/ under a key made from the search deck's text, every file that it includes from
+the run folder or the project, and the code of this module and of the edge counter: a run whose key
+is there reads the result instead of simulating again, and says so in its log; the first run of a
+key simulates while the others of that key wait for it. A search that fails stores nothing.
 """
+import fcntl
+import hashlib
+import json
 import os
 
 import numpy
@@ -69,17 +79,17 @@ def bench_kit_cells():
     return path
 
 
-def header_lines(vdd=None, temp=None):
-    """Include lines: the run's corner header, then an own .temp and supply where given."""
-    out = [".include %s" % env("SIGNOFF_HEADER")]
+def header_lines(vdd=None, temp=None, header=None):
+    """Include lines: the run's corner header (or `header` in its place), then an own .temp and
+    supply where given."""
+    out = [".include %s" % (header or env("SIGNOFF_HEADER"))]
     if temp is not None:
         out.append(".temp %g" % temp)
     if vdd is not None:
         out.append(".param vdd=%g" % vdd)
     out.append(".include %s" % env("SIGNOFF_NETLIST"))
     out.append(".include %s" % bench_kit_cells())
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    out.append(".include %s" % os.path.join(root, "cells", "vitaclock.spice"))
+    out.append(".include %s" % os.path.join(ROOT, "cells", "vitaclock.spice"))
     return out
 
 
@@ -116,7 +126,30 @@ def macro_lines(line_p="dc 0", line_n="dc 0"):
     ]
 
 
-def vco_alone_deck(path, vdd, temp, code=32):
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SEARCH_STORE = os.path.join(ROOT, "build", "trim_search")
+
+
+def process_header(path):
+    """The run's corner header less what the search sets itself (its title, .temp, the supply and
+    the bench's sweep parameters): the models, process, resistor and capacitor corners, options and
+    seed. Written to `path`; the same text for every run of one process."""
+    swept = {"vdd"} | {k[len("SIGNOFF_"):].lower() for k in os.environ if k.startswith("SIGNOFF_")}
+    keep = []
+    for line in open(env("SIGNOFF_HEADER")).read().splitlines():
+        low = line.strip().lower()
+        if not low or low.startswith("*") or low.startswith(".temp"):
+            continue
+        if low.startswith(".param") and low[len(".param"):].split("=")[0].strip() in swept:
+            continue
+        keep.append(line)
+    with open(path, "w") as f:
+        f.write("* the run's corner header less its title, temperature, supply and sweep parameters\n")
+        f.write("\n".join(keep) + "\n")
+    return path
+
+
+def vco_alone_deck(path, vdd, temp, code=32, header=None):
     """The trim search's circuit: the VCO alone at mid-range, as test mode runs it.
 
     bias, lf and vco as in the macro, with the charge pump (off, as in test mode) on icp_ref; the
@@ -132,7 +165,7 @@ def vco_alone_deck(path, vdd, temp, code=32):
         "xbuf_lo lo_src 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
     ]
     lines = ["* vitaclock trim search: the VCO alone at mid-range (test mode)"]
-    lines += header_lines(vdd=vdd, temp=temp)
+    lines += header_lines(vdd=vdd, temp=temp, header=header)
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
@@ -195,14 +228,53 @@ def search(sim, log=print, vdd=1.8):
     return code, n, f
 
 
+def search_key(deck):
+    """The search's key: the deck's text with each included file's path replaced by its content,
+    and the code of this module and of the edge counter."""
+    h = hashlib.sha256()
+    for line in open(deck).read().splitlines():
+        if line.lower().startswith(".include "):
+            inc = line.split(None, 1)[1].strip()
+            h.update(b".include\n")
+            h.update(open(inc, "rb").read())
+        else:
+            h.update(line.encode() + b"\n")
+    here = os.path.dirname(os.path.abspath(__file__))
+    for name in ("macro.py", "edges.py"):
+        h.update(open(os.path.join(here, name), "rb").read())
+    return h.hexdigest()
+
+
 def searched_session(wd, log=print):
-    """A new ngspice session in the run folder, and the trim code searched at 1.8 V and 27 C."""
+    """A new ngspice session in the run folder, and the trim code searched at 1.8 V and 27 C on the
+    run's process: simulated here, or read from the store when a run of the same key made it."""
     sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
     deck = os.path.join(wd, "trim_search.sp")
-    vco_alone_deck(deck, vdd=1.8, temp=27)
-    sim.command("source %s" % deck)
-    code, n, f = search(sim, log=log)
-    log("search: code %d, %d edges in the gate, %.4f MHz" % (code, n, f / 1e6))
+    vco_alone_deck(deck, vdd=1.8, temp=27, header=process_header(os.path.join(wd, "process.spice")))
+    key = search_key(deck)
+    os.makedirs(SEARCH_STORE, exist_ok=True)
+    stored = os.path.join(SEARCH_STORE, key + ".json")
+    with open(os.path.join(SEARCH_STORE, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(stored):
+            r = json.load(open(stored))
+            for line in r["log"]:
+                log(line)
+            log("search: read from build/trim_search (key %s), simulated in %s" % (key[:16], r["run"]))
+            sim.command("source %s" % deck)
+            return sim, r["code"], r["freq_hz"]
+        lines = []
+
+        def keep(line):
+            lines.append(line)
+            log(line)
+        sim.command("source %s" % deck)
+        code, n, f = search(sim, log=keep)
+        keep("search: code %d, %d edges in the gate, %.4f MHz" % (code, n, f / 1e6))
+        tmp = stored + ".part"
+        with open(tmp, "w") as fh:
+            json.dump({"code": code, "count": n, "freq_hz": f, "log": lines, "run": wd}, fh)
+        os.replace(tmp, stored)
     return sim, code, f
 
 
