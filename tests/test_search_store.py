@@ -15,11 +15,11 @@ HEADER = """* tt temp=%(temp)s vdd=%(vdd)s
 """
 
 
-def run_folder(tmp_path, name, temp, vdd, ppm, models):
+def run_folder(tmp_path, name, temp, vdd, ppm, models, bench="trim"):
     d = tmp_path / name
     d.mkdir()
     (d / "header.spice").write_text(HEADER % dict(temp=temp, vdd=vdd, ppm=ppm, models=models))
-    (d / "cells.spice").write_text("* cells\n.subckt lf a b\n.ends\n")
+    (d / "cells.spice").write_text("* The cells of bench %s\n.subckt lf a b\n.ends\n" % bench)
     return d
 
 
@@ -45,7 +45,7 @@ def models(tmp_path):
 
 def test_same_process_other_supply_temperature_rate(tmp_path, monkeypatch, models):
     a = run_folder(tmp_path, "a", -40, 1.62, 3000, models[0])
-    b = run_folder(tmp_path, "b", 85, 1.98, -3000, models[0])
+    b = run_folder(tmp_path, "b", 85, 1.98, -3000, models[0], bench="wake")
     ka, ha = key_of(monkeypatch, a)
     kb, hb = key_of(monkeypatch, b)
     assert ka == kb

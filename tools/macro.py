@@ -229,14 +229,17 @@ def search(sim, log=print, vdd=1.8):
 
 
 def search_key(deck):
-    """The search's key: the deck's text with each included file's path replaced by its content,
-    and the code of this module and of the edge counter."""
+    """The search's key: the deck's text with each included file's path replaced by its content
+    less its comment lines (signoff heads each run's netlist with the bench's name), and the code of
+    this module and of the edge counter."""
     h = hashlib.sha256()
     for line in open(deck).read().splitlines():
         if line.lower().startswith(".include "):
             inc = line.split(None, 1)[1].strip()
             h.update(b".include\n")
-            h.update(open(inc, "rb").read())
+            for ln in open(inc).read().splitlines():
+                if not ln.lstrip().startswith("*"):
+                    h.update(ln.encode() + b"\n")
         else:
             h.update(line.encode() + b"\n")
     here = os.path.dirname(os.path.abspath(__file__))
