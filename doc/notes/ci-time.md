@@ -1,0 +1,20 @@
+# CI time: the second whole run did not finish in two hours
+
+Seen: the CI run of the submission after commit 860a1e5 (clean clone, 8 cores) did not finish
+within CI's 7,200 s; it printed no verdict.
+Cause: about 560 minutes of one core in all. Each of the 27 command-bench runs (acquire 10, trim 12,
+wake 5) ran its own trim search, about 8 minutes each (seven 2.6 us windows of the VCO alone at a
+100 ps step cap), though the search runs at 1.8 V and 27 C and so depends on the process alone:
+ss_cold and ss_hot, and every supply, temperature and rate of one corner, made the same simulation.
+The five wake transients each hold about 13 us of a running ring (first burst, 10 us of enabled
+idle) at 2.5 to 3 minutes of one core a simulated microsecond, and started behind the searches.
+Fix:
+- The search's result is kept in build/trim_search/ under a key made from the search deck, the
+  content of every file it includes (comment lines left out) and the search code (tools/macro.py);
+  the first run of a key simulates, the others wait for it and read the result, and their logs say
+  so. Three searches a CI run in place of 27.
+- Every simulation uses ngspice's KLU solver ([spice] options): a 0.6 us whole-macro transient at
+  tt took 59 s with KLU and 86 s with the default solver, run side by side; one VCO-alone count
+  window 60 s in place of 70 s. At tt the searched code (33), the trim figures (residue +0.069 %,
+  drift -10.939 % at 1.62 V, -40 C) and the acquisition (0 errors at both rates) came out as before
+  (sim trim and sim acquire, commit 103ba09).
