@@ -72,3 +72,9 @@ def test_missing_include_fails(tmp_path, monkeypatch, models):
     os.remove(str(a / "cells.spice"))
     with pytest.raises(OSError):
         macro.search_key(str(a / "trim_search.sp"))
+
+
+def test_ic_lines_leave_out_source_nodes():
+    deck = ["* t", "vdd vdd 0 {vdd}", "ven en_src 0 dc 0", "xbuf_en en_src 0 0 vb vb en buf", "r1 a b 1k"]
+    state = {"en": 0.0, "en_src": 0.0, "vdd": 1.8, "xdut.a_1_2#": 0.25}
+    assert macro.ic_lines(state, deck) == [".ic v(en)=0", ".ic v(xdut.a_1_2#)=0.25"]

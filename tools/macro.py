@@ -41,10 +41,10 @@ CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
 # and then (doc/notes/step-cap-retiming.md).
 MAXSTEP = "100p"
 MAXSTEP_MACRO = "0.2n"
-# The wake bench's 113 us transient holds 100 us of power-down, where a 0.2 ns cap alone would take
-# 500,000 steps; it runs at a 5 ns cap, where the circuit's own edges set the step while it moves
-# (doc/notes/wake-step-cap.md).
-MAXSTEP_WAKE = "5n"
+# The wake bench's 100 us of power-down, where nothing but the held control voltage moves, runs as a
+# transient of its own at a 20 ns cap; where the circuit moves, the wake bench keeps 0.2 ns
+# (doc/notes/wake-step-cap.md: at a 5 ns cap the ring ran at 74 MHz at tt).
+MAXSTEP_SLEEP = "20n"
 
 
 def env(name, default=None):
@@ -287,15 +287,43 @@ def line_sources(leg):
                 line_n="pwl(%s)" % pattern.pwl_text([(t, -v) for t, v in leg]))
 
 
-def run_macro(sim, path, lines, t_stop, maxstep=None):
+def run_macro(sim, path, lines, t_stop, maxstep=None, t_keep=0.0):
     """Write a whole-macro deck, load it in place of the last circuit, and run its transient
-    (step cap MAXSTEP_MACRO unless another is given)."""
+    (step cap MAXSTEP_MACRO unless another is given; results kept from t_keep on)."""
     maxstep = maxstep or MAXSTEP_MACRO
     with open(path, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     sim.command("remcirc")
     sim.command("source %s" % path)
-    sim.command("tran %s %g 0 %s" % (maxstep, t_stop, maxstep))
+    sim.command("tran %s %g %g %s" % (maxstep, t_stop, t_keep, maxstep))
+
+
+def node_state(sim):
+    """The last value of every circuit node of the current plot (run with `.save all`), for the
+    next transient's .ic lines: branch currents and the models' internal body nodes (m.*#body,
+    #dbody, #sbody), which the operating point under the .ic sets again, are left out."""
+    state = {}
+    for name in sim.vector_names():
+        low = name.lower()
+        if low == "time" or "#branch" in low or low.startswith("m.") or low.startswith("i(") \
+                or low.endswith(("#body", "#dbody", "#sbody")):
+            continue
+        v = sim.vector(name)
+        state[name] = float(v[-1])
+    if not state:
+        raise ngshared.SimError("no node voltages to hand on")
+    return state
+
+
+def ic_lines(state, deck_lines):
+    """.ic lines for the handed-on node voltages, less the nodes of the deck's own voltage sources
+    (their values are set; ngspice's KLU solver can't hold such a node by .ic and stops)."""
+    driven = set()
+    for line in deck_lines:
+        tok = line.split()
+        if tok and tok[0][0] in "vV":
+            driven.update(t.lower() for t in tok[1:3])
+    return [".ic v(%s)=%.9g" % (n, v) for n, v in sorted(state.items()) if n.lower() not in driven]
 
 
 def retimed_bits(sim, vdd, tb, after=0.0):

@@ -104,5 +104,21 @@ class Session:
             raise SimError("vector '%s' is empty or complex" % name)
         return np.ctypeslib.as_array(info.v_realdata, shape=(info.v_length,)).copy()
 
+    def vector_names(self):
+        """The names of the vectors of the current plot."""
+        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        self.lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        plot = self.lib.ngSpice_CurPlot()
+        arr = self.lib.ngSpice_AllVecs(plot)
+        names = []
+        i = 0
+        while arr and arr[i]:
+            names.append(arr[i].decode())
+            i += 1
+        if not names:
+            raise SimError("the current plot holds no vectors")
+        return names
+
     def close(self):
         self.log.close()

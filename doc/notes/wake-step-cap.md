@@ -1,15 +1,22 @@
-# Wake bench: the power-down alone would take most of CI's time
+# Wake bench: step cap and power-down
 
-Seen: in the first whole CI run (clean clone, 8 cores busy), the wake runs started 36 to 40 minutes
-in; 25 minutes later the tt run's transient had reached 3.5 us of its 113 us, at under 0.3 us of
-simulated time a minute; the run as a whole was heading past CI's two hours.
-Cause: the whole-macro step cap of 0.2 ns (doc/notes/step-cap-retiming.md) holds in the 100 us of
-power-down too, where nothing moves: 500,000 steps of the whole netlist.
-Fix: the wake bench runs at a 5 ns cap, so that the circuit's own edges (the ring's, about one
-in every nanosecond) set the step while it runs and the power-down takes large steps. A first try
-at 1 ns ran its moving part at about 0.4 us of simulated time a minute on an otherwise idle
-machine, and would have added 100,000 steps for the power-down. Its figures are coarser than the other
-whole-macro benches' (at 0.3 ns the retiming flops already dropped an occasional bit), so an error
-that the wake bench counts may be the simulator's; a wake bench in three transients (lock and idle, power-
-down, wake), handing the state on, would keep 0.2 ns where the circuit moves. It is listed as
-pending (wake_state_handoff).
+Seen (first whole CI run, commit b87ffa0): at the 0.2 ns step cap of the other whole-macro benches,
+the wake runs' 113 us transient was heading past CI's two hours; the tt run had reached 3.5 us after
+25 minutes. A 2 us power-down at 0.2 ns took 142 s of one core (11,100 steps at three Newton
+iterations, scratch run at tt and ff_cold, commit c68c7d6): the 100 us of power-down alone would
+take two hours.
+
+First fix, wrong: one transient at a 5 ns cap (commit ddc6624), on the reasoning that the ring's
+edges would set the step while it runs. Seen in the second CI run (commit c68c7d6): every corner
+counted 28 to 30 errors of 60 with no error-free run of bits before 98 UI, and the ff_cold run had
+simulated 4 us after 26 minutes (8.1 Newton iterations a step, 2.7 times tt's steps) and would have
+run past the CI limit alone. A scratch run of the same deck at tt showed why the errors: at a 5 ns
+cap the simulated ring ran at 73.5 MHz (74 rising edges in 1 us), far outside the loop's 7 % pull-in,
+so those figures were the simulator's, not the circuit's.
+
+Fix: three transients hand the state on (benches/wake.py): the first burst and the enabled idle at
+0.2 ns to 0.1 us after en falls; the power-down at a 20 ns cap, where only the held control voltage
+moves, to 0.1 us before en rises; the wake at 0.2 ns. Each starts from the node voltages that the
+last one ended on (.ic on every circuit node; the models' internal body nodes are set again by the
+operating point under those .ic). Each hand-over lies 0.1 us away from an edge of en, where the
+circuit is settled.
