@@ -24,8 +24,14 @@ measured in a scratch run at ff_hot (about 12 pA into C_lf with the switches off
 plan's 1.5 nA budget, but the leakage through the pump's off switches while enabled and the
 noise-driven walk are not simulated, so the 10 us limit stays as the case suggests.
 
-State: contract written; the bench that shows a re-preset after a long idle is not built
-(pending row review2_idle_represet).
+Since then the wake bench, now at the 0.2 ns step cap where the circuit moves, has shown a walk
+within its 10 us of idle even with noiseless devices: the voltage on C_lf went from about 0.80 V at
+lock to 1.00 V at tt, and to 0.93-0.94 V at the ff corners, so the detector pumps on the idle line
+(CI, commit c3ca3aa; doc/notes/idle-line-walk.md, cause not yet established). The contract's 10 us
+does not cover that walk.
+
+State: still open. Contract written; the walk in 10 us is listed with the wake row; the bench that
+shows a re-preset after a long idle is not built (pending row review2_idle_represet).
 
 2. Wake can stall past 40 bits when the data sampler starts on the preamble's edges
 -------------------------------------------------------------------------------------

@@ -5,7 +5,7 @@ microcontroller's wired serial port. It takes 8b/10b-coded NRZ bursts that open 
 preamble, and returns a recovered 100 MHz clock and the retimed data. It runs from 1.62 to 1.98 V
 over -40 to 85 C, with no reference clock in mission mode: a ring oscillator trimmed once in
 production at 1.8 V and 27 C. The loop is an Alexander bang-bang phase detector in a type-2
-charge-pump loop whose proportional step (7 %) and integral slew (0.05 % a bit) are ratios of like
+charge-pump loop whose proportional step (7 %) and integral slew (0.1 % a bit) are ratios of like
 components, so they hold over process, supply and temperature.
 
 This is the first cut of the whole circuit in transistors (schematic level, hand-written SPICE);
@@ -29,8 +29,8 @@ no block is drawn yet.
 | sampler | cells/sampler.spice | StrongARM with SR latch, used twice (data on clk rising, edge on clk falling) |
 | bbpd | cells/bbpd.spice | transition-gated Alexander detector, retimers, pump flops, rclk and dout (kit cells) |
 | cp | cells/cp.spice | switched up/down currents mirrored 1:1 from icp_ref, dummy branch held by a follower |
-| lf | cells/lf.spice | R_lf 63 kOhm, C_lf 22 pF MIM, hold and preset switches, TC-compensated vmid divider |
-| vco | cells/vco.spice | OTA V-to-I (I_vi = vctrl/R_vi), 6-bit trim DAC, clamped five-stage starved ring, clock buffers, icp_ref = I_vi/20 |
+| lf | cells/lf.spice | R_lf 31.5 kOhm, C_lf 22 pF MIM, hold and preset switches, TC-compensated vmid divider |
+| vco | cells/vco.spice | OTA V-to-I (I_vi = vctrl/R_vi), 6-bit trim DAC, clamped five-stage starved ring, clock buffers, icp_ref = I_vi/10 |
 | ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter and warm flop (kit cells) |
 | vitaclock | cells/vitaclock.spice | the top subcircuit, included by the benches |
 
@@ -42,25 +42,23 @@ and the production trim procedure are not built yet; `signoff/pending` lists the
 All figures are schematic (transistor netlists with junction areas and estimated wire loads, no
 layout), from the benches in `benches/` through `signoff`. Each names its run.
 
-Runs named `sim` are `signoff sim signoff/vitaclock.toml BENCH --corner C` while designing; runs
-named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit b87ffa0 (the
-circuits are those of this commit; later commits reordered the bench list, moved the wake bench to
-a 5 ns step cap, and added the trim_residue and other figures to the pending list). The table that CI prints is the full
-record, every corner.
+Runs named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit c3ca3aa (8
+cores, empty HOME; later commits changed only documents, the pending list's reasons and a comment
+of the configuration). The table that CI prints is the full record, every corner.
 
 | row (limit) | figure | corner | source | run |
 |---|---|---|---|---|
-| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 25 UI (+3000 ppm); 0 errors, lock at 21 UI (-3000 ppm) | tt | schematic | CI |
-| acquire (0 errors, every corner) | 0 errors at tt and ss_hot (both offsets); 34 / 31 errors at ss_cold (-3000 / +3000 ppm, residual -20.1 / -22.1 %); 6 / 7 at ff_cold; 9 at ff_hot, +3000 ppm (sim) | all | schematic | CI, sim acquire |
-| power (1.2 mW) | 0.372 mW locked on data, +3000 ppm | tt | schematic | sim acquire |
-| residual frequency error at 160 UI | -0.76 % (+3000 ppm), -0.33 % (-3000 ppm) | tt | schematic | CI |
-| trim_residue (+-1.5 %) | +0.07 % (tt, code 33); -0.77 % (ff_hot, code 8); -1.78 % (ss_hot, code 63, end of range), not met | tt, ff_hot, ss_hot | schematic | CI |
-| trim_drift (+-5 %) | +0.67 to -10.9 % (tt); -0.13 to -9.85 % (ff_hot); -0.98 to -20.3 % (ss_hot); not met | 1.62-1.98 V, -40 and 85 C | schematic | CI |
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 23 UI (+3000 ppm); 0 errors, lock at 21 UI (-3000 ppm) | tt | schematic | CI |
+| acquire (0 errors, every corner) | 0 errors at tt and ss_hot (both offsets); 34 / 31 errors at ss_cold (-3000 / +3000 ppm, residual -20.9 / -21.5 %); 5 / 7 at ff_cold; 17 / 15 at ff_hot (residual -7.7 / -4.4 %); not met | all | schematic | CI |
+| power (1.2 mW) | 0.372 mW locked on data, +3000 ppm | tt | schematic | CI |
+| residual frequency error at 160 UI | +0.24 % (+3000 ppm), -0.42 % (-3000 ppm) | tt | schematic | CI |
+| trim_residue (+-1.5 %) | +0.07 % (tt, code 33); -0.78 % (ff_hot, code 8); -1.78 % (ss_hot, code 63, end of range), not met | tt, ff_hot, ss_hot | schematic | CI |
+| trim_drift (+-5 %) | +0.73 to -10.9 % (tt); -0.13 to -9.86 % (ff_hot); -0.98 to -20.3 % (ss_hot); not met | 1.62-1.98 V, -40 and 85 C | schematic | CI |
 | sleep (5 uA at 85 C) | worst of five ring phases: 0.79 uA (ss_hot), 0.48 uA (ff_hot), 0.07 uA (tt) | 85 C | schematic | CI |
 | stability (60 deg) | 67.8 to 74.7 deg at the five corners | all | schematic | CI |
-| offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | schematic | sim offset |
-| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | schematic | sim offset |
-| wake (0 errors 40-100 UI after enable) | not measured here: the CI run was still in its wake transients when this table was written; expected to miss, since the V-to-I starts in 170-230 ns (scratch runs of the VCO) | all | schematic | CI prints it |
+| offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | schematic | CI |
+| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | schematic | CI |
+| wake (0 errors 40-100 UI after enable) | 0 errors, wake at 21 UI at ss_hot; 26 errors at tt and ss_cold, 17 at ff_cold, 16 at ff_hot; not met: the control voltage walks during the 10 us enabled idle (0.80 to 1.00 V at tt; doc/notes/idle-line-walk.md) | all | schematic | CI |
 | model_lock, jitter rows, logic and flow rows | not built | | | |
 
 First-cut figures of the blocks (scratch runs, not benches): receiver gain 3.66 and bandwidth 370
@@ -72,13 +70,11 @@ to 85 C.
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
 
-CI time on 8 cores: not yet measured in a finished run. The first whole run on a clean clone
-(commit b87ffa0) had finished acquire (10 runs), trim (12), sleep (3), offset (30) and stability
-(5) within about 45 minutes and was stopped at 61 minutes inside its five wake transients, which
-then ran at a 0.2 ns step cap through 100 us of power-down; the wake bench now runs at 5 ns
-(doc/notes/wake-step-cap.md). The specification's aim of 30 minutes is not met: a whole-macro
-transient costs about 3 to 4 minutes of one core for each microsecond simulated, and a trim search
-about 8 minutes.
+CI time on 8 cores: 3,633 s for the run of commit c3ca3aa on a clean clone (SIGNOFF OPEN); the
+30-minute aim is not met. The trim search runs once for each process and the other runs of that
+process read its result from build/trim_search (tools/macro.py); the five wake runs, each about 12 us
+of the whole macro at a 0.2 ns step cap, take the last 45 minutes (doc/notes/ci-time.md). On a
+machine of 2 cores the run would not finish within CI's two hours.
 
 ## Integration
 

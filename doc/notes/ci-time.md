@@ -18,3 +18,11 @@ Fix:
   window 60 s in place of 70 s. At tt the searched code (33), the trim figures (residue +0.069 %,
   drift -10.939 % at 1.62 V, -40 C) and the acquisition (0 errors at both rates) came out as before
   (sim trim and sim acquire, commit 103ba09).
+- The wake bench at a 5 ns cap made wrong figures and its ff_cold run alone would have run past
+  the limit (doc/notes/wake-step-cap.md); it now runs in three transients handing the state on.
+Result: the local .ci/run of commit c3ca3aa on a clean clone (8 cores, empty HOME) finished in
+3,633 s with SIGNOFF OPEN: the acquire runs first (about 16 minutes), then trim, offset, sleep and
+stability, and the five wake runs from 16 to 60 minutes; the ff_cold wake run was the last to end.
+The 30-minute aim is not met. The command benches' runs spanned 281 minutes in all (their spans hold
+the waits for a search, so the work is somewhat less); on a machine of 2 cores the same work would
+take over two hours, past CI's limit.
