@@ -9,7 +9,8 @@
 Three transients hand the state on, each starting from the last one's node voltages (.ic): the
 burst and the idle to 0.1 us after en falls, at the 0.2 ns step cap of the other whole-macro
 benches; the power-down to 0.1 us before en rises, at a 20 ns cap, where only the held control
-voltage moves; the wake at 0.2 ns (doc/notes/wake-step-cap.md).
+voltage moves; the wake at 0.2 ns (doc/notes/wake-step-cap.md). A transient whose first values of
+C_lf and vctrl are more than 1 mV from the last one's end fails the bench.
 Prints errors (retimed bits wrong, missing or extra, 40 to 100 UI after enable), wake_ui (the first
 bit after enable from which every bit to 100 UI is right), held_v (the voltage on C_lf 0.1 us after
 en falls) and held_move_mv (its move over the power-down to 0.1 us before en rises).
@@ -26,9 +27,10 @@ T0 = 60e-9
 IDLE_S = 10e-6
 SLEEP_S = 100e-6
 MARGIN_S = 0.1e-6         # each hand-over this far from an edge of en
-KEEP_S = 1e-9             # the stretch of each hand-over transient that is kept
+KEEP_S = 1e-9             # the stretch of the first transient that is kept
 WINDOW = (40, 100)
 HELD = "xdut.xlf.ctop"      # C_lf's top plate
+HANDED = (HELD, "xdut.vctrl")  # checked at the start of each later transient against the last one's end
 
 
 def pins(en):
@@ -71,8 +73,8 @@ def main():
     lines += pins("dc 0")
     lines += macro.trim_sources(code)
     lines += macro.ic_lines(state, lines) + [".save all", ".end"]
-    macro.run_macro(sim, os.path.join(wd, "wake_2.sp"), lines, t2 - t1,
-                    maxstep=macro.MAXSTEP_SLEEP, t_keep=t2 - t1 - KEEP_S * 20)
+    macro.run_macro(sim, os.path.join(wd, "wake_2.sp"), lines, t2 - t1, maxstep=macro.MAXSTEP_SLEEP)
+    macro.handed_on(sim, state, HANDED)
     state2 = macro.node_state(sim)
 
     # 3: the wake, en rising as the second burst begins (MARGIN_S into this transient)
@@ -81,8 +83,9 @@ def main():
     lines += macro.macro_lines(**macro.line_sources(pattern.pwl(second, MARGIN_S, tb, 0.05)))
     lines += pins("pwl(0 0 %g 0 %g {vdd})" % (MARGIN_S, MARGIN_S + 0.1e-9))
     lines += macro.trim_sources(code)
-    lines += macro.ic_lines(state2, lines) + [".save rclk dout", ".end"]
+    lines += macro.ic_lines(state2, lines) + [".save rclk dout %s" % " ".join(HANDED), ".end"]
     macro.run_macro(sim, os.path.join(wd, "wake_3.sp"), lines, MARGIN_S + (len(second) + 2) * tb)
+    macro.handed_on(sim, state2, HANDED)
 
     rises, rx = macro.retimed_bits(sim, vdd, tb, after=MARGIN_S)
     errs, lat, lock = errors.judge(second, rises, rx, MARGIN_S, tb, WINDOW[0], WINDOW[1])

@@ -78,3 +78,22 @@ def test_ic_lines_leave_out_source_nodes():
     deck = ["* t", "vdd vdd 0 {vdd}", "ven en_src 0 dc 0", "xbuf_en en_src 0 0 vb vb en buf", "r1 a b 1k"]
     state = {"en": 0.0, "en_src": 0.0, "vdd": 1.8, "xdut.a_1_2#": 0.25}
     assert macro.ic_lines(state, deck) == [".ic v(en)=0", ".ic v(xdut.a_1_2#)=0.25"]
+
+
+class _FakeSim:
+    def __init__(self, vectors):
+        self.vectors = vectors
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def test_handed_on_passes_and_fails():
+    state = {"a": 0.80, "b": 1.20}
+    macro.handed_on(_FakeSim({"a": [0.8004, 0.9], "b": [1.2, 0.0]}), state, ["a", "b"])
+    # a start 2 mV off, either way, and a missing vector fail
+    for bad in (0.802, 0.798):
+        with pytest.raises(macro.ngshared.SimError):
+            macro.handed_on(_FakeSim({"a": [bad], "b": [1.2]}), state, ["a", "b"])
+    with pytest.raises(KeyError):
+        macro.handed_on(_FakeSim({"a": [0.8]}), state, ["a", "b"])

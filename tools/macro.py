@@ -15,7 +15,8 @@ two codes (vitaclock design review, R1). A zero count is a failure.
 The search runs at 1.8 V and 27 C on the run's process alone, so every run of one process (the
 benches at each supply, temperature and rate) makes the same simulation. Its result is kept in
 build/trim_search/ under a key made from the search deck's text, every file that it includes from
-the run folder or the project, and the code of this module and of the edge counter: a run whose key
+the run folder or the project, and the code of this module, the edge counter and the ngspice
+session: a run whose key
 is there reads the result instead of simulating again, and says so in its log; the first run of a
 key simulates while the others of that key wait for it. A search that fails stores nothing.
 """
@@ -231,7 +232,7 @@ def search(sim, log=print, vdd=1.8):
 def search_key(deck):
     """The search's key: the deck's text with each included file's path replaced by its content
     less its comment lines (signoff heads each run's netlist with the bench's name), and the code of
-    this module and of the edge counter."""
+    this module, the edge counter and the ngspice session."""
     h = hashlib.sha256()
     for line in open(deck).read().splitlines():
         if line.lower().startswith(".include "):
@@ -243,7 +244,7 @@ def search_key(deck):
         else:
             h.update(line.encode() + b"\n")
     here = os.path.dirname(os.path.abspath(__file__))
-    for name in ("macro.py", "edges.py"):
+    for name in ("macro.py", "edges.py", "ngshared.py"):
         h.update(open(os.path.join(here, name), "rb").read())
     return h.hexdigest()
 
@@ -264,6 +265,7 @@ def searched_session(wd, log=print):
             for line in r["log"]:
                 log(line)
             log("search: read from build/trim_search (key %s), simulated in %s" % (key[:16], r["run"]))
+            # loaded all the same, so that the bench's next deck replaces a circuit as after a search
             sim.command("source %s" % deck)
             return sim, r["code"], r["freq_hz"]
         lines = []
@@ -313,6 +315,16 @@ def node_state(sim):
     if not state:
         raise ngshared.SimError("no node voltages to hand on")
     return state
+
+
+def handed_on(sim, state, nodes, tol=1e-3):
+    """Check that a transient started from the handed-on state: each node's first value within
+    `tol` volts of the value that the last transient ended on. Raises SimError otherwise."""
+    for n in nodes:
+        v0 = float(sim.vector(n)[0])
+        if abs(v0 - state[n]) > tol:
+            raise ngshared.SimError("the state was not handed on at %s: %.4f V, not %.4f V"
+                                    % (n, v0, state[n]))
 
 
 def ic_lines(state, deck_lines):
