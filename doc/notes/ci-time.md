@@ -12,7 +12,9 @@ Fix:
 - The search's result is kept in build/trim_search/ under a key made from the search deck, the
   content of every file it includes (comment lines left out) and the search code (tools/macro.py);
   the first run of a key simulates, the others wait for it and read the result, and their logs say
-  so. Three searches a CI run in place of 27.
+  so. Three searches a CI run in place of 27. A first try keyed on the files as they stand missed
+  every time across benches: signoff heads each run's netlist with a comment naming the bench; the
+  key now leaves comment lines out.
 - Every simulation uses ngspice's KLU solver ([spice] options): a 0.6 us whole-macro transient at
   tt took 59 s with KLU and 86 s with the default solver, run side by side; one VCO-alone count
   window 60 s in place of 70 s. At tt the searched code (33), the trim figures (residue +0.069 %,

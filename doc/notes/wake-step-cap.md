@@ -20,3 +20,11 @@ moves, to 0.1 us before en rises; the wake at 0.2 ns. Each starts from the node 
 last one ended on (.ic on every circuit node; the models' internal body nodes are set again by the
 operating point under those .ic). Each hand-over lies 0.1 us away from an edge of en, where the
 circuit is settled.
+
+Met on the way: the first try of the hand-over stopped in the power-down's operating point ("Too
+many iterations without convergence"), after ngspice warned that its KLU solver cannot hold by .ic
+a node whose only element is a voltage source (the bench's source nodes, en_src and the like).
+Fix: the .ic lines leave out the nodes of the deck's own voltage sources, whose values the sources
+set (tools/macro.py, ic_lines). Since commit 514d328 the bench also fails when a later transient's
+first values of C_lf and vctrl are more than 1 mV from the last one's end, so a hand-over that did
+not take cannot pass as a wake.
