@@ -44,7 +44,9 @@ layout), from the benches in `benches/` through `signoff`. Each names its run.
 
 Runs named `CI` are the whole `signoff run` of `.ci/run` on a clean clone of commit c3ca3aa (8
 cores, empty HOME; later commits changed only documents, the pending list's reasons and a comment
-of the configuration). The table that CI prints is the full record, every corner.
+of the configuration). A second clean-clone run, of commit 514d328 (the wake bench's hand-over
+checks added), gave the same figures, SIGNOFF OPEN, in 4,269 s with a scratch run beside it. The
+table that CI prints is the full record, every corner.
 
 | row (limit) | figure | corner | source | run |
 |---|---|---|---|---|
