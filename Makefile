@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff clean
+.PHONY: all sim test unit signoff clean dac_mismatch cp_match cp_start
 
 all: test
 
@@ -20,6 +20,17 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+
+# Records of the trim DAC and the pump (mismatch with 30 fixed seeds, start at the five corners);
+# each result goes to doc/records/, met or not.
+dac_mismatch:
+	$(PYTHON) -m tools.records dac_mismatch
+
+cp_match:
+	$(PYTHON) -m tools.records cp_match
+
+cp_start:
+	$(PYTHON) -m tools.records cp_start
 
 clean:
 	rm -rf build

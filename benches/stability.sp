@@ -3,7 +3,7 @@ vitaclock stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pass + 
 * cell (vstb in series from R_vi's top to the OTA input, istb into that input): one .ac with the voltage
 * half at 1 V, one with the current half at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
 * Bias as in use: 10 uA sunk from iota (the bench's stand-in for the bias block, whose input is a bias
-* current), vco_on high, trim code 32, icp_ref into an NMOS diode as in the charge pump, clk/clkb loaded
+* current), vco_on high, trim code 31 (the mid code), icp_ref and icp_up into NMOS diodes, clk/clkb loaded
 * by 40 fF. The ring is held clamped (clamp=1), its defined power-up state: the V-to-I loop does not pass
 * through the ring, and a clamped ring has a well-defined operating point.
 * Prints pm_deg (worst phase margin of the four) and ugf_mhz (lowest unity-gain frequency).
@@ -14,27 +14,23 @@ vitaclock stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pass + 
 vsup vdd vss {vdd}
 vgnd vss 0 0
 vctrl vctrl vss {vc}
-* trim code 32 (trim5 high), vco_on high, clamp high: rails from the supply
-vt0 trim0 vss 0
-vt1 trim1 vss 0
-vt2 trim2 vss 0
-vt3 trim3 vss 0
-vt4 trim4 vss 0
-vt5 trim5 vss {vdd}
+* trim code 31 as ctrl decodes it (bin0, bin1, seg1 to seg7 high), vco_on high, clamp high
+vdac_on dac_on vss {vdd}
+vdac_off dac_off vss 0
 von vco_on vss {vdd}
 vonb vco_onb vss 0
 vcl clamp vss {vdd}
 vclb clampb vss 0
 iiota iota vss 10u
-xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupdiode icp_up icp_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cclk clk vss 40f
 cclkb clkb vss 40f
 
-* the charge pump's up source on pgate: 8 units of 0.5/1 into a diode load
-xcpup cpup pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9
-xcpupl cpup cpup vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_pgate pgate vss 4f
-xvco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref pgate clk clkb vco
+* both pump units are in the cell, on the pass gate beside the dac
+xvco vdd vss vctrl dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
++ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
++ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb vco
 + stb_v={sv} stb_i={si}
 
 .control

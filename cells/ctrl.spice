@@ -12,12 +12,17 @@
 *   preset, presetb out: C_lf tied to vmid (test, or the first 16 VCO cycles after enable with warm=0)
 *   clamp, clampb   out: ring nodes pulled to the rails; raised before vco_on falls, dropped after
 *                   vco_on rises, so the ring restarts from a defined state with a full edge
+*   trim0..trim5    in, CMOS: oscillator code, trim0 the LSB
+*   bin0, bin1      out: trim0 and trim1 to the VCO's binary DAC switches
+*   seg1..seg15     out: thermometer of trim[5:2] to the VCO's DAC segments, seg k = (trim[5:2] >= k)
 *
 * States (vitaclock architecture, section 3): OFF (en=0, test=0), FIRST (en=1, warm=0), RUN (en=1, warm=1),
 * TEST (test=1). Static in OFF: the only clock is the clamped VCO.
 * Budget: logic about 60 uA at 100 MHz with bbpd (vitaclock architecture, section 5).
 
 .subckt ctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb
++ trim0 trim1 trim2 trim3 trim4 trim5 bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11
++ seg12 seg13 seg14 seg15
 
 * Mode decode.
 xrun en test vss vss vdd vdd run sky130_fd_sc_hd__or2_1
@@ -62,6 +67,27 @@ xtc q3 q2 q1 q0 vss vss vdd vdd tc sky130_fd_sc_hd__and4_1
 * Preset: test, or FIRST before the count ends.
 xpre test first vss vss vdd vdd preset sky130_fd_sc_hd__or2_1
 xpri preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1
+
+* trim decode: lower two bits buffered, upper four to a thermometer
+xbin0 trim0 vss vss vdd vdd bin0 sky130_fd_sc_hd__buf_1
+xbin1 trim1 vss vss vdd vdd bin1 sky130_fd_sc_hd__buf_1
+xseg1 trim5 trim4 trim3 trim2 vss vss vdd vdd seg1 sky130_fd_sc_hd__or4_1
+xseg2 trim5 trim4 trim3 vss vss vdd vdd seg2 sky130_fd_sc_hd__or3_1
+xseg3 trim3 trim2 trim4 trim5 vss vss vdd vdd seg3 sky130_fd_sc_hd__a211o_1
+xseg4 trim5 trim4 vss vss vdd vdd seg4 sky130_fd_sc_hd__or2_1
+xseg5a trim3 trim2 trim4 vss vss vdd vdd seg5_low sky130_fd_sc_hd__o21a_1
+xseg5 seg5_low trim5 vss vss vdd vdd seg5 sky130_fd_sc_hd__or2_1
+xseg6 trim4 trim3 trim5 vss vss vdd vdd seg6 sky130_fd_sc_hd__a21o_1
+xseg7 trim4 trim3 trim2 trim5 vss vss vdd vdd seg7 sky130_fd_sc_hd__a31o_1
+xseg8 trim5 vss vss vdd vdd seg8 sky130_fd_sc_hd__buf_1
+xseg9 trim4 trim3 trim2 trim5 vss vss vdd vdd seg9 sky130_fd_sc_hd__o31a_1
+xseg10 trim4 trim3 trim5 vss vss vdd vdd seg10 sky130_fd_sc_hd__o21a_1
+xseg11a trim3 trim2 trim4 vss vss vdd vdd seg11_low sky130_fd_sc_hd__a21o_1
+xseg11 seg11_low trim5 vss vss vdd vdd seg11 sky130_fd_sc_hd__and2_1
+xseg12 trim5 trim4 vss vss vdd vdd seg12 sky130_fd_sc_hd__and2_1
+xseg13 trim3 trim2 trim4 trim5 vss vss vdd vdd seg13 sky130_fd_sc_hd__o211a_1
+xseg14 trim5 trim4 trim3 vss vss vdd vdd seg14 sky130_fd_sc_hd__and3_1
+xseg15 trim5 trim4 trim3 trim2 vss vss vdd vdd seg15 sky130_fd_sc_hd__and4_1
 
 * Estimated wire loads, until the block is drawn.
 cw_vco_on vco_on vss 10f $ 50 um of met1 to bias and VCO

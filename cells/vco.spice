@@ -1,9 +1,10 @@
 * vco: trimmed current-starved ring VCO of vitaclock.
 * V-to-I: a symmetric OTA (low-Vt PMOS pair) drives the gate of a PMOS pass device; a cascode (gate on the
 * quiet iota node) carries the pass current into R_vi (res_high_po, 45.4 kOhm), whose top is fed back, so
-* I_vi = vctrl/R_vi (17.6 uA at 0.80 V). The pass gate also drives PMOS mirror units (0.5/1 um, I_vi/160
-* each): the 6-bit trim DAC gives I_osc = I_vi*(68+code)/160 (11.0 uA at code 32; LSB 1.0 % there; range
-* -32..+31 %), and 16 units give icp_ref = I_vi/10. I_osc biases a five-stage current-starved ring (NMOS and
+* I_vi = vctrl/R_vi (17.6 uA at 0.80 V). The pass gate also drives PMOS fingers (0.5/2 um, I_vi/134
+* each): the 6-bit trim DAC gives I_osc = I_vi*(53+code)/134 (11.0 uA at the mid code 31; LSB 1/84 of it;
+* range -36.9..+38.1 %), upper four bits as 15 thermometer segments, and two stacked groups give icp_ref
+* and icp_up, I_vi/10 each. I_osc biases a five-stage current-starved ring (NMOS and
 * PMOS starve mirrors, 5.8 fF MIM on each node, about 2/3 of the node's capacitance): f ~ I_osc/(5*C*vdd),
 * so f is proportional to vctrl and, at vctrl = vmid (0.444*vdd), first-order free of supply.
 * clk/clkb are buffered from ring2.
@@ -11,7 +12,8 @@
 * Ports (in order):
 *   vdd, vss     supply, 1.62..1.98 V
 *   vctrl        in, analog: control voltage, gate load only; 0.80 V nominal, range 0.55..1.10 V
-*   trim0..trim5 in, 1.8 V CMOS: trim code, trim0 = LSB; a 1 adds its units to I_osc
+*   bin0, bin1   in, 1.8 V CMOS: trim bits 0 and 1 (1 and 2 fingers); a 1 adds its fingers to I_osc
+*   seg1..seg15  in, 1.8 V CMOS: thermometer of trim bits 2 to 5 from ctrl, 4 fingers a segment
 *   vco_on       in, CMOS: 1 = run; 0 = OTA, V-to-I, DAC and ring draw nothing, bias gates at the rails
 *   vco_onb      in, CMOS: complement of vco_on
 *   clamp        in, CMOS: 1 = ring0/2/4 to vss, ring1/3 to vdd (ring2 is the clock buffer input);
@@ -20,53 +22,80 @@
 *   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:4 to the
 *                OTA tail; also the cascode's gate bias)
 *   icp_ref      out, current: sources I_vi/10 (1.76 uA at vctrl 0.80 V) into the charge pump's NMOS diode
-*   pgate        out, bias: the pass gate (vdd-referred), on which the charge pump's up source copies the
-*                icp_ref device (16 units: I_vi/10); a gate load of 16 units plus 20 um of wire
-*   clk, clkb    out, CMOS: complementary clocks, 100 MHz at vctrl 0.80 V / code 32, each loaded by about 40 fF
+*   icp_up       out, current: sources I_vi/10 into the charge pump's up switch (rx_on gated there)
+*   clk, clkb    out, CMOS: complementary clocks, 100 MHz at vctrl 0.80 V / code 31, each loaded by about 40 fF
 * Parameters: stb_v, stb_i: Tian stability probe in the V-to-I loop (vstb in series from R_vi's top to the
 *   OTA feedback input, istb into that input); both zero in operation.
-* Budget (plan, tt): OTA/V-to-I 30 uA (here: tail 2.5 + mirrors 1.9 + I_vi 17.6), ring 40 uA, clocks 60 uA;
+* Budget (plan, tt): OTA/V-to-I 30 uA (here 35: tail 10 + mirrors 7.5 + I_vi 17.6), ring 40 uA, clocks 60 uA;
 *   off: under 1 uA.
 * Junction areas: 0.29 um of diffusion at ends and between fingers. Wire loads estimated until drawn.
 
-.subckt vco vdd vss vctrl trim0 trim1 trim2 trim3 trim4 trim5 vco_on vco_onb clamp clampb iota icp_ref pgate clk clkb
+.subckt vco vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
++ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb
 + params: stb_v=0 stb_i=0
 
 * ---- OTA (symmetric, one high-impedance node: the pass gate) ----
 xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail finger
-xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail 2.5 uA (1:4 of iota): with the 3:4 output mirror sets Gm, hence the UGF (21..33 MHz at tt over the vctrl range)
-xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ lvt pair at 1.25 uA: Vsg about 0.55 V, so it works for vctrl up to 1.1 V; small drains keep the mirror poles high; bulk at source for headroom
+xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ tail 10 uA (1:1 with iota), four times the first cut: pgate carries 2.6 times the gate area for the dac and pump matching, and the UGF must stay near 25 MHz
+xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ lvt pair at 5 uA a side (1.25 uA in the first cut), so it works for vctrl up to 1.1 V; small drains keep the mirror poles high; bulk at source for headroom
 xpinref outb vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ matched to pinfb; W*L = 1 um2: offset moves I_vi, the trim absorbs it
-xnloada outa outa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load 1.25 uA, four fingers so the output mirror can be 3/4
-xnouta pgate outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror: Gm = 0.75 gm of the pair, low enough for 60 deg of phase margin; sinks 0.94 uA from the pass gate
+xnloada outa outa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load 5 uA, four fingers so the output mirror can be 3/4
+xnouta pgate outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror: Gm = 0.75 gm of the pair, low enough for 60 deg of phase margin; sinks 3.75 uA from the pass gate
 xnloadb outb outb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load matched to nloada
 xnoutb pmir outb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror into the PMOS mirror diode
-xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ PMOS mirror diode 0.94 uA; small so its pole (half the signal) stays near 250 MHz
-xpout pgate pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ sources 0.94 uA into the pass gate: the OTA's only high-impedance node
+xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ PMOS mirror diode 3.75 uA; small so its pole (half the signal) stays high
+xpout pgate pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ sources 3.75 uA into the pass gate: the OTA's only high-impedance node
 
 * ---- V-to-I: pass device, R_vi, stability probe ----
-xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=160 ad=11.6 as=11.7 pd=46.4 ps=48  $ pass device, 160 units of 0.5/1 (I_vi/160 a unit); L=1 keeps its fT above the loop
+xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
 xpcas fbr iota pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ cascode, gate on the quiet iota node: hides the pass drain (about 140 fF with its Cgd) from R_vi, its pole well above the UGF; holds the pass Vsd near 0.45 V
 xrvi fbr vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
 vstb fb fbr dc 0 ac {stb_v}  $ Tian probe, voltage half (0 V in operation)
 istb vss fb dc 0 ac {stb_i}  $ Tian probe, current half (0 A in operation)
 
-* ---- icp_ref and trim DAC (units 0.5/1 um, moderate inversion) ----
-xpicp icp_ref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ 16 units: I_vi/10 to the charge pump
-xpdacbase dacbase pgate vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=1 nf=68 ad=4.93 as=5.07 pd=19.7 ps=21.3  $ DAC base: 68 units, always on while vco_on
-xpdac0 dac0 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ DAC bit 0: 1 unit (LSB = 1 % of I_osc at code 32)
-xpdac1 dac1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ DAC bit 1: 2 units
-xpdac2 dac2 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ DAC bit 2: 4 units
-xpdac3 dac3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.9  $ DAC bit 3: 8 units
-xpdac4 dac4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=16 ad=1.16 as=1.3 pd=4.64 ps=6.22  $ DAC bit 4: 16 units
-xpdac5 dac5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=32 ad=2.32 as=2.46 pd=9.28 ps=10.9  $ DAC bit 5: 32 units
-xnswbase dacbase vco_on osc_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ base switch, lvt and wide: under 50 mV at 9 uA with its source at osc_n (0.7 V), vdd 1.62 V
-xnsw0 dac0 trim0 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
-xnsw1 dac1 trim1 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
-xnsw2 dac2 trim2 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
-xnsw3 dac3 trim3 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
-xnsw4 dac4 trim4 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
-xnsw5 dac5 trim5 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trim switch, lvt: full on at vdd 1.62 V with its source at 0.7 V; off at Vgs = -0.7 V
+* pump units
+xpicpt icp_ref_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ 27 legs of two stacked fingers carry 13.5 fingers' current, I_vi/10; stacking quadruples the area for 1.1 % sigma
+xpicpb icp_ref pgate icp_ref_m vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ lower half of the icp_ref stack
+xpupt icp_up_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ up source, the same stack as icp_ref beside it
+xpupb icp_up pgate icp_up_m vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ lower half of the up stack
+
+* trim dac
+xpdacbase dacbase pgate vdd vdd sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=53 ad=3.915 as=3.915 pd=16.16 ps=16.16  $ base of 53 fingers: code 0 at 53/84 of the mid-code current
+xpbin0 bin0_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ lsb, one finger: 1/84 of the mid-code current
+xpbin1 bin1_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ two fingers
+xpseg1 seg1_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg2 seg2_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg3 seg3_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg4 seg4_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg5 seg5_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg6 seg6_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg7 seg7_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg8 seg8_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg9 seg9_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg10 seg10_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg11 seg11_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg12 seg12_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg13 seg13_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg14 seg14_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xpseg15 seg15_d pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ segment of four fingers, one device a segment
+xnswbase dacbase vco_on osc_n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ lvt and wide: under 50 mV at 7 uA with its source at osc_n, vdd 1.62 V
+xnswbin0 bin0_d bin0 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ lvt: full on at 1.62 V with its source at osc_n
+xnswbin1 bin1_d bin1 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch
+xnswseg1 seg1_d seg1 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg2 seg2_d seg2 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg3 seg3_d seg3 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg4 seg4_d seg4 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg5 seg5_d seg5 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg6 seg6_d seg6 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg7 seg7_d seg7 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg8 seg8_d seg8 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg9 seg9_d seg9 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg10 seg10_d seg10 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg11 seg11_d seg11 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg12 seg12_d seg12 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg13 seg13_d seg13 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg14 seg14_d seg14 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
+xnswseg15 seg15_d seg15 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
 
 * ---- power-down switches: no node left mid-rail, no current ----
 xpoffiota iota vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: iota to vdd, tail cut
@@ -133,7 +162,7 @@ xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.5
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
 
 * ---- estimated wire loads ----
-cw_pgate pgate vss 10f  $ 50 um of met1 across the DAC and icp_ref mirror
+cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
 cw_fb fb vss 2f  $ 10 um of met1, R_vi to the OTA input
 cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
 cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
@@ -143,6 +172,7 @@ cw_ring2 ring2 vss 1f  $ 5 um of met1
 cw_ring3 ring3 vss 1f  $ 5 um of met1
 cw_ring4 ring4 vss 1f  $ 5 um of met1
 cw_icp icp_ref vss 10f  $ 50 um of met1 to the charge pump
+cw_icpup icp_up vss 10f  $ 50 um of met1 to the charge pump
 cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
 cw_clkb clkb vss 4f  $ 20 um of met1
 .ends vco
