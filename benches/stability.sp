@@ -22,8 +22,8 @@ vonb vco_onb vss 0
 vcl clamp vss {vdd}
 vclb clampb vss 0
 iiota iota vss 10u
-xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupdiode icp_up icp_up vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xupdiode icp_up icp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cclk clk vss 40f
 cclkb clkb vss 40f
 

@@ -175,7 +175,7 @@ def vco_alone_deck(path, vdd, temp, code=32, header=None):
         "xbias vdd 0 ibias hi lo lo hi iota irx bias",
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
-        "xcp vdd 0 lo hi lo hi lo hi icp_ref icp_up vctrl cp",
+        "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
         "xctrl vdd 0 lo hi hi lo ctrl_vco_on ctrl_vco_onb ctrl_rx_on ctrl_rx_onb ctrl_hold ctrl_holdb"
         " ctrl_preset ctrl_presetb ctrl_clamp ctrl_clampb trim0 trim1 trim2 trim3 trim4 trim5 bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 ctrl",
         "xvco vdd 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vco",

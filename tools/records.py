@@ -121,7 +121,7 @@ def cp_deck(corner, seed):
              ".include netlist.spice",
              "vdd vdd 0 {vdd}", "vctrl vctrl 0 0.8", "iiota iota 0 10u", "vhi vhi 0 {vdd}", "vlo vlo 0 0",
              "xvco vdd 0 vctrl %s vhi vlo vhi vlo iota icp_ref icp_up clk clkb vco" % mid_code,
-             "xcp vdd 0 vhi vlo vhi vlo vhi vlo icp_ref icp_up vctrl cp",
+             "xcp vdd 0 vhi vlo vhi vlo vhi vlo vhi vlo icp_ref icp_up vctrl cp",
              ".control", "set num_threads=1"]
     for v in VCTRL:
         lines += ["alter vctrl dc = %.3f" % v, "op",
@@ -147,7 +147,7 @@ def start_deck(corner, together):
              "xvco_on vco_onb 0 0 vdd vdd vco_on sky130_fd_sc_hd__inv_1",
              "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vco"
              % " ".join(["hi"] * 9 + ["lo"] * 8),
-             "xcp vdd 0 hi lo hi lo rx_on rx_onb icp_ref icp_up vctrl cp",
+             "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp",
              ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
              ".control", "set num_threads=1",
              "tran 0.1n %g 0 0.1n" % T_START_STOP,
@@ -235,11 +235,12 @@ def cp_start():
         t0 = rising_time(t, rx, 0.5 * ALL_CORNERS[corner][2])
         settle = settle_time(t, iup, idn, t0, START_TOLERANCE)
         k = min(range(len(t)), key=lambda i: abs(t[i] - t0 - START_BUDGET_S))
-        ratio = idn[k] / iup[k] if iup[k] > 0 else float("nan")
+        ratio = idn[k] / iup[k] if iup[k] > 0.01 * iup[-1] else None
         ok = ok and settle is not None and settle <= START_BUDGET_S
-        out.append("| %s | %s | %.3f | %.3f | %s | %.3f |"
+        out.append("| %s | %s | %.3f | %.3f | %s | %s |"
                    % (corner, "enable" if together else "rx_on", iup[-1] * 1e6, idn[-1] * 1e6,
-                      "not settled" if settle is None else "%.1f" % (settle * 1e9), ratio))
+                      "not settled" if settle is None else "%.1f" % (settle * 1e9),
+                      "I_up under 1 %" if ratio is None else "%.3f" % ratio))
     out += ["", "Result: %s." % ("met" if ok else "NOT MET")]
     return "cp_start.md", "\n".join(out) + "\n", ok
 
