@@ -37,8 +37,8 @@
 * ---- OTA (symmetric, one high-impedance node: the pass gate) ----
 xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail finger
 xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ tail 10 uA (1:1 with iota), four times the first cut: pgate carries 2.6 times the gate area for the dac and pump matching, and the UGF must stay near 25 MHz
-xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ lvt pair at 5 uA a side (1.25 uA in the first cut), so it works for vctrl up to 1.1 V; small drains keep the mirror poles high; bulk at source for headroom
-xpinref outb vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ matched to pinfb; W*L = 1 um2: offset moves I_vi, the trim absorbs it
+xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ lvt pair at 5 uA a side, W=4: a low Vsg leaves the tail headroom at high vctrl and 1.62 V; small drains keep the mirror poles high; bulk at source for headroom
+xpinref outb vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ matched to pinfb; W*L = 2 um2: offset moves I_vi, the trim absorbs it
 xnloada outa outa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load 5 uA, four fingers so the output mirror can be 3/4
 xnouta pgate outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror: Gm = 0.75 gm of the pair, low enough for 60 deg of phase margin; sinks 3.75 uA from the pass gate
 xnloadb outb outb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load matched to nloada

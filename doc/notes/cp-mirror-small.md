@@ -9,4 +9,4 @@ scratch run of the same deck at tt), sigma fell to 1.5 %, so the 0.5/2 um stacks
 give about 1.5 % and the mirror gave about 2.7 %. The kit's NMOS mismatch also grows at narrow
 widths (its factor 0.035*7/w + 0.965 is 1.26 at w = 0.84).
 
-Fix: W=1.5 L=6 (9 um2): 6.75 % at tt, 7.95 % at ss_cold and 5.85 % at ff_hot (`make cp_match`).
+Fix: W=1.5 L=6 (9 um2): 6.76 % at tt, 7.96 % at ss_cold and 5.82 % at ff_hot (`make cp_match`).

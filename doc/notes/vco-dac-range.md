@@ -15,11 +15,11 @@ current (-36.9 %) and code 63 gives 116/84 (+38.1 %). The pass device is 134 fin
 current is 84/134 of I_vi, 11.0 uA at vctrl 0.80 V.
 
 Measured on the schematic at tt, 1.8 V, 27 C (scratch operating point of the VCO and ctrl, vctrl 0.80 V,
-iota sunk by a 10 uA bench source, no mismatch): I_vi 17.67 uA, I_osc 7.063 / 11.188 / 11.321 /
-15.442 uA at codes 0 / 31 / 32 / 63, that is -36.9 %, +1.19 % and +38.0 % about code 31. The DAC
+iota sunk by a 10 uA bench source, no mismatch): I_vi 17.66 uA, I_osc 7.059 / 11.181 / 11.314 /
+15.433 uA at codes 0 / 31 / 32 / 63, that is -36.9 %, +1.19 % and +38.0 % about code 31. The DAC
 fingers sit at about 1.0 V of drain-source voltage against the pass device's 0.3 V, so I_osc at code
 31 is 0.633 of I_vi rather than 84/134 = 0.627.
 
 The same circuit in the trim search's deck (tools/macro.py, vco_alone_deck, with ctrl's decode, the
-first-cut ring, a 100 ps step cap, tt, 1.8 V, 27 C) ran at 62.29 / 98.60 / 99.77 / 135.37 MHz at
-codes 0 / 31 / 32 / 63; at a 50 ps cap code 31 ran at 99.00 MHz.
+first-cut ring, a 100 ps step cap, tt, 1.8 V, 27 C) ran at 62.22 / 98.56 / 99.71 / 135.27 MHz at
+codes 0 / 31 / 32 / 63; at a 50 ps cap code 31 ran at 98.94 MHz.

@@ -7,7 +7,7 @@ frequency of 7.5 to 11.5 MHz over the vctrl range, against 20 to 31 MHz before.
 Cause: the pass gate is the OTA's one high-impedance node, and its gate area grew from about 150 to
 about 390 um2 (134 pass fingers, 116 DAC fingers, two pump stacks of 54 fingers, all 1 um2).
 
-Fix: the OTA's tail from 2.5 to 10 uA (1:1 with the iota diode). The pair moves toward moderate
-inversion, so Gm rose about 2.4 times: 18.6 to 27.7 MHz and 73.2 degrees at tt (`signoff sim
-signoff/vitaclock.toml stability --corner tt`), 76.9 degrees at ss_cold and 77.0 at ff_hot. Cost:
-7.5 uA more from the supply while the VCO runs.
+Fix: the OTA's tail from 2.5 to 10 uA (1:1 with the iota diode) and its input pair from W=2 to W=4.
+At tt the loop now crosses unity at 23.9 to 36.7 MHz with 66.0 degrees of margin (`signoff sim
+signoff/vitaclock.toml stability --corner tt`, schematic); the margin is 66.0 to 71.6 degrees at the
+five corners. Cost: 7.5 uA more from the supply while the VCO runs, and 1 um2 more gate on vctrl.

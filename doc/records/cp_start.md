@@ -10,15 +10,15 @@ that |I_dn - I_up| exceeds 5 % of I_up; the budget is 50 ns.
 
 | corner | start | I_up at the end uA | I_dn at the end uA | settling ns | I_dn/I_up at 50 ns |
 |---|---|---|---|---|---|
-| tt | rx_on | 1.766 | 1.769 | 8.3 | 1.004 |
-| tt | enable | 1.766 | 1.769 | 176.6 | I_up under 1 % |
-| ss_cold | rx_on | 1.446 | 1.443 | 10.4 | 1.015 |
-| ss_cold | enable | 1.446 | 1.466 | 260.3 | I_up under 1 % |
-| ff_hot | rx_on | 2.164 | 2.172 | 7.8 | 1.006 |
-| ff_hot | enable | 2.164 | 2.172 | 160.0 | I_up under 1 % |
-| ss_hot | rx_on | 1.407 | 1.407 | 11.5 | 1.005 |
-| ss_hot | enable | 1.407 | 1.407 | 184.7 | I_up under 1 % |
-| ff_cold | rx_on | 2.233 | 2.240 | 6.0 | 1.004 |
-| ff_cold | enable | 2.233 | 2.240 | 173.2 | I_up under 1 % |
+| tt | rx_on | 1.765 | 1.768 | 7.9 | 1.003 |
+| tt | enable | 1.765 | 1.768 | 176.2 | I_up under 1 % |
+| ss_cold | rx_on | 1.445 | 1.443 | 9.4 | 1.012 |
+| ss_cold | enable | 1.445 | 1.465 | 260.0 | I_up under 1 % |
+| ff_hot | rx_on | 2.163 | 2.171 | 7.4 | 1.005 |
+| ff_hot | enable | 2.163 | 2.171 | 159.1 | I_up under 1 % |
+| ss_hot | rx_on | 1.406 | 1.405 | 10.9 | 1.003 |
+| ss_hot | enable | 1.406 | 1.405 | 183.3 | I_up under 1 % |
+| ff_cold | rx_on | 2.232 | 2.239 | 5.8 | 1.003 |
+| ff_cold | enable | 2.232 | 2.239 | 173.2 | I_up under 1 % |
 
 Result: NOT MET.
