@@ -19,7 +19,7 @@
 *   clamp        in, CMOS: 1 = ring0/2/4 to vss, ring1/3 to vdd (ring2 is the clock buffer input);
 *                raised before vco_on falls and held until vco_on is up, so the ring restarts with a full edge
 *   clampb       in, CMOS: complement of clamp
-*   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:4 to the
+*   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:1 to the
 *                OTA tail; also the cascode's gate bias)
 *   icp_ref      out, current: sources I_vi/10 (1.76 uA at vctrl 0.80 V) into the charge pump's NMOS diode
 *   icp_up       out, current: sources I_vi/10 into the charge pump's up switch (rx_on gated there)
