@@ -18,7 +18,7 @@
 *   R_lf = 0.7 * R_vi (31.5 kOhm res_high_po, w=1 um as the VCO's R_vi) -> step k*R_lf/R_vi = 7 %
 *     with k = 1/10 (the plan's R_lf and R_vi scaled down together for bandwidth, doc/notes/loop-latency.md)
 *   C_lf about 22 pF cap_mim_m3_1 -> integral slew 0.1 %/bit (the plan's faster integral path)
-*   vmid = 0.444*vdd, TC = (1-x)*(1422-514) ppm/K, about +500 ppm/K, to cancel R_vi's TC
+*   vmid = 0.441*vdd, rising about +500 ppm/K with temperature, to cancel R_vi's TC
 *   divider Thevenin <= 1 kOhm, preset path about 1 kOhm in all: C_lf settles in 7 tau = 16 VCO cycles
 *   hold leakage into C_lf <= 1.5 nA at ff_hot (droop <= 9 mV in 100 us on 19.6 pF)
 
@@ -52,15 +52,18 @@ xm_presn ctop preset vmid vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.
 xm_presp ctop presetb vmid vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- switched divider -------------------------------------------------------------------------
-* x = R_lower/(R_upper+R_lower) = 0.444 -> vmid = 0.80 V at 1.8 V; TC(vmid) = (1-x)*(1422-514)
-* = +505 ppm/K, the res_high_po TC within 2 %. R_upper+R_lower = 3.0 kOhm: Thevenin 0.75 kOhm.
+* x = R_lower/(R_upper+R_lower) = 0.441 -> vmid = 0.794 V at 1.8 V, tt. R_upper+R_lower = 3.1 kOhm:
+* Thevenin 0.77 kOhm.
 * upper switch: PMOS W=40 L=0.15, about 40 ohm at Vsg=vdd (2.5 % of its leg); short L because its
 * off leakage only reaches vdd-vmid (sleep current), never C_lf
 xm_divp div_top presetb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* upper leg: res_high_po w=5 (120 uA/um at 0.6 mA), l=24.1 -> 1.65 kOhm, TC +514 ppm/K (body)
-xr_divhi div_top vmid vss sky130_fd_pr__res_high_po w=5 l=24.1
-* lower leg: res_generic_nd w=5 l=55 -> 1.32 kOhm, TC +1422 ppm/K; the only diffusion resistor
-xr_divlo vmid div_bot vss sky130_fd_pr__res_generic_nd w=5 l=55
+* upper leg: res_high_po w=5 (120 uA/um at 0.6 mA), l=25.2 -> 1.7 kOhm, TC +514 ppm/K (body)
+xr_divhi div_top vmid vss sky130_fd_pr__res_high_po w=5 l=25.2
+* lower leg: res_generic_nd w=5 l=49 (TC +1422 ppm/K, bowed) in series with res_high_po w=5 l=2,
+* which dilutes the leg's TC so the bow splits between the ends: vmid/R_vi within -0.9 % at -40
+* and 85 C against 27 C at each process (the diffusion alone gave -1.5 % at -40 C)
+xr_divlo vmid div_mid vss sky130_fd_pr__res_generic_nd w=5 l=49
+xr_divlo2 div_mid div_bot vss sky130_fd_pr__res_high_po w=5 l=2
 * lower switch: NMOS W=20 L=0.15, about 30 ohm at Vgs=vdd (2.3 % of its leg)
 xm_divn div_bot preset vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

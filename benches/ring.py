@@ -1,0 +1,266 @@
+#!/usr/bin/env python3
+"""ring: the VCO alone at mid code and vctrl = vmid, over supply and temperature at tt, ss and ff.
+
+The circuit is the trim search's (bias, lf preset, cp off, vco, 40 fF on clk and clkb), started with
+the ring clamped. Each point is one ngspice batch run of its own; two run at a time. The table
+(doc/ring-ratio.md) gives f, the measured I_osc, f*vdd/I_osc and its error against the process's
+1.8 V, 27 C value, the clock duty and the error of vmid/R_vi against the same point. The reference
+points run again at half the step cap to show the step is converged.
+
+  benches/ring.py                      all points, writes doc/ring-ratio.md
+  benches/ring.py --point tt 1.8 27    one point, printed (scratch runs while designing)
+"""
+import argparse
+import concurrent.futures
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from tools import edges, ring  # noqa: E402
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
+COMBINED = os.path.join(KIT, "libs.tech", "combined")
+RESCAP = {"tt": ("nom", "nom", "res_typical__cap_typical"), "ss": ("high", "high", "res_high__cap_high"),
+          "ff": ("low", "low", "res_low__cap_low")}
+POINTS = [(1.8, 27), (1.62, -40), (1.62, 85), (1.98, -40), (1.98, 85)]
+CODE = 32
+CLAMP_S = 2e-9
+SETTLE_S = 60e-9
+WINDOW_S = 200e-9
+STEP = 20e-12
+SAVED = {
+    "clk": "v(clk)",
+    "clkb": "v(clkb)",
+    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8_lvt[id]",
+    "vmid": "v(xlf.vmid)",
+    "fbr": "v(xvco.fbr)",
+    "irvi": "@r.xvco.xrvi.rbody[i]",
+}
+
+
+def header(process, vdd, temp):
+    res, cap, rescap = RESCAP[process]
+    out = ["* vitaclock ring: the VCO alone at mid-range, %s, %g V, %g C" % (process, vdd, temp)]
+    out += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+            ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    continuous = os.path.join(COMBINED, "continuous")
+    for name in ("parameters_fet_%s" % process, "parameters_res_%s" % res, "parameters_cap_%s" % cap,
+                 "models_global", "models_fet", "models_bjt", "models_diodes", "models_resistors",
+                 "models_capacitors"):
+        out.append(".include %s" % os.path.join(continuous, name + ".spice"))
+    out.append(".include %s" % os.path.join(COMBINED, "corners", process + ".spice"))
+    out.append(".include %s" % os.path.join(COMBINED, "corners", process, "specialized_cells.spice"))
+    out.append(".include %s" % os.path.join(COMBINED, "rescap", rescap + ".spice"))
+    out.append(".include %s" % os.path.join(COMBINED, "rescap", rescap + "__lin.spice"))
+    out += [".option seed=1 klu", ".temp %g" % temp, ".param vdd=%g" % vdd]
+    return out
+
+
+def kit_buffer(path):
+    text = open(os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")).read()
+    i = text.find(".subckt sky130_fd_sc_hd__buf_2 ")
+    if i < 0:
+        raise SystemExit("ring: kit cell sky130_fd_sc_hd__buf_2 not found")
+    with open(path, "w") as f:
+        f.write(text[i:text.find(".ends", i)] + ".ends\n")
+    return path
+
+
+def digital_input(name, source):
+    return ["v%s %s_src 0 %s" % (name, name, source),
+            "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name)]
+
+
+def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=None):
+    lines = header(process, vdd, temp)
+    for cell in ("bias", "lf", "cp", "vco"):
+        lines.append(".include %s" % os.path.join(cells or os.path.join(ROOT, "cells"), cell + ".spice"))
+    lines.append(".include %s" % buffer_cell)
+    lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
+    lines += digital_input("hi", "dc {vdd}") + digital_input("lo", "dc 0")
+    lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    for b in range(6):
+        lines += digital_input("trim%d" % b, "dc {%s}" % ("vdd" if (code >> b) & 1 else "0"))
+    lines += [
+        "xbias vdd 0 ibias hi lo lo hi iota irx bias",
+        "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xlf vdd 0 vctrl hi lo hi lo lf",
+        "xcp vdd 0 lo hi lo hi lo hi icp_ref pgate vctrl cp",
+        "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
+        "cld_clk clk 0 40f",
+        "cld_clkb clkb 0 40f",
+        ".options bypass=0",
+        ".save %s" % " ".join(SAVED.values()),
+        ".control",
+        "set num_threads=1",
+        "tran %g %g 0 %g" % (step, SETTLE_S + WINDOW_S, step),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "wrdata %s %s" % (data, " ".join(SAVED.values())),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def read_data(path):
+    with open(path) as f:
+        names = f.readline().split()
+        rows = np.loadtxt(f, ndmin=2)
+    if rows.shape[1] != len(SAVED) + 1 or len(names) != len(SAVED) + 1:
+        raise edges.WaveformError("%s: expected %d columns, found %d" % (path, len(SAVED) + 1, rows.shape[1]))
+    out = {"time": rows[:, 0]}
+    for i, key in enumerate(SAVED):
+        out[key] = rows[:, i + 1]
+    # ngspice can write one time point twice at a breakpoint
+    keep = np.concatenate(([True], np.diff(out["time"]) > 0))
+    return {k: v[keep] for k, v in out.items()}
+
+
+def figures(data, vdd):
+    t = data["time"]
+    start, stop = SETTLE_S, SETTLE_S + WINDOW_S
+    f = edges.frequency(t, data["clk"], 0.3 * vdd, 0.7 * vdd, start, stop)
+    iosc = ring.mean(t, data["iosc"], start, stop)
+    vmid = ring.mean(t, data["vmid"], start, stop)
+    rvi = ring.mean(t, data["fbr"], start, stop) / ring.mean(t, data["irvi"], start, stop)
+    return {
+        "f": f,
+        "iosc": iosc,
+        "ratio": f * vdd / iosc,
+        "duty_clk": ring.duty(t, data["clk"], vdd, start, stop),
+        "duty_clkb": ring.duty(t, data["clkb"], vdd, start, stop),
+        "vmid_rvi": vmid / (vdd * rvi),
+    }
+
+
+def run_point(work, process, vdd, temp, step, cells=None):
+    name = "%s_%g_%g_%gps" % (process, vdd, temp, step * 1e12)
+    if cells:
+        name = os.path.basename(os.path.normpath(cells)) + "_" + name
+    sp = os.path.join(work, name + ".sp")
+    data = os.path.join(work, name + ".dat")
+    if os.path.exists(data):
+        os.remove(data)
+    deck(sp, data, os.path.join(work, "buf_2.spice"), process, vdd, temp, step, cells=cells)
+    log = os.path.join(work, name + ".log")
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", sp], stdout=out, stderr=subprocess.STDOUT, cwd=work).returncode
+    text = open(log).read().lower()
+    if rc != 0 or "error" in text or "timestep too small" in text or not os.path.exists(data):
+        raise SystemExit("ring: the run %s failed (rc %d); see %s" % (name, rc, log))
+    return figures(read_data(data), vdd)
+
+
+def commit_of_cells():
+    cells = [os.path.join("cells", c + ".spice") for c in ("bias", "lf", "cp", "vco")]
+    head = subprocess.run(["git", "-C", ROOT, "log", "-1", "--format=%h", "--"] + cells,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "-C", ROOT, "status", "--porcelain", "--"] + cells,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def table(results, halved):
+    lines = [
+        "# Ring ratio over supply and temperature",
+        "",
+        "Generated by `make ring` (benches/ring.py) from the cells of commit %s." % commit_of_cells(),
+        "",
+        "Each row is the VCO alone (schematic) at code %d with vctrl preset to vmid, as test mode runs it:"
+        " bias, lf preset, cp off, vco, 40 fF on clk and clkb. The figures are taken over %g ns after"
+        " %g ns of settling from the clamped start, at a %g ps step cap with bypass off. The ratio is"
+        " f*vdd/I_osc with I_osc measured in the ring's NMOS reference diode, and each error is taken"
+        " against the process's row at 1.8 V and 27 C. The vmid error is that of vmid/(vdd*R_vi),"
+        " with R_vi measured in the VCO at the same point, since vmid is meant to follow vdd."
+        % (CODE, WINDOW_S * 1e9, SETTLE_S * 1e9, STEP * 1e12),
+        "",
+        "| process | vdd (V) | temp (C) | f (MHz) | I_osc (uA) | f*vdd/I_osc (MHz V/uA) | ratio error (%) "
+        "| clk duty (%) | clkb duty (%) | vmid/R_vi error (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    worst_ratio = {}
+    worst_vmid = {}
+    for process in RESCAP:
+        ratios = {p: results[(process,) + p]["ratio"] for p in POINTS}
+        vmids = {p: results[(process,) + p]["vmid_rvi"] for p in POINTS}
+        ratio_err = ring.errors_pct(ratios, POINTS[0])
+        vmid_err = ring.errors_pct(vmids, POINTS[0])
+        worst_ratio[process] = ring.worst({p: ratio_err[p] for p in POINTS[1:]})
+        worst_vmid[process] = ring.worst({p: vmid_err[p] for p in POINTS[1:]})
+        for p in POINTS:
+            r = results[(process,) + p]
+            lines.append("| %s | %.2f | %d | %.2f | %.3f | %.3f | %+.2f | %.1f | %.1f | %+.2f |" % (
+                process, p[0], p[1], r["f"] / 1e6, r["iosc"] * 1e6, r["ratio"] / 1e12,
+                ratio_err[p], r["duty_clk"] * 100, r["duty_clkb"] * 100, vmid_err[p]))
+    lines += ["", "## Worst errors", "",
+              "| process | ratio error (%) | at | vmid/R_vi error (%) | at |", "|---|---|---|---|---|"]
+    for process in RESCAP:
+        (pr, er), (pv, ev) = worst_ratio[process], worst_vmid[process]
+        lines.append("| %s | %+.2f | %.2f V, %d C | %+.2f | %.2f V, %d C |" % (process, er, pr[0], pr[1], ev, pv[0], pv[1]))
+    lines += ["", "## Step convergence", "",
+              "The 1.8 V, 27 C points run again at half the step cap.", "",
+              "| process | f at %g ps (MHz) | f at %g ps (MHz) | change (%%) | ratio at %g ps | ratio at %g ps |"
+              % (STEP * 1e12, STEP * 0.5e12, STEP * 1e12, STEP * 0.5e12),
+              "|---|---|---|---|---|---|"]
+    for process in RESCAP:
+        a, b = results[(process,) + POINTS[0]], halved[process]
+        lines.append("| %s | %.3f | %.3f | %+.3f | %.3f | %.3f |" % (
+            process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100, a["ratio"] / 1e12, b["ratio"] / 1e12))
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--point", nargs=3, metavar=("PROCESS", "VDD", "TEMP"))
+    parser.add_argument("--step", type=float, default=STEP)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cells", help="a folder of candidate cells in place of cells/ (with --point)")
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "ring-ratio.md"))
+    args = parser.parse_args()
+    if args.jobs > 2:
+        raise SystemExit("ring: at most two ngspice runs at a time")
+    work = os.path.join(ROOT, "build", "ring")
+    os.makedirs(work, exist_ok=True)
+    kit_buffer(os.path.join(work, "buf_2.spice"))
+    # the kit's models need ngspice's HSPICE compatibility; one thread a run
+    with open(os.path.join(work, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+
+    if args.point:
+        process, vdd, temp = args.point[0], float(args.point[1]), float(args.point[2])
+        r = run_point(work, process, vdd, temp, args.step, cells=args.cells)
+        print("%s %g V %g C step %g ps: f %.3f MHz, I_osc %.3f uA, ratio %.4f MHz V/uA, duty %.1f / %.1f %%, "
+              "vmid/(vdd*R_vi) %.4f uA/V" % (process, vdd, temp, args.step * 1e12, r["f"] / 1e6, r["iosc"] * 1e6,
+                                     r["ratio"] / 1e12, r["duty_clk"] * 100, r["duty_clkb"] * 100,
+                                     r["vmid_rvi"] * 1e6))
+        return
+
+    jobs = [(process, vdd, temp, STEP) for process in RESCAP for vdd, temp in POINTS]
+    jobs += [(process, POINTS[0][0], POINTS[0][1], STEP / 2) for process in RESCAP]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        done = list(pool.map(lambda j: run_point(work, *j), jobs))
+    results = {}
+    halved = {}
+    for job, r in zip(jobs, done):
+        if job[3] == STEP:
+            results[job[:3]] = r
+        else:
+            halved[job[0]] = r
+    text = table(results, halved)
+    with open(args.out, "w") as f:
+        f.write(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
