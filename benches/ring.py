@@ -40,7 +40,10 @@ SAVED = {
     "vmid": "v(xlf.vmid)",
     "fbr": "v(xvco.fbr)",
     "irvi": "@r.xvco.xrvi.rbody[i]",
+    "ivco": "i(vddvco)",
+    "osc_n": "v(xvco.osc_n)",
 }
+TRIM_ENDS = [("ss", 1.62, -40), ("ff", 1.98, 85)]
 
 
 def header(process, vdd, temp):
@@ -81,7 +84,7 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
     for cell in ("bias", "lf", "cp", "vco"):
         lines.append(".include %s" % os.path.join(cells or os.path.join(ROOT, "cells"), cell + ".spice"))
     lines.append(".include %s" % buffer_cell)
-    lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
+    lines += ["vdd vdd 0 {vdd}", "vddvco vddvco 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
     lines += digital_input("hi", "dc {vdd}") + digital_input("lo", "dc 0")
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
@@ -92,7 +95,7 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
         "xcp vdd 0 lo hi lo hi lo hi icp_ref pgate vctrl cp",
-        "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
+        "xvco vddvco 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
         ".options bypass=0",
@@ -133,7 +136,11 @@ def figures(data, vdd):
     iosc = ring.mean(t, data["iosc"], start, stop)
     vmid = ring.mean(t, data["vmid"], start, stop)
     rvi = ring.mean(t, data["fbr"], start, stop) / ring.mean(t, data["irvi"], start, stop)
+    ivi = ring.mean(t, data["irvi"], start, stop)
     return {
+        "ivco": -ring.mean(t, data["ivco"], start, stop),
+        "osc_n": ring.mean(t, data["osc_n"], start, stop),
+        "ivi": ivi,
         "f": f,
         "iosc": iosc,
         "ratio": f * vdd / iosc,
@@ -143,15 +150,15 @@ def figures(data, vdd):
     }
 
 
-def run_point(work, process, vdd, temp, step, cells=None):
-    name = "%s_%g_%g_%gps" % (process, vdd, temp, step * 1e12)
+def run_point(work, process, vdd, temp, step, cells=None, code=CODE):
+    name = "%s_%g_%g_%gps_code%d" % (process, vdd, temp, step * 1e12, code)
     if cells:
         name = os.path.basename(os.path.normpath(cells)) + "_" + name
     sp = os.path.join(work, name + ".sp")
     data = os.path.join(work, name + ".dat")
     if os.path.exists(data):
         os.remove(data)
-    deck(sp, data, os.path.join(work, "buf_2.spice"), process, vdd, temp, step, cells=cells)
+    deck(sp, data, os.path.join(work, "buf_2.spice"), process, vdd, temp, step, code=code, cells=cells)
     log = os.path.join(work, name + ".log")
     with open(log, "w") as out:
         rc = subprocess.run(["ngspice", "-b", sp], stdout=out, stderr=subprocess.STDOUT, cwd=work).returncode
@@ -170,7 +177,7 @@ def commit_of_cells():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def table(results, halved):
+def table(results, halved, ends):
     lines = [
         "# Ring ratio over supply and temperature",
         "",
@@ -182,11 +189,13 @@ def table(results, halved):
         " f*vdd/I_osc with I_osc measured in the ring's NMOS reference diode, and each error is taken"
         " against the process's row at 1.8 V and 27 C. The vmid error is that of vmid/(vdd*R_vi),"
         " with R_vi measured in the VCO at the same point, since vmid is meant to follow vdd."
+        " The VCO's own supply is measured, and the ring and clocks column is that supply less 1.1 I_vi"
+        " (the V-to-I and the pump reference), so it holds I_osc and the OTA's few uA as well."
         % (CODE, WINDOW_S * 1e9, SETTLE_S * 1e9, STEP * 1e12),
         "",
         "| process | vdd (V) | temp (C) | f (MHz) | I_osc (uA) | f*vdd/I_osc (MHz V/uA) | ratio error (%) "
-        "| clk duty (%) | clkb duty (%) | vmid/R_vi error (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| clk duty (%) | clkb duty (%) | vmid/R_vi error (%) | VCO supply (uA) | ring and clocks (uA) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     worst_ratio = {}
     worst_vmid = {}
@@ -199,9 +208,10 @@ def table(results, halved):
         worst_vmid[process] = ring.worst({p: vmid_err[p] for p in POINTS[1:]})
         for p in POINTS:
             r = results[(process,) + p]
-            lines.append("| %s | %.2f | %d | %.2f | %.3f | %.3f | %+.2f | %.1f | %.1f | %+.2f |" % (
+            lines.append("| %s | %.2f | %d | %.2f | %.3f | %.3f | %+.2f | %.1f | %.1f | %+.2f | %.1f | %.1f |" % (
                 process, p[0], p[1], r["f"] / 1e6, r["iosc"] * 1e6, r["ratio"] / 1e12,
-                ratio_err[p], r["duty_clk"] * 100, r["duty_clkb"] * 100, vmid_err[p]))
+                ratio_err[p], r["duty_clk"] * 100, r["duty_clkb"] * 100, vmid_err[p], r["ivco"] * 1e6,
+                (r["ivco"] - 1.1 * r["ivi"]) * 1e6))
     lines += ["", "## Worst errors", "",
               "| process | ratio error (%) | at | vmid/R_vi error (%) | at |", "|---|---|---|---|---|"]
     for process in RESCAP:
@@ -216,6 +226,18 @@ def table(results, halved):
         a, b = results[(process,) + POINTS[0]], halved[process]
         lines.append("| %s | %.3f | %.3f | %+.3f | %.3f | %.3f |" % (
             process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100, a["ratio"] / 1e12, b["ratio"] / 1e12))
+    lines += ["", "## Trim range", "",
+              "The ring at the ends of the trim code (0 and 63) at the two corners that bound it, with the"
+              " NMOS reference diode's voltage (osc_n) that the DAC's switches must leave room for.", "",
+              "| process | vdd (V) | temp (C) | code | I_osc (uA) | I_osc / mid code | f (MHz) | osc_n (V) | clk duty (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for process, vdd, temp in TRIM_ENDS:
+        mid = results[(process, vdd, temp)]
+        for code in (0, 63):
+            r = ends[(process, vdd, temp, code)]
+            lines.append("| %s | %.2f | %d | %d | %.3f | %.2f | %.2f | %.3f | %.1f |" % (
+                process, vdd, temp, code, r["iosc"] * 1e6, r["iosc"] / mid["iosc"], r["f"] / 1e6, r["osc_n"],
+                r["duty_clk"] * 100))
     return "\n".join(lines) + "\n"
 
 
@@ -223,6 +245,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--point", nargs=3, metavar=("PROCESS", "VDD", "TEMP"))
     parser.add_argument("--step", type=float, default=STEP)
+    parser.add_argument("--code", type=int, default=CODE)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--cells", help="a folder of candidate cells in place of cells/ (with --point)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "ring-ratio.md"))
@@ -238,25 +261,29 @@ def main():
 
     if args.point:
         process, vdd, temp = args.point[0], float(args.point[1]), float(args.point[2])
-        r = run_point(work, process, vdd, temp, args.step, cells=args.cells)
+        r = run_point(work, process, vdd, temp, args.step, cells=args.cells, code=args.code)
         print("%s %g V %g C step %g ps: f %.3f MHz, I_osc %.3f uA, ratio %.4f MHz V/uA, duty %.1f / %.1f %%, "
-              "vmid/(vdd*R_vi) %.4f uA/V" % (process, vdd, temp, args.step * 1e12, r["f"] / 1e6, r["iosc"] * 1e6,
-                                     r["ratio"] / 1e12, r["duty_clk"] * 100, r["duty_clkb"] * 100,
-                                     r["vmid_rvi"] * 1e6))
+              "vmid/(vdd*R_vi) %.4f uA/V, VCO supply %.1f uA, osc_n %.3f V" % (
+                  process, vdd, temp, args.step * 1e12, r["f"] / 1e6, r["iosc"] * 1e6, r["ratio"] / 1e12,
+                  r["duty_clk"] * 100, r["duty_clkb"] * 100, r["vmid_rvi"] * 1e6, r["ivco"] * 1e6, r["osc_n"]))
         return
 
-    jobs = [(process, vdd, temp, STEP) for process in RESCAP for vdd, temp in POINTS]
-    jobs += [(process, POINTS[0][0], POINTS[0][1], STEP / 2) for process in RESCAP]
+    jobs = [(process, vdd, temp, STEP, CODE) for process in RESCAP for vdd, temp in POINTS]
+    jobs += [(process, POINTS[0][0], POINTS[0][1], STEP / 2, CODE) for process in RESCAP]
+    jobs += [(process, vdd, temp, STEP, code) for process, vdd, temp in TRIM_ENDS for code in (0, 63)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = list(pool.map(lambda j: run_point(work, *j), jobs))
+        done = list(pool.map(lambda j: run_point(work, *j[:4], code=j[4]), jobs))
     results = {}
     halved = {}
+    ends = {}
     for job, r in zip(jobs, done):
-        if job[3] == STEP:
+        if job[4] != CODE:
+            ends[(job[0], job[1], job[2], job[4])] = r
+        elif job[3] == STEP:
             results[job[:3]] = r
         else:
             halved[job[0]] = r
-    text = table(results, halved)
+    text = table(results, halved, ends)
     with open(args.out, "w") as f:
         f.write(text)
     print(text)

@@ -78,96 +78,108 @@ xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
 
 * ring bias
-xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ I_osc diode, copied 1:1 into every cell; lvt keeps it under 0.8 V at 1.4x I_osc, ss, 1.62 V, -40 C
-xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ copies I_osc into the PMOS reference
-xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=9.16 ps=11.45  $ PMOS reference diode, lvt for headroom at 1.62 V
-xcosc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ holds osc_n against the cells' gate kicks
-xcosc_p osc_p vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ holds osc_p against the cells' gate kicks
+xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ I_osc diode: lvt leaves the DAC switches their headroom at 1.62 V; four 2/2 um fingers, the starve copies' finger
+xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ copies I_osc into the PMOS reference, matched to nref
+xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=9.16 ps=11.45  $ PMOS reference diode: lvt for headroom at 1.62 V; eight 2/2 um fingers, the starve copies' finger
+xcosc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 128 fF MIM holds osc_n against the cells' gate kicks; settles in a few ns on I_osc
+xcosc_p osc_p vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 128 fF MIM, the same for osc_p
 
 * delay cell 0
-xpcharge0 ring0 ring4_out ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch
-xps0 ring0_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ 1:1 copy of pref: charges the ramp with I_osc
-xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ 1:1 copy of nref: discharges the ramp with I_osc
-xpdump0 vss ring4_trip ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the charge current while discharging, so its drain is ready for the next ramp
-xndump0 vdd ring4_trip ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ takes the discharge current while charging
-xndischarge0 ring0 ring4_out ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch
-xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ MIM, most of the ramp node
-xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ trip inverter
-xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ trip inverter
-xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter
-xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter
-xpen0 ring0_up ring4_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap up enabled only while charging
-xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap up
-xpsnap0 ring0_dn ring0_out ring0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap down
-xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap down enabled only while discharging
+xpcharge0 ring0 ring4_out ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
+xps0 ring0_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
+xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
+xpdump0 vss ring4_trip ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
+xndump0 vdd ring4_trip ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
+xndischarge0 ring0 ring4_out ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
+xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
+xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
+xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
+xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
+xpen0 ring0_up ring4_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
+xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
+xpsnap0 ring0_dn ring0_out ring0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
+xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
 * delay cell 1
-xpcharge1 ring1 ring0_out ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch
-xps1 ring1_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ 1:1 copy of pref: charges the ramp with I_osc
-xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ 1:1 copy of nref: discharges the ramp with I_osc
-xpdump1 vss ring0_trip ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the charge current while discharging, so its drain is ready for the next ramp
-xndump1 vdd ring0_trip ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ takes the discharge current while charging
-xndischarge1 ring1 ring0_out ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch
-xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ MIM, most of the ramp node
-xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ trip inverter
-xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ trip inverter
-xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter
-xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter
-xpen1 ring1_up ring0_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap up enabled only while charging
-xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap up
-xpsnap1 ring1_dn ring1_out ring1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap down
-xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap down enabled only while discharging
+xpcharge1 ring1 ring0_out ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
+xps1 ring1_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
+xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
+xpdump1 vss ring0_trip ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
+xndump1 vdd ring0_trip ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
+xndischarge1 ring1 ring0_out ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
+xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
+xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
+xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
+xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
+xpen1 ring1_up ring0_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
+xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
+xpsnap1 ring1_dn ring1_out ring1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
+xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
 * delay cell 2
-xpcharge2 ring2 ring1_out ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch
-xps2 ring2_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ 1:1 copy of pref: charges the ramp with I_osc
-xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ 1:1 copy of nref: discharges the ramp with I_osc
-xpdump2 vss ring1_trip ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the charge current while discharging, so its drain is ready for the next ramp
-xndump2 vdd ring1_trip ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ takes the discharge current while charging
-xndischarge2 ring2 ring1_out ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch
-xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ MIM, most of the ramp node
-xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ trip inverter
-xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ trip inverter
-xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter
-xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter
-xpen2 ring2_up ring1_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap up enabled only while charging
-xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap up
-xpsnap2 ring2_dn ring2_out ring2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap down
-xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap down enabled only while discharging
+xpcharge2 ring2 ring1_out ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
+xps2 ring2_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
+xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
+xpdump2 vss ring1_trip ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
+xndump2 vdd ring1_trip ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
+xndischarge2 ring2 ring1_out ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
+xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
+xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
+xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
+xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
+xpen2 ring2_up ring1_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
+xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
+xpsnap2 ring2_dn ring2_out ring2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
+xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
 * delay cell 3
-xpcharge3 ring3 ring2_out ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch
-xps3 ring3_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ 1:1 copy of pref: charges the ramp with I_osc
-xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ 1:1 copy of nref: discharges the ramp with I_osc
-xpdump3 vss ring2_trip ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the charge current while discharging, so its drain is ready for the next ramp
-xndump3 vdd ring2_trip ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ takes the discharge current while charging
-xndischarge3 ring3 ring2_out ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch
-xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ MIM, most of the ramp node
-xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ trip inverter
-xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ trip inverter
-xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter
-xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter
-xpen3 ring3_up ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap up enabled only while charging
-xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap up
-xpsnap3 ring3_dn ring3_out ring3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap down
-xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap down enabled only while discharging
+xpcharge3 ring3 ring2_out ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
+xps3 ring3_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
+xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
+xpdump3 vss ring2_trip ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
+xndump3 vdd ring2_trip ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
+xndischarge3 ring3 ring2_out ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
+xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
+xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
+xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
+xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
+xpen3 ring3_up ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
+xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
+xpsnap3 ring3_dn ring3_out ring3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
+xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
 * delay cell 4
-xpcharge4 ring4 ring3_out ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch
-xps4 ring4_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ 1:1 copy of pref: charges the ramp with I_osc
-xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ 1:1 copy of nref: discharges the ramp with I_osc
-xpdump4 vss ring3_trip ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the charge current while discharging, so its drain is ready for the next ramp
-xndump4 vdd ring3_trip ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ takes the discharge current while charging
-xndischarge4 ring4 ring3_out ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch
-xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5  $ MIM, most of the ramp node
-xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ trip inverter
-xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ trip inverter
-xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter
-xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter
-xpen4 ring4_up ring3_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap up enabled only while charging
-xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap up
-xpsnap4 ring4_dn ring4_out ring4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap down
-xnen4 ring4_dn ring3_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap down enabled only while discharging
+xpcharge4 ring4 ring3_out ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
+xps4 ring4_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
+xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
+xpdump4 vss ring3_trip ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
+xndump4 vdd ring3_trip ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
+xndischarge4 ring4 ring3_out ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
+xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
+xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
+xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
+xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
+xpen4 ring4_up ring3_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
+xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
+xpsnap4 ring4_dn ring4_out ring4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
+xnen4 ring4_dn ring3_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
+
+* ring links, folded so that each is about 10 um of met1
+cw_ring0_out ring0_out vss 2f
+cw_ring0_trip ring0_trip vss 2f
+cw_ring1_out ring1_out vss 2f
+cw_ring1_trip ring1_trip vss 2f
+cw_ring2_out ring2_out vss 2f
+cw_ring2_trip ring2_trip vss 2f
+cw_ring3_out ring3_out vss 2f
+cw_ring3_trip ring3_trip vss 2f
+cw_ring4_out ring4_out vss 2f
+cw_ring4_trip ring4_trip vss 2f
 
 * clamps
 xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring0 to vss against its own charge current, so it restarts with a full rising edge

@@ -95,9 +95,11 @@ def test_bench_figures_known_clock():
     t = np.linspace(0, bench.SETTLE_S + bench.WINDOW_S, 200001)
     clk = np.where((t * 100e6) % 1.0 < 0.5, 1.8, 0.0)
     data = {"time": t, "clk": clk, "clkb": 1.8 - clk, "iosc": np.full_like(t, 11e-6),
-            "vmid": np.full_like(t, 0.8), "fbr": np.full_like(t, 0.8), "irvi": np.full_like(t, 0.8 / 45e3)}
+            "vmid": np.full_like(t, 0.8), "fbr": np.full_like(t, 0.8), "irvi": np.full_like(t, 0.8 / 45e3),
+            "ivco": np.full_like(t, -100e-6), "osc_n": np.full_like(t, 0.6)}
     r = bench.figures(data, 1.8)
     assert r["f"] == pytest.approx(100e6, rel=1e-4)
     assert r["ratio"] == pytest.approx(100e6 * 1.8 / 11e-6, rel=1e-4)
     assert r["duty_clk"] == pytest.approx(0.5, abs=2e-3)
     assert r["vmid_rvi"] == pytest.approx(0.8 / (1.8 * 45e3), rel=1e-6)
+    assert r["ivco"] == pytest.approx(100e-6)
