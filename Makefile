@@ -4,13 +4,17 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff crossed clean dac_mismatch cp_match cp_start
+.PHONY: all sim ring test unit signoff crossed clean dac_mismatch cp_match cp_start
 
 all: test
 
 # The main job: trim search and acquisition of the whole macro at the typical corner (+3000 ppm).
 sim:
 	signoff sim signoff/vitaclock.toml acquire --corner tt
+
+# The ring ratio over supply and temperature on the VCO alone at tt, ss and ff (recorded in doc/ring-ratio.md).
+ring:
+	$(PYTHON) benches/ring.py
 
 # Unit tests of the measurement code, then the whole sign-off on every configuration.
 test: unit signoff
