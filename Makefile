@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff clean
+.PHONY: all sim test unit signoff idle_walk clean
 
 all: test
 
@@ -20,6 +20,10 @@ unit:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# Recorded run, not part of the sign-off: the control voltage's walk on an enabled idle line at tt,
+# nominal and 10 mismatch samples, two at a time; writes doc/idle-walk.md.
+idle_walk:
+	$(PYTHON) benches/idle_walk.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 """acquire: trim search, then the macro from the field condition on one burst (command bench).
 
-1. The trim search at 1.8 V and 27 C on the run's process, on the VCO alone (tools/macro.py).
+1. The trim search at 1.8 V and 27 C on the run's process, on the VCO alone at the macro's own
+   step setting (tools/macro.py), so that the code carries no error of the step into the macro.
 2. The macro at the run's supply and temperature, from the field condition (vitaclock design
    review, R7): C_lf at 0 V, rst_n pulsed low, trim[] at the searched code, en raised as the burst
    begins. The burst: 160 bits of alternating preamble, then 8b/10b data opening with K28.5
@@ -22,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tools import edges, errors, macro, ngshared, pattern  # noqa: E402
+from tools import edges, errors, macro, ngshared, pattern, search  # noqa: E402
 
 PREAMBLE = 160
 DATA_BYTES = 10           # 8b/10b bytes after K28.5: the burst runs to 270 UI
@@ -35,7 +36,7 @@ def main():
     wd = macro.env("SIGNOFF_DIR")
     vdd = float(macro.env("SIGNOFF_VDD"))
     ppm = float(macro.env("SIGNOFF_RATE_PPM", "0"))
-    sim, code, _ = macro.searched_session(wd)
+    sim, code, _ = macro.searched_session(wd, macro.MACRO)
 
     tb = pattern.bit_period(ppm)
     bits = pattern.burst(PREAMBLE, DATA_BYTES, SEED)
@@ -67,6 +68,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngshared.SimError, errors.RecordError, edges.WaveformError) as e:
+    except (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError) as e:
         print("acquire: %s" % e, file=sys.stderr)
         sys.exit(1)

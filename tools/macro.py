@@ -1,28 +1,14 @@
 """The macro in its bench: decks around the top subcircuit `vitaclock`, and the trim search.
 
-Every deck feeds the macro as the plan's port table says (vitaclock architecture, section 2): one supply pin
-from {vdd}; ibias 10 uA pushed into its pin by a zero-TC source that is not counted in I(vdd); the
-line from a 50 ohm a leg source, +-50 mV a leg around 1.2 V with 1 ns edges; digital inputs through
-kit buffers on a separate bench supply; dout and rclk loaded by a kit flop (dout on its D, rclk on
-its clock) and 20 fF each.
+Every deck feeds the macro as the port table says (vitaclock architecture, section 2): one supply
+pin from {vdd}; ibias 10 uA pushed into its pin by a zero-TC source that is not counted in I(vdd);
+the line from a 50 ohm a leg source, +-50 mV a leg around 1.2 V with 1 ns edges; digital inputs
+through kit buffers on a separate bench supply; dout and rclk loaded by a kit flop (dout on its D,
+rclk on its clock) and 20 fF each.
 
-The trim search is the algorithm of the trim logic (vitaclock architecture, sections 5 and 6), run on the
-VCO alone in one ngspice process (vitaclock design review, R10): vctrl forced to mid-range as test mode
-forces it, clock rising edges counted over 2.56 us (256 at 100 MHz), six binary-search steps keep
-the highest code whose count is at most 256, and a seventh window at code+1 keeps the nearer of the
-two codes (vitaclock design review, R1). A zero count is a failure.
-
-The search runs at 1.8 V and 27 C on the run's process alone, so every run of one process (the
-benches at each supply, temperature and rate) makes the same simulation. Its result is kept in
-build/trim_search/ under a key made from the search deck's text, every file that it includes from
-the run folder or the project, and the code of this module, the edge counter and the ngspice
-session: a run whose key
-is there reads the result instead of simulating again, and says so in its log; the first run of a
-key simulates while the others of that key wait for it. A search that fails stores nothing.
+The trim search runs the trim logic's algorithm (tools/search.py) on the VCO alone in one ngspice
+process. Every run searches for itself and keeps nothing for another run.
 """
-import fcntl
-import hashlib
-import json
 import os
 
 import numpy
@@ -30,18 +16,23 @@ import numpy
 from tools import edges
 from tools import ngshared
 from tools import pattern
+from tools import search
 
-GATE_S = 2.56e-6          # count window: 32 periods of the 12.5 MHz tester clock
-TARGET = 256              # edges of 100 MHz in the window
-SETTLE_S = 50e-9          # the ring started from its clamp and its bias settled
 CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
-# Step caps: the ring's simulated frequency depends on the step (at code 33, tt: 99.52 MHz at 50 ps,
-# 99.08 at 100 ps, 97.56 at 0.3 ns, 97.02 at 1 ns; doc/notes/step-cap-frequency.md). The search and
-# the free-running figures use 100 ps. The whole-macro transients use 0.2 ns, where the loop takes
-# up the shift as a frequency offset; at 0.3 ns the kit flops of the retiming chain missed a bit now
-# and then (doc/notes/step-cap-retiming.md).
-MAXSTEP = "100p"
+SETTLE_S = 100e-9
+PERIODS = 16
+F_MIN = 50e6
+
+# Step settings, (cap, device bypass). Both the cap and device bypass move the ring's simulated
+# frequency (doc/notes/step-cap-frequency.md). CONVERGED is the trim rows' setting: with bypass off,
+# halving its cap to HALVED moved the ring by 0.01 % at tt, where a tighter reltol at a 100 ps cap
+# did not help. MACRO is the whole-macro transients' own, which reads the ring about 2 % slow, so the
+# acquire and wake benches search with it too; at 0.3 ns the kit flops of the retiming chain missed
+# a bit now and then (doc/notes/step-cap-retiming.md).
+CONVERGED = ("50p", 0)
+HALVED = ("25p", 0)
 MAXSTEP_MACRO = "0.2n"
+MACRO = (MAXSTEP_MACRO, 1)
 # The wake bench's 100 us of power-down, where nothing but the held control voltage moves, runs as a
 # transient of its own at a 20 ns cap; where the circuit moves, the wake bench keeps 0.2 ns
 # (doc/notes/wake-step-cap.md: at a 5 ns cap the ring ran at 74 MHz at tt).
@@ -58,25 +49,31 @@ def env(name, default=None):
 BENCH_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
 
 
-def bench_kit_cells():
-    """The kit cells that the bench itself uses (input buffers, output loads), as a file in the run
-    folder: each copied from the kit's SPICE unless the netlist of the blocks already defines it."""
-    netlist = open(env("SIGNOFF_NETLIST")).read().lower()
+def kit_cells(names, defined=""):
+    """The kit's SPICE of each named standard cell that `defined` (netlist text) does not define."""
     kit = os.path.join(env("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
                        "sky130_fd_sc_hd.spice")
     text = open(kit).read()
+    defined = defined.lower()
     out = []
-    for name in BENCH_KIT_CELLS:
-        if (".subckt %s " % name) in netlist:
+    for name in names:
+        if (".subckt %s " % name) in defined:
             continue
         i = text.find(".subckt %s " % name)
         if i < 0:
             raise SystemExit("kit cell %s not found in %s" % (name, kit))
         j = text.find(".ends", i)
         out.append(text[i:j] + ".ends\n")
+    return "\n".join(out)
+
+
+def bench_kit_cells():
+    """The kit cells that the bench itself uses (input buffers, output loads), as a file in the run
+    folder: each copied from the kit's SPICE unless the netlist of the blocks already defines it."""
     path = os.path.join(env("SIGNOFF_DIR"), "bench_kit_cells.spice")
     with open(path, "w") as f:
-        f.write("* kit cells used by the bench, copied from the kit's SPICE\n" + "\n".join(out))
+        f.write("* kit cells used by the bench, copied from the kit's SPICE\n")
+        f.write(kit_cells(BENCH_KIT_CELLS, open(env("SIGNOFF_NETLIST")).read()))
     return path
 
 
@@ -128,36 +125,17 @@ def macro_lines(line_p="dc 0", line_n="dc 0"):
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SEARCH_STORE = os.path.join(ROOT, "build", "trim_search")
 
 
-def process_header(path):
-    """The run's corner header less what the search sets itself (its title, .temp, the supply and
-    the bench's sweep parameters): the models, process, resistor and capacitor corners, options and
-    seed. Written to `path`; the same text for every run of one process."""
-    swept = {"vdd"} | {k[len("SIGNOFF_"):].lower() for k in os.environ if k.startswith("SIGNOFF_")}
-    keep = []
-    for line in open(env("SIGNOFF_HEADER")).read().splitlines():
-        low = line.strip().lower()
-        if not low or low.startswith("*") or low.startswith(".temp"):
-            continue
-        if low.startswith(".param") and low[len(".param"):].split("=")[0].strip() in swept:
-            continue
-        keep.append(line)
-    with open(path, "w") as f:
-        f.write("* the run's corner header less its title, temperature, supply and sweep parameters\n")
-        f.write("\n".join(keep) + "\n")
-    return path
-
-
-def vco_alone_deck(path, vdd, temp, code=32, header=None):
+def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
     """The trim search's circuit: the VCO alone at mid-range, as test mode runs it.
 
     bias, lf and vco as in the macro, with the charge pump (off, as in test mode) on icp_ref; the
     control pins that ctrl drives in TEST (vco_on, hold, preset on; rx_on off; clamp released after a
     clamped start) come from kit buffers on the bench supply; clk and clkb carry 40 fF each, the gate
     and wire load of the detector and sampler clock gates. The operating point starts with the ring
-    clamped and C_lf preset, so the ring starts with a full edge at mid-range.
+    clamped and C_lf preset, so the ring starts with a full edge at mid-range. Device bypass as
+    given (the step setting's).
     """
     hi_lo = [
         "vhi hi_src 0 {vdd}",
@@ -166,7 +144,7 @@ def vco_alone_deck(path, vdd, temp, code=32, header=None):
         "xbuf_lo lo_src 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
     ]
     lines = ["* vitaclock trim search: the VCO alone at mid-range (test mode)"]
-    lines += header_lines(vdd=vdd, temp=temp, header=header)
+    lines += header_lines(vdd=vdd, temp=temp)
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
@@ -179,10 +157,8 @@ def vco_alone_deck(path, vdd, temp, code=32, header=None):
         "xvco vdd 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
-        ".options bypass=1",
-        ".save clk",
-        ".end",
     ]
+    lines += [".options bypass=%d" % bypass, ".save clk", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -192,101 +168,54 @@ def set_code(sim, code, vdd):
         sim.command("alter vtrim%d dc=%g" % (b, vdd if (code >> b) & 1 else 0.0))
 
 
-def count_window(sim, code, vdd):
-    """Clock rising edges over the 2.56 us gate at this code, from a fresh clamped start."""
+def window(sim, code, vdd, step):
+    """Frequency (Hz) at this code over PERIODS clock periods after SETTLE_S, from a fresh clamped
+    start, at the step setting's cap (the deck carries its bypass)."""
     set_code(sim, code, vdd)
     sim.command("destroy all")
-    sim.command("tran %s %g 0 %s" % (MAXSTEP, SETTLE_S + GATE_S + 20e-9, MAXSTEP))
+    stop = SETTLE_S + (PERIODS + 1) / F_MIN
+    sim.command("tran %s %g 0 %s" % (step[0], stop, step[0]))
     t = sim.vector("time")
     v = sim.vector("clk")
-    n = edges.count(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, SETTLE_S + GATE_S)
-    if n == 0:
-        raise ngshared.SimError("zero count at code %d: the VCO does not run in test mode" % code)
-    return n, edges.frequency(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, SETTLE_S + GATE_S)
+    try:
+        return search.window_frequency(t, v, 0.3 * vdd, 0.7 * vdd, SETTLE_S, PERIODS)
+    except edges.WaveformError as e:
+        raise ngshared.SimError("code %d: the VCO does not run above %g MHz in test mode (%s)"
+                                % (code, F_MIN / 1e6, e))
 
 
-def search(sim, log=print, vdd=1.8):
-    """Binary search plus the rounding window; returns (code, count, frequency_hz) at that code."""
-    code = 0
-    counts = {}
-    for b in range(5, -1, -1):
-        trial = code | (1 << b)
-        counts[trial] = count_window(sim, trial, vdd)
-        log("search: code %2d count %d" % (trial, counts[trial][0]))
-        if counts[trial][0] <= TARGET:
-            code = trial
-    if code < 63:
-        # the seventh window; when step six already counted code+1, that count is the same
-        # simulation and is used again
-        if code + 1 not in counts:
-            counts[code + 1] = count_window(sim, code + 1, vdd)
-        log("search: code %2d count %d (rounding window)" % (code + 1, counts[code + 1][0]))
-        if code not in counts:
-            counts[code] = count_window(sim, code, vdd)
-        if abs(counts[code + 1][0] - TARGET) < abs(TARGET - counts[code][0]):
-            code += 1
-    n, f = counts[code]
-    return code, n, f
+def load_vco_alone(sim, path, vdd, temp, code, step):
+    """Write the VCO-alone deck for a supply, temperature and step setting, and load it in place
+    of the session's last circuit."""
+    vco_alone_deck(path, vdd=vdd, temp=temp, code=code, bypass=step[1])
+    sim.command("remcirc")
+    sim.command("source %s" % path)
 
 
-def search_key(deck):
-    """The search's key: the deck's text with each included file's path replaced by its content
-    less its comment lines (signoff heads each run's netlist with the bench's name), and the code of
-    this module, the edge counter and the ngspice session."""
-    h = hashlib.sha256()
-    for line in open(deck).read().splitlines():
-        if line.lower().startswith(".include "):
-            inc = line.split(None, 1)[1].strip()
-            h.update(b".include\n")
-            for ln in open(inc).read().splitlines():
-                if not ln.lstrip().startswith("*"):
-                    h.update(ln.encode() + b"\n")
-        else:
-            h.update(line.encode() + b"\n")
-    here = os.path.dirname(os.path.abspath(__file__))
-    for name in ("macro.py", "edges.py", "ngshared.py"):
-        h.update(open(os.path.join(here, name), "rb").read())
-    return h.hexdigest()
-
-
-def searched_session(wd, log=print):
-    """A new ngspice session in the run folder, and the trim code searched at 1.8 V and 27 C on the
-    run's process: simulated here, or read from the store when a run of the same key made it."""
+def searched_session(wd, step, log=print):
+    """A new ngspice session in the run folder, and the code that the trim logic's search finds at
+    1.8 V and 27 C on the run's process with this step setting. Returns the session, the code and
+    the frequency at the code (Hz)."""
     sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
     deck = os.path.join(wd, "trim_search.sp")
-    vco_alone_deck(deck, vdd=1.8, temp=27, header=process_header(os.path.join(wd, "process.spice")))
-    key = search_key(deck)
-    os.makedirs(SEARCH_STORE, exist_ok=True)
-    stored = os.path.join(SEARCH_STORE, key + ".json")
-    with open(os.path.join(SEARCH_STORE, key + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(stored):
-            r = json.load(open(stored))
-            for line in r["log"]:
-                log(line)
-            log("search: read from build/trim_search (key %s), simulated in %s" % (key[:16], r["run"]))
-            # loaded all the same, so that the bench's next deck replaces a circuit as after a search
-            sim.command("source %s" % deck)
-            return sim, r["code"], r["freq_hz"]
-        lines = []
+    vco_alone_deck(deck, vdd=1.8, temp=27, bypass=step[1])
+    sim.command("source %s" % deck)
+    freqs = {}
 
-        def keep(line):
-            lines.append(line)
-            log(line)
-        sim.command("source %s" % deck)
-        code, n, f = search(sim, log=keep)
-        keep("search: code %d, %d edges in the gate, %.4f MHz" % (code, n, f / 1e6))
-        tmp = stored + ".part"
-        with open(tmp, "w") as fh:
-            json.dump({"code": code, "count": n, "freq_hz": f, "log": lines, "run": wd}, fh)
-        os.replace(tmp, stored)
-    return sim, code, f
+    def count_of(code):
+        freqs[code] = window(sim, code, 1.8, step)
+        return search.gate_count(freqs[code])
+    code, counts = search.binary_search(count_of, log=log)
+    log("search: code %d, count %d, %.4f MHz (cap %s, bypass %d)"
+        % (code, counts[code], freqs[code] / 1e6, step[0], step[1]))
+    return sim, code, freqs[code]
 
 
-def line_sources(leg):
-    """The two legs' PWL arguments for macro_lines, from one leg's (time, value) pairs."""
-    return dict(line_p="pwl(%s)" % pattern.pwl_text(leg),
-                line_n="pwl(%s)" % pattern.pwl_text([(t, -v) for t, v in leg]))
+def line_sources(leg, offset=0.0):
+    """The two legs' PWL arguments for macro_lines, from one leg's (time, value) pairs, with a
+    differential offset (V) split between the legs."""
+    return dict(line_p="pwl(%s)" % pattern.pwl_text([(t, v + 0.5 * offset) for t, v in leg]),
+                line_n="pwl(%s)" % pattern.pwl_text([(t, -v - 0.5 * offset) for t, v in leg]))
 
 
 def run_macro(sim, path, lines, t_stop, maxstep=None, t_keep=0.0):

@@ -1,0 +1,91 @@
+"""Trim search arithmetic: the count that the trim logic makes, its binary search, and the worst
+of several frequency errors.
+
+The logic counts rclk rising edges over 32 periods of the 12.5 MHz tester clock (2.56 us, 256 at
+100 MHz). A bench does not simulate the whole gate. It measures the frequency over a short window of
+a fixed number of periods and computes the count from it as the number of whole periods in the gate.
+The count that the logic makes is this one or one more, by the phase of the gate.
+"""
+import math
+
+from tools import edges
+
+TCK_HZ = 12.5e6
+TCK_PERIODS = 32
+GATE_S = TCK_PERIODS / TCK_HZ
+TARGET = 256
+
+# a frequency a few parts in 1e12 under a whole count is taken as that count (float rounding)
+_ROUNDING = 1e-9
+
+
+class SearchError(ValueError):
+    """The search cannot be made: a count or a frequency that cannot be read."""
+
+
+def gate_count(freq_hz):
+    """Rising edges of a clock at freq_hz in the 2.56 us gate: whole periods in the gate."""
+    if isinstance(freq_hz, bool) or not isinstance(freq_hz, (int, float)):
+        raise SearchError("frequency is not a number: %r" % (freq_hz,))
+    if not math.isfinite(freq_hz) or freq_hz <= 0:
+        raise SearchError("frequency must be finite and positive, not %r" % (freq_hz,))
+    return int(math.floor(freq_hz * TCK_PERIODS / TCK_HZ + _ROUNDING))
+
+
+def window_frequency(t, v, lo, hi, settle, periods):
+    """Mean frequency (Hz) over `periods` clock periods from the first rising edge after `settle`.
+
+    Fails when the waveform holds fewer than periods + 1 rising edges after the settling.
+    """
+    if periods < 1:
+        raise ValueError("the window needs at least one period")
+    c = edges.crossings(t, v, lo, hi, "rise")
+    c = c[c >= settle]
+    if len(c) < periods + 1:
+        raise edges.WaveformError("%d rising edges after %g s, %d needed" % (len(c), settle, periods + 1))
+    return periods / (c[periods] - c[0])
+
+
+def binary_search(count_of, log=print):
+    """The trim logic's search over codes 0 to 63.
+
+    count_of(code) gives the gate count at a code. Six binary steps keep the highest code whose count
+    is at most TARGET; a seventh window at code + 1 keeps whichever of the two counts lies nearer
+    TARGET (the lower code on a tie). Returns the code and the counts made, by code.
+    """
+    counts = {}
+
+    def count(code):
+        if code not in counts:
+            n = count_of(code)
+            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+                raise SearchError("count at code %d is not a count: %r" % (code, n))
+            counts[code] = n
+        return counts[code]
+
+    code = 0
+    for b in range(5, -1, -1):
+        trial = code | (1 << b)
+        log("search: code %2d count %d" % (trial, count(trial)))
+        if count(trial) <= TARGET:
+            code = trial
+    if code < 63:
+        log("search: code %2d count %d (rounding window)" % (code + 1, count(code + 1)))
+        if abs(count(code + 1) - TARGET) < abs(TARGET - count(code)):
+            code += 1
+    return code, counts
+
+
+def largest_magnitude(values):
+    """The (name, value) of largest magnitude from a mapping of names to numbers.
+
+    An empty mapping, a value that is missing (None) or not a finite number fails, so a point that
+    did not run can never pass as a small error.
+    """
+    if not values:
+        raise SearchError("no values to pick from")
+    for name, x in values.items():
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise SearchError("value %s is missing or not a number: %r" % (name, x))
+    name = max(values, key=lambda k: abs(values[k]))
+    return name, values[name]

@@ -73,10 +73,11 @@ Rows that are not met, and parts not built, stand in `signoff/pending` with thei
 that list.
 
 CI time on 8 cores: 3,633 s for the run of commit c3ca3aa on a clean clone (SIGNOFF OPEN); the
-30-minute aim is not met. The trim search runs once for each process and the other runs of that
-process read its result from build/trim_search (tools/macro.py); the five wake runs, each about 12 us
-of the whole macro at a 0.2 ns step cap, take the last 45 minutes (doc/notes/ci-time.md). On a
-machine of 2 cores the run would not finish within CI's two hours.
+30-minute aim is not met. Since then every command-bench run makes its own trim search from short
+windows (doc/notes/search-store.md), the trim bench sweeps supply and temperature itself (three runs
+in place of twelve), and the wake bench idles 16 UI in place of 10 us and wakes twice; the trim,
+wake and acquire figures above come from the benches before that change. Timings of single runs
+are in doc/notes/ci-time.md.
 
 ## Integration
 
@@ -86,9 +87,9 @@ machine of 2 cores the run would not finish within CI's two hours.
 - After power-up, and after any power-down longer than the retention time t_ret (at least 100 us;
   the datasheet will give the value measured at ff_hot), pulse rst_n low so that the next enable
   presets the control voltage to mid-range.
-- When the line has idled with the macro enabled for longer than 10 us, pulse rst_n low as the next
-  burst begins: with en high this clears warm and presets the control voltage for 16 VCO cycles
-  (doc/design_review.rst, case 1).
+- Lower en within 16 UI of a burst's last bit. When en stays high longer than that, pulse rst_n
+  low as the next burst begins: with en high this clears warm and presets the control voltage for
+  16 VCO cycles (doc/design_review.rst, case 1).
 - Trim: in test mode (en=0, test=1) the VCO runs at mid-range; the code that puts it nearest
   100 MHz at 1.8 V and 27 C is stored in the trim register and drives trim[5:0].
 
@@ -111,5 +112,5 @@ On a fresh machine two commands do the work:
 
 `cells/` leaf SPICE and the top `vitaclock.spice` - `benches/` decks and command benches -
 `tools/` measurement code: pattern maker (8b/10b bursts), edge counter, bit-error counter, trim
-search and the ngspice session - `tests/` unit tests - `signoff/` configuration, the locked limits,
-pending - `doc/` review table, second plan review, design notes (`doc/notes/`).
+search (count, binary search, worst picker), wake phase, walk rate and the ngspice session -
+`tests/` unit tests - `signoff/` configuration, the locked limits, pending - `doc/` review table, second plan review, design notes (`doc/notes/`).

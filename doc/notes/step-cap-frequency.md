@@ -1,12 +1,28 @@
-# The ring's simulated frequency depends on the time-step cap
+# The ring's simulated frequency depends on the step cap and on device bypass
 
-Seen: the VCO alone at code 33, tt, 1.8 V, 27 C, mid-range, over 1.05 us (edges 5 to 95):
-99.52 MHz with a 50 ps step cap, 99.08 MHz at 100 ps, 97.56 MHz at 0.3 ns, 97.02 MHz at 1 ns.
-Cause: ngspice's trapezoidal integration loses a little of each edge at coarse steps, and the
-error accumulates over the ring's period; it shrinks about linearly with the cap, so the figure at
-100 ps is about 0.9 % under the converged value.
-Fix: the trim search and the free-running figures (residue, drift) use a 100 ps cap, stated in
-tools/macro.py; the whole-macro transients use 0.2 ns (0.3 ns dropped bits in the kit flops,
-doc/notes/step-cap-retiming.md), where the loop takes up the further shift (about 1 %) as a
-frequency offset inside its 7 % pull-in. A converged search (20 ps or less) is
-a recorded run still to make.
+Seen: the VCO alone at code 33, tt, 1.8 V, 27 C, mid-range, over 1.05 us (edges 5 to 95), with
+device bypass on: 99.52 MHz with a 50 ps step cap, 99.08 MHz at 100 ps, 97.56 MHz at 0.3 ns,
+97.02 MHz at 1 ns. The search and the free-running figures then used 100 ps, about 0.9 % under the
+converged value, which is most of the residue row's margin.
+
+Scratch runs of the same VCO-alone deck after the loop and DAC changes (schematic, tt, code 33,
+frequency over periods 16 to 32 after the clamp's release):
+
+| device bypass | reltol | 200 ps | 100 ps | 50 ps | 25 ps |
+|---|---|---|---|---|---|
+| on | 1e-3 | | 100.08 MHz | 100.47 MHz | |
+| on | 1e-4 | 99.62 MHz | 99.83 MHz | | |
+| off | 1e-3 | 99.44 MHz | 99.92 MHz | 99.99 MHz | 100.00 MHz |
+| off | 1e-4 | 99.61 MHz | 99.84 MHz | | |
+
+Cause: with bypass on, ngspice skips device evaluations whose terminal voltages moved less than
+its tolerances, and the skipped edges shift the ring's period by an amount that does not shrink
+steadily with the cap. With bypass off the frequency converges with the cap. A tighter reltol did
+not converge it at 100 ps.
+
+Fix: the trim rows' search and figures run with bypass off at a 50 ps cap (tools/macro.py,
+CONVERGED), and the trim bench halves the cap once at the searched code and fails when the
+frequency moves by 0.1 % or more (0.013 % at tt, `signoff sim` trim at tt). The whole-macro
+transients keep 0.2 ns with bypass on (0.3 ns dropped bits in the kit flops,
+doc/notes/step-cap-retiming.md), and the acquire and wake benches search at that setting, so that
+the code they hand the macro carries no error that the circuit does not have.
