@@ -25,7 +25,7 @@ CELLS = ["bias", "rx", "sampler", "bbpd", "cp", "lf", "vco", "ctrl"]
 T0 = 60e-9
 PREAMBLE = 100
 DATA_BYTES = 2
-IDLE_S = 2.0e-6
+IDLE_S = 1.5e-6
 FIT_FROM_S = 0.2e-6
 LOCK_WINDOW = (80, 130)
 HELD = "xdut.xlf.ctop"
@@ -93,6 +93,9 @@ def run_sample(seed):
         result = dict(name=name, code=code, errors=errs, held=held, rate=rate * 1e-3)
     except (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError) as e:
         result = dict(name=name, failed=str(e))
+    except Exception as e:
+        # recorded as a failed sample so that the other samples' results are still written
+        result = dict(name=name, failed="%s: %s" % (type(e).__name__, e))
     result["minutes"] = (time.time() - started) / 60
     log.write("%r\n" % result)
     log.close()
@@ -101,9 +104,18 @@ def run_sample(seed):
 
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 2
-    samples = [None] + SEEDS
+    # a list of samples after the job count (0 for nominal) runs those alone, for a check of the
+    # script; its table goes to build/idle_walk/ and the record in doc/ is left as it is
+    chosen = [int(a) for a in sys.argv[2:]]
+    samples = [s or None for s in chosen] if chosen else [None] + SEEDS
     with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
         results = pool.map(run_sample, samples, chunksize=1)
+    write_table(results, RESULT if not chosen else os.path.join(ROOT, "build", "idle_walk", "table.md"))
+    if any("failed" in r for r in results):
+        sys.exit(1)
+
+
+def write_table(results, path):
     rows = []
     for r in results:
         if "failed" in r:
@@ -111,7 +123,7 @@ def main():
         else:
             rows.append("| %s | %d | %d | %.4f | %+.2f | %.1f |" % (
                 r["name"], r["code"], r["errors"], r["held"], r["rate"], r["minutes"]))
-    rates = [r["rate"] for r in results[1:] if "failed" not in r]
+    rates = [r["rate"] for r in results if r["name"] != "nominal" and "failed" not in r]
     text = ["# Control voltage walk on an enabled idle line",
             "",
             "Written by `make idle_walk` (benches/idle_walk.py); schematic, tt, 1.8 V, 27 C, at the "
@@ -123,17 +135,15 @@ def main():
             "`.option seed` 1 to %d." % (PREAMBLE, DATA_BYTES, LOCK_WINDOW[0], LOCK_WINDOW[1],
                                           IDLE_S * 1e6, FIT_FROM_S * 1e6, SEEDS[-1]),
             "",
-            "| sample | code | lock errors | C_lf at idle start (V) | walk (mV/us) | CPU minutes |",
+            "| sample | code | lock errors | C_lf at idle start (V) | walk (mV/us) | minutes (one core) |",
             "|---|---|---|---|---|---|"] + rows
     if rates:
         text += ["", "Mismatch samples: %d run, walk %+.2f to %+.2f mV/us, mean %+.2f mV/us, largest "
                  "magnitude %+.2f mV/us." % (len(rates), min(rates), max(rates), sum(rates) / len(rates),
                                              search.largest_magnitude(dict(enumerate(rates)))[1])]
-    with open(RESULT, "w") as f:
+    with open(path, "w") as f:
         f.write("\n".join(text) + "\n")
     print("\n".join(text))
-    if any("failed" in r for r in results):
-        sys.exit(1)
 
 
 if __name__ == "__main__":

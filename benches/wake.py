@@ -12,17 +12,20 @@ the nominal phase and at the worst.
    the worst phase (vitaclock design review, C7), where the burst is shifted so that the receiver's
    output crosses zero on the data sampler's clock edges at the start of the wake, with an 18 mV
    differential offset added on the line, so that the data sampler reads D = Dp on the preamble.
-   The shift is measured on the nominal wake: the delay from the line's transitions to the
-   receiver's output crossings, and the phase of the data sampler's first clock edges.
-Four transients hand the state on, each starting from a last one's node voltages (.ic): the burst
+   The shift is measured on the nominal wake (the receiver's output crossings against the data
+   sampler's first clock edges) and corrected on the worst wake itself.
+The transients hand the state on, each starting from a last one's node voltages (.ic): the burst
 and the idle to 0.1 us after en falls, at the 0.2 ns step cap of the other whole-macro benches; the
 power-down to 0.1 us before en rises, at a 20 ns cap, where only the held control voltage moves;
 each wake at 0.2 ns (doc/notes/wake-step-cap.md). A transient whose first values of C_lf and vctrl
 are more than 1 mV from the end of the one it starts from fails the bench.
 Prints errors (the worse of errors_nominal and errors_worst: retimed bits wrong, missing or extra,
 40 to 100 UI after enable), wake_ui_nominal and wake_ui_worst (the first bit after enable from
-which every bit to 100 UI is right), worst_shift_ui, held_v (the voltage on C_lf 0.1 us after en
-falls) and held_move_mv (its move over the power-down to 0.1 us before en rises).
+which every bit to 100 UI is right), worst_shift_ui, worst_miss_ui (the data clock's first edges
+from the receiver's crossings in the worst wake, measured as the shift was; the worst wake is run
+again with the shift corrected by it, at most three runs in all, and beyond 0.02 UI the bench
+fails), worst_runs, held_v (the voltage on C_lf 0.1 us after en falls) and held_move_mv (its move
+over the power-down to 0.1 us before en rises).
 Exits non-zero when a simulation fails.
 """
 import os
@@ -43,6 +46,8 @@ WINDOW = (40, 100)
 LINE_OFFSET = 0.018
 PHASE_EDGES = 4           # data sampler clock edges that set the worst phase, from 1 bit after enable
 DELAY_BITS = (8, 24)      # preamble transitions that set the receiver's delay
+MISS_MAX_UI = 0.02
+WORST_ATTEMPTS = 3
 HELD = "xdut.xlf.ctop"      # C_lf's top plate
 HANDED = (HELD, "xdut.vctrl")  # checked at the start of each later transient against the last one's end
 SAMPLER = ("xdut.sclk_d", "xdut.rxop", "xdut.rxon")
@@ -73,14 +78,14 @@ def wake(sim, wd, name, state, code, bits, tb, shift, offset, save):
     return errs, lock
 
 
-def worst_shift(sim, vdd, tb):
-    """The burst's shift (s, 0 to tb) that puts the receiver's output crossings of the preamble on
-    the data sampler's first clock edges, from the nominal wake (burst at MARGIN_S)."""
+def sampler_edges(sim, vdd, tb, t_burst):
+    """The receiver's output crossings over preamble bits DELAY_BITS, and the data sampler's first
+    PHASE_EDGES clock edges from 1 bit after enable, of the last wake."""
     t = sim.vector("time")
     diff = sim.vector(SAMPLER[1]) - sim.vector(SAMPLER[2])
     cross = np.concatenate([edges.crossings(t, diff, -0.02, 0.02, "rise"),
                             edges.crossings(t, diff, -0.02, 0.02, "fall")])
-    lo, hi = (MARGIN_S + n * tb for n in DELAY_BITS)
+    lo, hi = (t_burst + n * tb for n in DELAY_BITS)
     cross = cross[(cross >= lo) & (cross < hi)]
     if len(cross) < DELAY_BITS[1] - DELAY_BITS[0] - 2:
         raise edges.WaveformError("the receiver's output makes %d crossings over preamble bits %d to %d"
@@ -89,7 +94,7 @@ def worst_shift(sim, vdd, tb):
     clock = clock[clock >= MARGIN_S + tb][:PHASE_EDGES]
     if len(clock) < PHASE_EDGES:
         raise edges.WaveformError("the data sampler's clock makes %d edges after enable" % len(clock))
-    return phase.crossing_shift(cross, clock, MARGIN_S, tb)
+    return cross, clock
 
 
 def main():
@@ -132,8 +137,19 @@ def main():
 
     # the two wakes from the held state
     errs_nom, lock_nom = wake(sim, wd, "nominal", held, code, second, tb, 0.0, 0.0, SAMPLER)
-    shift = worst_shift(sim, vdd, tb)
-    errs_worst, lock_worst = wake(sim, wd, "worst", held, code, second, tb, shift, LINE_OFFSET, ())
+    shift = phase.crossing_shift(*sampler_edges(sim, vdd, tb, MARGIN_S), MARGIN_S, tb)
+
+    # The nominal wake's clock has already been pulled by the loop when the worst wake's stalls, so
+    # the shift is corrected from the worst wake itself until its data clock samples on the crossings.
+    for attempt in range(1, WORST_ATTEMPTS + 1):
+        errs_worst, lock_worst = wake(sim, wd, "worst_%d" % attempt, held, code, second, tb, shift,
+                                      LINE_OFFSET, SAMPLER)
+        cross, clock = sampler_edges(sim, vdd, tb, MARGIN_S + shift)
+        miss = phase.crossing_shift(cross, clock, MARGIN_S + shift, tb) / tb
+        miss = miss - 1.0 if miss > 0.5 else miss
+        if abs(miss) <= MISS_MAX_UI or attempt == WORST_ATTEMPTS:
+            break
+        shift = (shift + miss * tb) % tb
 
     print("code = %d" % code)
     print("errors_nominal = %d" % errs_nom)
@@ -142,8 +158,12 @@ def main():
     print("wake_ui_nominal = %d" % lock_nom)
     print("wake_ui_worst = %d" % lock_worst)
     print("worst_shift_ui = %.3f" % (shift / tb))
+    print("worst_miss_ui = %.4f" % miss)
+    print("worst_runs = %d" % attempt)
     print("held_v = %.4f" % state[HELD])
     print("held_move_mv = %.3f" % ((held[HELD] - state[HELD]) * 1e3))
+    if abs(miss) > MISS_MAX_UI:
+        raise ngshared.SimError("the worst wake's data clock sampled %.3f UI from the crossings" % miss)
 
 
 if __name__ == "__main__":

@@ -26,9 +26,10 @@ F_MIN = 50e6
 # Step settings, (cap, device bypass). Both the cap and device bypass move the ring's simulated
 # frequency (doc/notes/step-cap-frequency.md). CONVERGED is the trim rows' setting: with bypass off,
 # halving its cap to HALVED moved the ring by 0.01 % at tt, where a tighter reltol at a 100 ps cap
-# did not help. MACRO is the whole-macro transients' own, which reads the ring about 2 % slow, so the
-# acquire and wake benches search with it too; at 0.3 ns the kit flops of the retiming chain missed
-# a bit now and then (doc/notes/step-cap-retiming.md).
+# did not help. MACRO is the whole-macro transients' own, which reads the ring slow (code 34 at tt:
+# 100.34 MHz, where the converged search counted 258, 100.78 MHz or more), so the acquire and wake
+# benches search with it too; at 0.3 ns the kit flops of the retiming chain missed a bit now and
+# then (doc/notes/step-cap-retiming.md).
 CONVERGED = ("50p", 0)
 HALVED = ("25p", 0)
 MAXSTEP_MACRO = "0.2n"

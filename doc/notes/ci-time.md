@@ -9,12 +9,9 @@ ss_cold and ss_hot, and every supply, temperature and rate of one corner, made t
 The five wake transients each hold about 13 us of a running ring (first burst, 10 us of enabled
 idle) at 2.5 to 3 minutes of one core a simulated microsecond, and started behind the searches.
 Fix:
-- The search's result is kept in build/trim_search/ under a key made from the search deck, the
-  content of every file it includes (comment lines left out) and the search code (tools/macro.py);
-  the first run of a key simulates, the others wait for it and read the result, and their logs say
-  so. Three searches a CI run in place of 27. A first try keyed on the files as they stand missed
-  every time across benches: signoff heads each run's netlist with a comment naming the bench; the
-  key now leaves comment lines out.
+- The search's result was kept in build/trim_search/ under a key, so that one run of each process
+  simulated it and the others read it. That store was a cache and is gone
+  (doc/notes/search-store.md); see the second part below.
 - Every simulation uses ngspice's KLU solver ([spice] options): a 0.6 us whole-macro transient at
   tt took 59 s with KLU and 86 s with the default solver, run side by side; one VCO-alone count
   window 60 s in place of 70 s. At tt the searched code (33), the trim figures (residue +0.069 %,
@@ -28,3 +25,21 @@ stability, and the five wake runs from 16 to 60 minutes; the ff_cold wake run wa
 The 30-minute aim is not met. The command benches' runs spanned 281 minutes in all (their spans hold
 the waits for a search, so the work is somewhat less); on a machine of 2 cores the same work would
 take over two hours, past CI's limit.
+
+## Second fix: every run its own short search
+
+Each run now searches for itself from windows of 16 clock periods with the gate count computed
+from the frequency (doc/notes/search-store.md); the trim bench sweeps supply and temperature itself
+(three runs in place of twelve); the wake bench idles 16 UI in place of 10 us and wakes twice from
+one held state. Single runs through `signoff sim` at tt (schematic), each with one other simulation
+beside it on the shared machine:
+
+| bench | wall time | of which the search |
+|---|---|---|
+| trim | 5.2 min | about 2.5 min (seven windows, converged step setting) |
+| acquire, +3000 ppm | 7.8 min | about 2 min (seven windows at 0.2 ns) |
+| wake | 15.1 min | about 2 min |
+
+With 10 acquire, 5 wake and 3 trim runs the command benches take about 170 minutes of one core, and
+the decks about 20 more, so eight cores can finish the whole run in well under an hour if signoff
+starts the wake runs within the first half hour. The whole CI run was not made with these benches.

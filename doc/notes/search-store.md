@@ -15,5 +15,6 @@ the run), and the count that the trim logic would make over the gate is computed
 window's frequency as the number of whole periods in 2.56 us (tools/search.py). In a scratch run
 of the VCO alone at code 33 (schematic, tt, 1.8 V, 27 C) the frequency over periods 4-8, 8-16,
 16-32 and 32-64 after the clamp's release agreed within 0.015 %, so the short window reads the
-same frequency as the gate. A window takes about 20 s of one core at the converged step setting
-and about 5 s at the macro's 0.2 ns cap.
+same frequency as the gate. A search of seven windows took about 2.5 minutes at the converged step
+setting (`signoff sim` trim at tt) and about 2 minutes at the macro's step setting (acquire at tt),
+against about 8 minutes for the whole gates at 100 ps.

@@ -22,7 +22,12 @@ not converge it at 100 ps.
 
 Fix: the trim rows' search and figures run with bypass off at a 50 ps cap (tools/macro.py,
 CONVERGED), and the trim bench halves the cap once at the searched code and fails when the
-frequency moves by 0.1 % or more (0.013 % at tt, `signoff sim` trim at tt). The whole-macro
-transients keep 0.2 ns with bypass on (0.3 ns dropped bits in the kit flops,
-doc/notes/step-cap-retiming.md), and the acquire and wake benches search at that setting, so that
-the code they hand the macro carries no error that the circuit does not have.
+frequency moves by 0.1 % or more (`signoff sim` trim, schematic: 0.013 % at tt, 0.021 % at ss_hot,
+0.002 % at ff_hot). The whole-macro transients keep 0.2 ns with bypass on (0.3 ns dropped bits in
+the kit flops, doc/notes/step-cap-retiming.md), and the acquire and wake benches search at that
+setting, so that the code they hand the macro carries no error that the circuit does not have.
+
+At tt the macro's setting read code 34 at 100.34 MHz (the searches of `signoff sim` acquire and
+wake at tt), where the converged search of the trim run counted 258 at code 34 (at least
+100.78 MHz). The macro's step reads the ring 0.4 % or more slow there, and its search picks code 34
+in place of 33.

@@ -14,12 +14,13 @@ run past the CI limit alone. A scratch run of the same deck at tt showed why the
 cap the simulated ring ran at 73.5 MHz (74 rising edges in 1 us), far outside the loop's 7 % pull-in,
 so those figures were the simulator's, not the circuit's.
 
-Fix: three transients hand the state on (benches/wake.py): the first burst and the enabled idle at
+Fix: the transients hand the state on (benches/wake.py): the first burst and the enabled idle at
 0.2 ns to 0.1 us after en falls; the power-down at a 20 ns cap, where only the held control voltage
-moves, to 0.1 us before en rises; the wake at 0.2 ns. Each starts from the node voltages that the
+moves, to 0.1 us before en rises; each wake at 0.2 ns. Each starts from the node voltages that the
 last one ended on (.ic on every circuit node; the models' internal body nodes are set again by the
 operating point under those .ic). Each hand-over lies 0.1 us away from an edge of en, where the
-circuit is settled.
+circuit is settled. The wake at the nominal phase and the wake at the worst phase both start from
+the power-down's end, so the held state is simulated once for both.
 
 Met on the way: the first try of the hand-over stopped in the power-down's operating point ("Too
 many iterations without convergence"), after ngspice warned that its KLU solver cannot hold by .ic
