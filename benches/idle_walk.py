@@ -110,7 +110,8 @@ def main():
     samples = [s or None for s in chosen] if chosen else [None] + SEEDS
     with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
         results = pool.map(run_sample, samples, chunksize=1)
-    write_table(results, RESULT if not chosen else os.path.join(ROOT, "build", "idle_walk", "table.md"))
+    part = os.path.join(ROOT, "build", "idle_walk", "table_%s.md" % "_".join(str(c) for c in chosen))
+    write_table(results, part if chosen else RESULT)
     if any("failed" in r for r in results):
         sys.exit(1)
 

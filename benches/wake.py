@@ -44,7 +44,10 @@ MARGIN_S = 0.1e-6         # each hand-over this far from an edge of en
 KEEP_S = 1e-9             # the stretch of the first transient that is kept
 WINDOW = (40, 100)
 LINE_OFFSET = 0.018
-PHASE_EDGES = 4           # data sampler clock edges that set the worst phase, from 1 bit after enable
+# The worst phase is set by the data sampler's first two clock edges from half a bit after enable,
+# ahead of the detector's first pump pulse: over four edges the loop had already moved the clock by
+# 0.09 UI at tt, so the worst wake missed the crossings.
+PHASE_EDGES = 2
 DELAY_BITS = (8, 24)      # preamble transitions that set the receiver's delay
 MISS_MAX_UI = 0.02
 WORST_ATTEMPTS = 3
@@ -80,7 +83,7 @@ def wake(sim, wd, name, state, code, bits, tb, shift, offset, save):
 
 def sampler_edges(sim, vdd, tb, t_burst):
     """The receiver's output crossings over preamble bits DELAY_BITS, and the data sampler's first
-    PHASE_EDGES clock edges from 1 bit after enable, of the last wake."""
+    PHASE_EDGES clock edges from half a bit after enable, of the last wake."""
     t = sim.vector("time")
     diff = sim.vector(SAMPLER[1]) - sim.vector(SAMPLER[2])
     cross = np.concatenate([edges.crossings(t, diff, -0.02, 0.02, "rise"),
@@ -91,7 +94,7 @@ def sampler_edges(sim, vdd, tb, t_burst):
         raise edges.WaveformError("the receiver's output makes %d crossings over preamble bits %d to %d"
                                   % (len(cross), DELAY_BITS[0], DELAY_BITS[1]))
     clock = edges.crossings(t, sim.vector(SAMPLER[0]), 0.3 * vdd, 0.7 * vdd, "rise")
-    clock = clock[clock >= MARGIN_S + tb][:PHASE_EDGES]
+    clock = clock[clock >= MARGIN_S + 0.5 * tb][:PHASE_EDGES]
     if len(clock) < PHASE_EDGES:
         raise edges.WaveformError("the data sampler's clock makes %d edges after enable" % len(clock))
     return cross, clock
@@ -139,8 +142,7 @@ def main():
     errs_nom, lock_nom = wake(sim, wd, "nominal", held, code, second, tb, 0.0, 0.0, SAMPLER)
     shift = phase.crossing_shift(*sampler_edges(sim, vdd, tb, MARGIN_S), MARGIN_S, tb)
 
-    # The nominal wake's clock has already been pulled by the loop when the worst wake's stalls, so
-    # the shift is corrected from the worst wake itself until its data clock samples on the crossings.
+    # the shift corrected from the worst wake itself until its data clock samples on the crossings
     for attempt in range(1, WORST_ATTEMPTS + 1):
         errs_worst, lock_worst = wake(sim, wd, "worst_%d" % attempt, held, code, second, tb, shift,
                                       LINE_OFFSET, SAMPLER)

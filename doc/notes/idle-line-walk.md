@@ -14,7 +14,10 @@ Cause: not yet established. The receiver's output on an idle line is 0 V differe
 sampler resolves from its own imbalance each cycle; if the data and edge samplers then disagree
 from cycle to cycle, the transition gate sees transitions that are not on the line (design review,
 R6; second plan review, case 1).
-Fix: open (pending rows wake and review2_idle_represet). Candidates: a receiver offset or squelch
-that holds the samplers' decision on an idle line, or a gate that stops the pump when no line
-transition has been seen for some bits; the contract's rst_n after more than 10 us of enabled idle
-does not cover an idle of 10 us.
+Fix: the integration contract now lowers en within 16 UI of a burst's last bit (vitaclock
+architecture, section 2), and the wake bench idles exactly that long: at tt C_lf held 0.7927 V as en
+fell and both wakes were error-free (`signoff sim` wake at tt, schematic). The walk rate on a longer
+idle is recorded by `make idle_walk` (doc/idle-walk.md): +21.2 mV/us at tt without mismatch over
+1.5 us of idle after lock (schematic), close to the 22 mV/us of the first cut's review. A detector
+gate or squelch that stops the pump on an idle line is still open (pending rows
+review2_idle_represet and idle_line_mismatch).
