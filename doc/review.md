@@ -16,9 +16,9 @@ answers it and its state. "Run" names the command and the corner; figures are sc
 | R7 a held control voltage is trusted for any sleep | integration contract (README, Integration); the acquire bench starts from the field condition (C_lf at 0 V, rst_n, enable) | acquire bench | answered by the bench; the recorded sweep of wake against power-down time (t_ret) is open |
 | R8 the trim counter crosses clock domains unguarded | belongs to the trim logic, not built | logic bench with a non-ratio rclk | open (trim logic pending) |
 | R9 the offset budget had no room for its estimate | RX pair and samplers sized to the planned 4 mV sigma | offset rows, 30 samples at tt: data -7.98 to 8.22 mV, edge -8.61 to 8.75 mV (mean +- 3 sigma) | answered with 30 samples; the recorded 300-sample run is open |
-| R10 the searches set the CI time | search on the VCO alone in one ngspice process (libngspice), every run its own, from windows of 16 clock periods with the gate count computed from their frequency (tools/search.py, doc/notes/search-store.md); trim bench sweeps supply and temperature itself, one run a process; KLU solver; whole-macro transients at a 0.2 ns step cap, the wake's power-down as its own transient at 20 ns (doc/notes/ci-time.md) | CI wall time, measured and reported with each landing | CI of commit c3ca3aa on a clean clone, 8 cores: 3,633 s, SIGNOFF OPEN, with the earlier benches; single runs of the present benches at tt: trim 5.2 min, acquire 7.8 min, wake 15.1 min (doc/notes/ci-time.md); the whole CI run with them is not made: open |
+| R10 the searches set the CI time | search on the VCO alone in one ngspice process (libngspice), every run its own, from windows of 16 clock periods with the gate count computed from their frequency (tools/search.py, doc/notes/search-store.md); trim bench sweeps supply and temperature itself, one run a process; KLU solver; whole-macro transients at a 0.2 ns step cap, the wake's power-down as its own transient at 20 ns (doc/notes/ci-time.md) | CI wall time, measured and reported with each landing | CI of commit c3ca3aa on a clean clone, 8 cores: 3,633 s, SIGNOFF OPEN, with the earlier benches; single runs of the present benches at tt: trim 5.2 min, acquire 7.8 min, wake 14.2 min (doc/notes/ci-time.md); the whole CI run with them is not made: open |
 | minor: hold droop at the cap-low corner | hold switches sized for leakage (cells/lf.spice) | wake bench, held_move_mv: the voltage on C_lf over the 100 us power-down moved -0.21 mV (ff_cold), -0.06 mV (ff_hot), +0.37 mV (ss_hot), +0.20 mV (tt), -0.01 mV (ss_cold) (CI, commit c3ca3aa; budget 9 mV) | answered |
 | minor: same-edge hold race | retimers on the opposite clock edge (cells/bbpd.spice) | acquire bench | answered by design |
 | second review, case 1: control voltage drifts on an enabled idle line | contract: rst_n pulsed as the next burst begins after more than 10 us of enabled idle (README, Integration); ctrl re-presets on any clear of warm while enabled | wake bench, held_v after 10 us of enabled idle: 1.00 V at tt and 0.93-0.94 V at the ff corners against about 0.80 V at lock (CI, commit c3ca3aa; doc/notes/idle-line-walk.md) | open: the detector pumps on the idle line within the 10 us, cause not yet established; the re-preset bench is pending (review2_idle_represet) |
-| second review, case 2: wake stall when the data sampler starts on the preamble's edges | not built: up-pump for about 24 VCO cycles after enable when D equals Dp | wake bench at the nominal and the worst phase (burst shifted so that the receiver's crossings land on the data sampler's first clock edges, 18 mV line offset; benches/wake.py, tools/phase.py) | tt: 0 errors at both phases, wake at 21 UI each (`signoff sim` wake at tt, schematic); the other corners not run with this bench: open (review2_wake_dead_zone) |
+| second review, case 2: wake stall when the data sampler starts on the preamble's edges | not built: up-pump for about 24 VCO cycles after enable when D equals Dp | wake bench at the nominal and the worst phase (burst shifted so that the receiver's crossings land on the data sampler's first clock edges, 18 mV line offset; benches/wake.py, tools/phase.py) | tt: 0 errors at both phases, wake at 21 UI (nominal) and 23 UI (worst, shift 0.399 UI, the data clock 0.004 UI from the crossings) (`signoff sim` wake at tt, schematic); the other corners not run with this bench: open (review2_wake_dead_zone) |
 | mismatch and corner sweeps | | acquire, wake, trim at every corner; offset 30 samples | run in CI: acquisition met at tt and ss_hot, missed at ss_cold, ff_cold and ff_hot (README); open |

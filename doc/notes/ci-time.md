@@ -31,15 +31,16 @@ take over two hours, past CI's limit.
 Each run now searches for itself from windows of 16 clock periods with the gate count computed
 from the frequency (doc/notes/search-store.md); the trim bench sweeps supply and temperature itself
 (three runs in place of twelve); the wake bench idles 16 UI in place of 10 us and wakes twice from
-one held state. Single runs through `signoff sim` at tt (schematic), each with one other simulation
+one held state. Single runs through `signoff sim` (schematic), each with one other simulation
 beside it on the shared machine:
 
 | bench | wall time | of which the search |
 |---|---|---|
-| trim | 5.2 min | about 2.5 min (seven windows, converged step setting) |
+| trim | 5.2 min (tt), 6.5 min (ss_hot), 7.0 min (ff_hot) | about 2.5 min (seven windows, converged step setting) |
 | acquire, +3000 ppm | 7.8 min | about 2 min (seven windows at 0.2 ns) |
-| wake | 15.1 min | about 2 min |
+| wake | 14.2 min | about 2 min |
 
-With 10 acquire, 5 wake and 3 trim runs the command benches take about 170 minutes of one core, and
-the decks about 20 more, so eight cores can finish the whole run in well under an hour if signoff
+The wake bench runs its worst wake again when the data clock missed the preamble's crossings
+(at most three worst wakes, about 4 minutes each); at tt one was enough. With 10 acquire, 5 wake
+and 3 trim runs the command benches take about 170 minutes of one core, and the decks about 20 more, so eight cores can finish the whole run in well under an hour if signoff
 starts the wake runs within the first half hour. The whole CI run was not made with these benches.

@@ -16,7 +16,8 @@ from cycle to cycle, the transition gate sees transitions that are not on the li
 R6; second plan review, case 1).
 Fix: the integration contract now lowers en within 16 UI of a burst's last bit (vitaclock
 architecture, section 2), and the wake bench idles exactly that long: at tt C_lf held 0.7927 V as en
-fell and both wakes were error-free (`signoff sim` wake at tt, schematic). The walk rate on a longer
+fell and both wakes were error-free, the nominal from 21 UI and the worst phase from 23 UI
+(`signoff sim` wake at tt, schematic). The walk rate on a longer
 idle is recorded by `make idle_walk` (doc/idle-walk.md): +21.2 mV/us at tt without mismatch over
 1.5 us of idle after lock (schematic), close to the 22 mV/us of the first cut's review. A detector
 gate or squelch that stops the pump on an idle line is still open (pending rows
