@@ -37,10 +37,11 @@ beside it on the shared machine:
 | bench | wall time | of which the search |
 |---|---|---|
 | trim | 5.2 min (tt), 6.5 min (ss_hot), 7.0 min (ff_hot) | about 2.5 min (seven windows, converged step setting) |
-| acquire, +3000 ppm | 7.8 min | about 2 min (seven windows at 0.2 ns) |
-| wake | 14.2 min | about 2 min |
+| acquire, tt, +3000 ppm | 7.8 min | about 2 min (seven windows at 0.2 ns) |
+| wake, tt | 14.2 min | about 2 min |
 
 The wake bench runs its worst wake again when the data clock missed the preamble's crossings
 (at most three worst wakes, about 4 minutes each); at tt one was enough. With 10 acquire, 5 wake
-and 3 trim runs the command benches take about 170 minutes of one core, and the decks about 20 more, so eight cores can finish the whole run in well under an hour if signoff
-starts the wake runs within the first half hour. The whole CI run was not made with these benches.
+and 3 trim runs the command benches take about 170 minutes of one core, and the decks about 20
+more, so eight cores can finish the whole run in well under an hour if signoff starts the wake
+runs within the first half hour. The whole CI run was not made with these benches.
