@@ -12,7 +12,7 @@ answers it and its state. "Run" names the command and the corner; figures are sc
 | R3 a starved ring cannot stop in a defined state | pd clamps on every ring node and the buffer input (cells/vco.spice); ctrl raises clamp before vco_on falls and drops it after vco_on rises | sleep bench, five phases of the ring: 0.48 uA worst at ff_hot (`signoff sim ... sleep --corner ff_hot`), 0.79 and 0.07 uA at the other two corners (CI); wake bench restart | answered |
 | R4 residual frequency error shrinks slowly | detector latency 1.05 bits from edge sample to the centre of the pump pulse (cells/bbpd.spice); faster integral path, 0.1 %/bit, with R_lf 31.5 kOhm and I_cp = I_vi/10 (doc/notes/loop-latency.md); preset of 16 VCO cycles (cells/ctrl.spice) | acquire bench prints residual_pct and lock_ui: tt, +3000 ppm: lock at 23 UI, residual +0.24 %, 0 errors; -3000 ppm: lock at 21 UI, residual -0.42 %, 0 errors (CI, commit c3ca3aa) | answered at tt; the V-to-I's bandwidth (21-33 MHz, plan 50 MHz) still adds about 0.6 bit; the other corners run in CI |
 | R5 test mode cannot run the VCO without the receiver | ctrl decodes vco_on = en or test, rx_on = en and not test | trim bench drives the whole macro with en=0, test=1 and fails on a zero count: 19 rclk edges in 0.2 us at tt | answered |
-| R6 plain XORs pump on an idle line | transition-gated detector up = (D^Dp)(Dp^E), dn = (D^Dp)(E^D) (cells/bbpd.spice); a scratch deck with set edge cases gave up or dn on every transition of the right sense | wake bench: 10 us of enabled idle after a locked burst, the voltage on C_lf printed as en falls (held_v) | open: the control voltage still walks on the idle line, from about 0.80 V to 1.00 V at tt and to 0.93-0.94 V at the ff corners in 10 us (CI, commit c3ca3aa; doc/notes/idle-line-walk.md); cause not yet established; the mismatch run of an idle-line deck is open |
+| R6 plain XORs pump on an idle line | transition-gated detector up = (D^Dp)(Dp^E), dn = (D^Dp)(E^D) (cells/bbpd.spice); a scratch deck with set edge cases gave up or dn on every transition of the right sense; contract: en falls within 16 UI of a burst's last bit | wake bench: 16 UI of enabled idle after a locked burst, the voltage on C_lf printed as en falls (held_v); `make idle_walk`: the walk rate at tt, nominal and 10 mismatch samples (doc/idle-walk.md) | open: the control voltage still walks on an idle line, +21.2 mV/us at tt without mismatch and -3.0 to +19.0 mV/us over 10 mismatch samples (make idle_walk, schematic); the wake at tt is met with the 16 UI idle (held_v 0.7927 V); a gate that stops the pump on an idle line is not built |
 | R7 a held control voltage is trusted for any sleep | integration contract (README, Integration); the acquire bench starts from the field condition (C_lf at 0 V, rst_n, enable) | acquire bench | answered by the bench; the recorded sweep of wake against power-down time (t_ret) is open |
 | R8 the trim counter crosses clock domains unguarded | belongs to the trim logic, not built | logic bench with a non-ratio rclk | open (trim logic pending) |
 | R9 the offset budget had no room for its estimate | RX pair and samplers sized to the planned 4 mV sigma | offset rows, 30 samples at tt: data -7.98 to 8.22 mV, edge -8.61 to 8.75 mV (mean +- 3 sigma) | answered with 30 samples; the recorded 300-sample run is open |

@@ -19,6 +19,6 @@ architecture, section 2), and the wake bench idles exactly that long: at tt C_lf
 fell and both wakes were error-free, the nominal from 21 UI and the worst phase from 23 UI
 (`signoff sim` wake at tt, schematic). The walk rate on a longer
 idle is recorded by `make idle_walk` (doc/idle-walk.md): +21.2 mV/us at tt without mismatch over
-1.5 us of idle after lock (schematic), close to the 22 mV/us of the first cut's review. A detector
-gate or squelch that stops the pump on an idle line is still open (pending rows
-review2_idle_represet and idle_line_mismatch).
+1.5 us of idle after lock (schematic), close to the 22 mV/us of the first cut's review, and -3.0 to
++19.0 mV/us over 10 mismatch samples. A detector gate or squelch that stops the pump on an idle
+line is still open (pending row review2_idle_represet).
