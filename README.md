@@ -105,6 +105,8 @@ On a fresh machine two commands do the work:
     make sim     # the main job: trim search and acquisition of the macro at the typical corner
     make test    # the unit tests of the measurement code, then signoff run on every configuration
 
+`make idle_walk` is a recorded run outside the sign-off (doc/idle-walk.md).
+
 `bash .ci/run` installs what the checks use (pip and apt), runs `make test`, prints
 `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
