@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit signoff crossed clean dac_mismatch cp_match cp_start
+.PHONY: all sim ring test unit signoff crossed idle_walk clean dac_mismatch cp_match cp_start
 
 all: test
 
@@ -51,6 +51,11 @@ cp_match:
 
 cp_start:
 	$(PYTHON) -m tools.records cp_start
+
+# Recorded run, not part of the sign-off: the control voltage's walk on an enabled idle line at tt,
+# nominal and 10 mismatch samples, two at a time; writes doc/idle-walk.md.
+idle_walk:
+	$(PYTHON) benches/idle_walk.py
 
 clean:
 	rm -rf build
