@@ -1,30 +1,3 @@
-* bbpd: transition-gated Alexander bang-bang phase detector, retimers and recovered outputs,
-* built from sky130_fd_sc_hd standard cells (their transistor netlists come from the kit).
-*
-* Ports (in order):
-*   vdd, vss   supply, 1.62-1.98 V
-*   clk, clkb  in, CMOS: the VCO's complementary clocks (100 MHz)
-*   rx_on      in, CMOS: 1 runs the samplers' clocks; 0 (OFF, TEST) stops them
-*   d, e       in, CMOS: the data sampler's and the edge sampler's latched decisions (q)
-*   sclk_d     out: data sampler clock = clk & rx_on (samples on clk rising)
-*   sclk_e     out: edge sampler clock = clkb & rx_on (samples on clk falling)
-*   up, upb    out: pump up (and its complement) for one bit; up = (D^Dp)&(Dp^E)
-*   dn, dnb    out: pump down (and its complement) for one bit; dn = (D^Dp)&(E^D)
-*   dout       out: retimed data, launched on rclk rising
-*   rclk       out: recovered clock, buffered clk
-*
-* Timing (vitaclock architecture, section 4 and the design review, minor finding): each latch output
-* is taken by a flop on the clock edge opposite to the one that made it, so no path rests on a
-* same-edge hold race. With D(n) decided at clk rising n and E(n+1/2) at clk falling n+1/2:
-*   dp  <- d  on clk falling        (dp = D(n) from n+1/2)
-*   dp2 <- dp on clk rising         (dp2 = D(n) from n+1)
-*   er  <- e  on clk rising         (er = E(n+1/2) from n+1)
-*   up, dn = gated XORs of d = D(n+1), dp2 = D(n), er = E(n+1/2), valid from just after n+1
-* so the pump pulse lasts one bit, centred about 1.05 bits after the edge sample (loop latency budget
-* L <= 1.5 bits; doc/notes/loop-latency.md). An idle line (d constant) gives d^dp2 = 0: no pumping
-* (vitaclock design review, R6). dout is dp launched on rclk rising.
-* Budget: logic about 60 uA at 100 MHz with ctrl (vitaclock architecture, section 5).
-
 .subckt bbpd vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk
 
 * Sampler clock gates: and2_2 drives the StrongARM clock input (about 15 fF with wire).

@@ -1,31 +1,11 @@
-* bias: bias distribution of vitaclock. The bench's 10 uA (zero TC) enters a diode NMOS; gated
-* 1:1 mirrors sink 10 uA from the VCO's OTA bias pin (iota) and source 10 uA, through an internal
-* PMOS mirror, into the receiver's bias pin (irx).
-*
-* Ports (in order):
-*   vdd      supply   1.62-1.98 V
-*   vss      supply   0 V
-*   ibias    in       10 uA pushed into the pin by the bench; stays on in power-down (bench current)
-*   vco_on   in       1.8 V CMOS: 1 enables iota
-*   vco_onb  in       complement of vco_on
-*   rx_on    in       1.8 V CMOS: 1 enables irx
-*   rx_onb   in       complement of rx_on
-*   iota     out      sinks 10 uA from the VCO's diode PMOS (vdd to iota) while vco_on; 0 when off
-*   irx      out      sources 10 uA into the receiver's diode NMOS (irx to vss) while rx_on; 0 off
-*
-* Bias: ibias 10 uA in; out of vdd 30 uA with both on (iota 10, PMOS reference 10, irx 10).
-* Budget (vitaclock architecture, section 5): 10 uA in, <= 60 uA out; with both enables low nothing but
-* leakage from vdd (sleep: 5 uA for the whole macro at 85 C, ff). Off: mirror gate pulled to a
-* rail by a switch and a series switch opened in the output.
-
 .subckt bias vdd vss ibias vco_on vco_onb rx_on rx_onb iota irx
 
-* --- input diode (always on: its current comes from the bench) -------------------------------
+* input diode
 * mirror NMOS: W=4 L=2, Vgs about 0.7 V at 10 uA (moderate inversion); L=2 for output resistance
 * over the 0.6-1.2 V that the loads leave on the drains. All mirror devices drawn singly.
 xmn_in ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- iota: gated 1:1 NMOS sink to the VCO's OTA bias ----------------------------------------
+* iota: gated 1:1 NMOS sink to the VCO's OTA bias
 * gate pass: NMOS W=0.42 L=0.15 (gate at vdd passes the 0.7 V mirror gate; no DC current)
 xmn_ota_pass ibias vco_on ota_g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * gate pull-down while off: minimum NMOS
@@ -35,7 +15,7 @@ xmn_ota ota_d ota_g vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 * series switch: NMOS W=2 L=0.15, about 0.5 kOhm: 5 mV drop at 10 uA, leaves the mirror saturated
 xmn_ota_sw iota vco_on ota_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- irx: gated NMOS copy into an internal PMOS mirror, sourced to the receiver -------------------
+* irx: gated NMOS copy into an internal PMOS mirror, sourced to the receiver
 xmn_rx_pass ibias rx_on rx_g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_rx_off rx_g rx_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NMOS copy: same size as xmn_in, 10 uA into the PMOS diode
@@ -48,7 +28,7 @@ xmp_rx_off rx_pg rx_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0
 * series switch: PMOS W=4 L=0.15, about 0.5 kOhm at 10 uA
 xmp_rx_sw irx rx_onb rx_pd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* --- wire loads (until drawn) ------------------------------------------------------------------
+* wire loads (until drawn)
 * iota runs to the VCO's OTA: about 150 um of met1
 cw_iota iota vss 20f
 * irx runs to the receiver: about 150 um of met1

@@ -1,25 +1,3 @@
-* ctrl: mode decode and sequencing of the macro, built from sky130_fd_sc_hd standard cells.
-*
-* Ports (in order):
-*   vdd, vss        supply, 1.62-1.98 V
-*   en              in, CMOS: 1 run, 0 power-down with the control voltage held
-*   rst_n           in, CMOS: 0 clears warm (asynchronously), so the next enable presets vctrl
-*   test            in, CMOS: trim mode: VCO on, vctrl forced to mid-range, RX, samplers, CP off
-*   clk             in, CMOS: the VCO clock, counts the preset window
-*   vco_on, vco_onb out: bias, OTA, V-to-I and ring on (en | test), released after clamp rises
-*   rx_on, rx_onb   out: receiver, samplers and charge pump on (en & !test)
-*   hold, holdb     out: hold switch closed (en | test); open in OFF so C_lf holds vctrl
-*   preset, presetb out: C_lf tied to vmid (test, or the first 16 VCO cycles after enable with warm=0)
-*   clamp, clampb   out: ring nodes pulled to the rails; raised before vco_on falls, dropped after
-*                   vco_on rises, so the ring restarts from a defined state with a full edge
-*   trim0..trim5    in, CMOS: oscillator code, trim0 the LSB
-*   bin0, bin1      out: trim0 and trim1 to the VCO's binary DAC switches
-*   seg1..seg15     out: thermometer of trim[5:2] to the VCO's DAC segments, seg k = (trim[5:2] >= k)
-*
-* States (vitaclock architecture, section 3): OFF (en=0, test=0), FIRST (en=1, warm=0), RUN (en=1, warm=1),
-* TEST (test=1). Static in OFF: the only clock is the clamped VCO.
-* Budget: logic about 60 uA at 100 MHz with bbpd (vitaclock architecture, section 5).
-
 .subckt ctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb
 + trim0 trim1 trim2 trim3 trim4 trim5 bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11
 + seg12 seg13 seg14 seg15

@@ -1,18 +1,3 @@
-* rx: input receiver of vitaclock. A resistively loaded NMOS differential pair that amplifies the
-* 200 mV pp line about 3x and hands it to the data and edge samplers.
-* Ports, in order:
-*   vdd, vss   supply 1.62-1.98 V, ground
-*   inp, inn   in   line, +-50 mV a leg about a 1.2 V common mode, 50 ohm a leg, 1 ns edges
-*   outp, outn out  amplified line to both samplers' input pairs; common mode vdd-0.25 V, about 600 mV pp
-*   irx        in   bias: 10 uA sourced into the pin by the bias block while rx_on, zero when off
-*   rx_on      in   CMOS, 1 = run
-*   rx_onb     in   CMOS, complement of rx_on
-* Bias: irx diode mirrored x4 to a 40 uA tail (20 uA a leg). Off: the mirror gate is cut from irx and
-* pulled to vss, so no current flows and the outputs sit at vdd through the loads (no node mid-rail).
-* Budget (plan): gain ~3, bandwidth >= 300 MHz into two samplers at every corner, 40 uA,
-* pair offset sigma <= 3 mV.
-* outp follows inp (outp is the drain of the inn device).
-
 .subckt rx vdd vss inp inn outp outn irx rx_on rx_onb
 
 * pad, ESD and line wire at the macro input

@@ -1,16 +1,3 @@
-* sampler: StrongARM comparator with an SR latch of cross-coupled NANDs, used twice in vitaclock
-* (data sampler on the rising clock, edge sampler on the falling clock).
-* Ports, in order:
-*   vdd, vss  supply 1.62-1.98 V, ground
-*   inp, inn  in   from the receiver outputs; common mode vdd-0.25 V, ~600 mV pp differential
-*   clk       in   CMOS from a kit gate; high = evaluate, low = reset (precharge to vdd)
-*   q, qb     out  CMOS; q = 1 when v(inp) > v(inn) at the last rising clk edge, held for the period;
-*                  each drives kit standard-cell inputs (~5 fF) plus wire
-* Bias: none (dynamic). Budget (plan): aperture <= 0.5 ns; clk-to-q <= ~1 ns at ss, 1.62 V, -40 C;
-* input offset sigma <= 8 mV; samplers 30 uA both at 100 MHz.
-* Evaluation: inp > inn discharges dip first, so outn falls and sets q; during reset outp = outn = vdd
-* and the NAND latch holds. Each StrongARM output reaches its NAND through two inverters.
-
 .subckt sampler vdd vss inp inn clk q qb
 
 * clocked tail

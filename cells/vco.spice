@@ -1,40 +1,8 @@
-* vco: trimmed current-starved ring VCO of vitaclock.
-* V-to-I: a symmetric OTA (low-Vt PMOS pair) drives the gate of a PMOS pass device; a cascode (gate on the
-* quiet iota node) carries the pass current into R_vi (res_high_po, 45.4 kOhm), whose top is fed back, so
-* I_vi = vctrl/R_vi (17.6 uA at 0.80 V). The pass gate also drives PMOS fingers (0.5/2 um, I_vi/134
-* each): the 6-bit trim DAC gives I_osc = I_vi*(53+code)/134 (11.0 uA at the mid code 31; LSB 1/84 of it;
-* range -36.9..+38.1 %), upper four bits as 15 thermometer segments, and two stacked groups give icp_ref
-* and icp_up, I_vi/10 each. I_osc biases a five-stage current-starved ring (NMOS and
-* PMOS starve mirrors, 5.8 fF MIM on each node, about 2/3 of the node's capacitance): f ~ I_osc/(5*C*vdd),
-* so f is proportional to vctrl and, at vctrl = vmid (0.444*vdd), first-order free of supply.
-* clk/clkb are buffered from ring2.
-*
-* Ports (in order):
-*   vdd, vss     supply, 1.62..1.98 V
-*   vctrl        in, analog: control voltage, gate load only; 0.80 V nominal, range 0.55..1.10 V
-*   bin0, bin1   in, 1.8 V CMOS: trim bits 0 and 1 (1 and 2 fingers); a 1 adds its fingers to I_osc
-*   seg1..seg15  in, 1.8 V CMOS: thermometer of trim bits 2 to 5 from ctrl, 4 fingers a segment
-*   vco_on       in, CMOS: 1 = run; 0 = OTA, V-to-I, DAC and ring draw nothing, bias gates at the rails
-*   vco_onb      in, CMOS: complement of vco_on
-*   clamp        in, CMOS: 1 = ring0/2/4 to vss, ring1/3 to vdd (ring2 is the clock buffer input);
-*                raised before vco_on falls and held until vco_on is up, so the ring restarts with a full edge
-*   clampb       in, CMOS: complement of clamp
-*   iota         in, bias: the bias block sinks 10 uA from this pin while vco_on (diode here; 1:1 to the
-*                OTA tail; also the cascode's gate bias)
-*   icp_ref      out, current: sources I_vi/10 (1.76 uA at vctrl 0.80 V) into the charge pump's NMOS diode
-*   icp_up       out, current: sources I_vi/10 into the charge pump's up switch (rx_on gated there)
-*   clk, clkb    out, CMOS: complementary clocks, 100 MHz at vctrl 0.80 V / code 31, each loaded by about 40 fF
-* Parameters: stb_v, stb_i: Tian stability probe in the V-to-I loop (vstb in series from R_vi's top to the
-*   OTA feedback input, istb into that input); both zero in operation.
-* Budget (plan, tt): OTA/V-to-I 30 uA (here 35: tail 10 + mirrors 7.5 + I_vi 17.6), ring 40 uA, clocks 60 uA;
-*   off: under 1 uA.
-* Junction areas: 0.29 um of diffusion at ends and between fingers. Wire loads estimated until drawn.
-
 .subckt vco vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
 + vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb
 + params: stb_v=0 stb_i=0
 
-* ---- OTA (symmetric, one high-impedance node: the pass gate) ----
+* ota
 xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail finger
 xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ tail 10 uA (1:1 with iota), four times the first cut: pgate carries 2.6 times the gate area for the dac and pump matching, and the UGF must stay near 25 MHz
 xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ lvt pair at 5 uA a side, W=4: a low Vsg leaves the tail headroom at high vctrl and 1.62 V; small drains keep the mirror poles high; bulk at source for headroom
@@ -46,7 +14,7 @@ xnoutb pmir outb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0
 xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ PMOS mirror diode 3.75 uA; small so its pole (half the signal) stays high
 xpout pgate pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ sources 3.75 uA into the pass gate: the OTA's only high-impedance node
 
-* ---- V-to-I: pass device, R_vi, stability probe ----
+* v-to-i pass device, R_vi, stability probe
 xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
 xpcas fbr iota pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ cascode, gate on the quiet iota node: hides the pass drain (about 140 fF with its Cgd) from R_vi, its pole well above the UGF; holds the pass Vsd near 0.45 V
 xrvi fbr vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
@@ -97,7 +65,7 @@ xnswseg13 seg13_d seg13 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0
 xnswseg14 seg14_d seg14 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
 xnswseg15 seg15_d seg15 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
 
-* ---- power-down switches: no node left mid-rail, no current ----
+* power-down switches
 xpoffiota iota vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: iota to vdd, tail cut
 xpoffpg pgate vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: pass gate to vdd, V-to-I, DAC and icp_ref cut
 xpoffpm pmir vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA mirror gate to vdd
@@ -229,7 +197,7 @@ xpclkb2 clkb2 clkb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xnclkb clkb clkb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb clkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ matched to pclk
 
-* ---- estimated wire loads ----
+* estimated wire loads
 cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
 cw_fb fb vss 2f  $ 10 um of met1, R_vi to the OTA input
 cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring

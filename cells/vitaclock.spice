@@ -1,22 +1,3 @@
-* vitaclock: 100 Mb/s reference-less clock and data recovery hard macro (top level).
-* Included by the decks, not listed as a cell: its leaf blocks are the cells of the configuration.
-*
-* Ports (in order; architecture, section 2):
-*   vdd, vss           supply, 1.62-1.98 V
-*   rxp, rxn           in: NRZ line, 200 mV pp differential, common mode 1.2 V, 50 ohm a leg
-*   ibias              in: 10 uA pushed into the pin (zero TC); on in power-down
-*   en                 in, CMOS: 1 run, 0 power-down with the control voltage held
-*   rst_n              in, CMOS: 0 clears warm, so the next enable presets vctrl to mid-range
-*   test               in, CMOS: trim mode (VCO on at mid-range; RX, samplers, CP off)
-*   trim0 .. trim5     in, CMOS: oscillator code (trim0 is the LSB) from the trim register
-*   dout               out, CMOS: retimed data, launched on rclk rising
-*   rclk               out, CMOS: recovered clock, 100 MHz
-* The trim-search logic (tck, tcode[5:0], tdone) is not part of this netlist yet.
-*
-* Loop (vitaclock architecture, section 4): I_vi = vctrl / R_vi; I_cp = I_vi / 10; proportional step
-* I_cp * R_lf / vctrl = R_lf / (10 * R_vi) = 7 % (R_lf 31.5 kOhm, R_vi 45 kOhm); integral slew
-* I_cp * T / (C_lf * vctrl) = 0.1 %/bit (C_lf 22 pF).
-
 .subckt vitaclock vdd vss rxp rxn ibias en rst_n test trim0 trim1 trim2 trim3 trim4 trim5 dout rclk
 
 xctrl vdd vss en rst_n test clk vco_on vco_onb rx_on rx_onb hold holdb preset presetb clamp clampb
