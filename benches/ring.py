@@ -88,14 +88,18 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
     lines += digital_input("hi", "dc {vdd}") + digital_input("lo", "dc 0")
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    for b in range(6):
-        lines += digital_input("trim%d" % b, "dc {%s}" % ("vdd" if (code >> b) & 1 else "0"))
+    # the DAC's switch lines as ctrl decodes them: two binary bits, a thermometer of the upper four
+    switches = [("bin0", code & 1), ("bin1", (code >> 1) & 1)]
+    switches += [("seg%d" % k, int((code >> 2) >= k)) for k in range(1, 16)]
+    for name, on in switches:
+        lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
     lines += [
         "xbias vdd 0 ibias hi lo lo hi iota irx bias",
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
-        "xcp vdd 0 lo hi lo hi lo hi icp_ref pgate vctrl cp",
-        "xvco vddvco 0 vctrl trim0 trim1 trim2 trim3 trim4 trim5 hi lo clamp clampb iota icp_ref pgate clk clkb vco",
+        "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
+        "xvco vddvco 0 vctrl bin0 bin1 %s hi lo clamp clampb iota icp_ref icp_up clk clkb vco"
+        % " ".join("seg%d" % k for k in range(1, 16)),
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
         ".options bypass=0",
@@ -189,8 +193,8 @@ def table(results, halved, ends):
         " f*vdd/I_osc with I_osc measured in the ring's NMOS reference diode, and each error is taken"
         " against the process's row at 1.8 V and 27 C. The vmid error is that of vmid/(vdd*R_vi),"
         " with R_vi measured in the VCO at the same point, since vmid is meant to follow vdd."
-        " The VCO's own supply is measured, and the ring and clocks column is that supply less 1.1 I_vi"
-        " (the V-to-I and the pump reference), so it holds I_osc and the OTA's few uA as well."
+        " The VCO's own supply is measured, and the ring and clocks column is that supply less 1.2 I_vi"
+        " (the V-to-I and the two pump units), so it holds I_osc and the OTA's 17.5 uA as well."
         % (CODE, WINDOW_S * 1e9, SETTLE_S * 1e9, STEP * 1e12),
         "",
         "| process | vdd (V) | temp (C) | f (MHz) | I_osc (uA) | f*vdd/I_osc (MHz V/uA) | ratio error (%) "
@@ -211,7 +215,7 @@ def table(results, halved, ends):
             lines.append("| %s | %.2f | %d | %.2f | %.3f | %.3f | %+.2f | %.1f | %.1f | %+.2f | %.1f | %.1f |" % (
                 process, p[0], p[1], r["f"] / 1e6, r["iosc"] * 1e6, r["ratio"] / 1e12,
                 ratio_err[p], r["duty_clk"] * 100, r["duty_clkb"] * 100, vmid_err[p], r["ivco"] * 1e6,
-                (r["ivco"] - 1.1 * r["ivi"]) * 1e6))
+                (r["ivco"] - 1.2 * r["ivi"]) * 1e6))
     lines += ["", "## Worst errors", "",
               "| process | ratio error (%) | at | vmid/R_vi error (%) | at |", "|---|---|---|---|---|"]
     for process in RESCAP:
