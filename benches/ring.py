@@ -36,7 +36,7 @@ STEP = 20e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",
-    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8_lvt[id]",
+    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8[id]",
     "vmid": "v(xlf.vmid)",
     "fbr": "v(xvco.fbr)",
     "irvi": "@r.xvco.xrvi.rbody[i]",

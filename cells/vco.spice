@@ -75,127 +75,59 @@ xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
 
 * ring bias
-xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ I_osc diode: lvt leaves the DAC switches their headroom at 1.62 V; four 2/2 um fingers, the starve copies' finger
-xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=4 ad=1.16 as=1.74 pd=4.58 ps=6.87  $ copies I_osc into the PMOS reference, matched to nref
-xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=8 ad=2.32 as=2.9 pd=9.16 ps=11.45  $ PMOS reference diode: lvt for headroom at 1.62 V; eight 2/2 um fingers, the starve copies' finger
-xcosc_n osc_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 128 fF MIM holds osc_n against the cells' gate kicks; settles in a few ns on I_osc
-xcosc_p osc_p vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 128 fF MIM, the same for osc_p
+xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ ring NMOS reference diode, I_osc 7.6..14.7 uA; Vov about 0.2 V
+xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ copies I_osc into the PMOS reference
+xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ ring PMOS reference diode, lvt: Vsg about 0.65 V leaves headroom at 1.62 V
 
-* delay cell 0
-xpcharge0 ring0 ring4_out ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
-xps0 ring0_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
-xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
-xpdump0 vss ring4_trip ring0_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
-xndump0 vdd ring4_trip ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
-xndischarge0 ring0 ring4_out ring0_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
-xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
-xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
-xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
-xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
-xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
-xpen0 ring0_up ring4_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
-xpsnap0 ring0_dn ring0_out ring0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
-xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-* delay cell 1
-xpcharge1 ring1 ring0_out ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
-xps1 ring1_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
-xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
-xpdump1 vss ring0_trip ring1_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
-xndump1 vdd ring0_trip ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
-xndischarge1 ring1 ring0_out ring1_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
-xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
-xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
-xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
-xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
-xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
-xpen1 ring1_up ring0_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
-xpsnap1 ring1_dn ring1_out ring1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
-xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-* delay cell 2
-xpcharge2 ring2 ring1_out ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
-xps2 ring2_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
-xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
-xpdump2 vss ring1_trip ring2_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
-xndump2 vdd ring1_trip ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
-xndischarge2 ring2 ring1_out ring2_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
-xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
-xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
-xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
-xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
-xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
-xpen2 ring2_up ring1_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
-xpsnap2 ring2_dn ring2_out ring2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
-xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-* delay cell 3
-xpcharge3 ring3 ring2_out ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
-xps3 ring3_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
-xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
-xpdump3 vss ring2_trip ring3_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
-xndump3 vdd ring2_trip ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
-xndischarge3 ring3 ring2_out ring3_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
-xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
-xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
-xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
-xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
-xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
-xpen3 ring3_up ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
-xpsnap3 ring3_dn ring3_out ring3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
-xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-* delay cell 4
-xpcharge4 ring4 ring3_out ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch at the drain, L=0.15 for a small drain on the ramp node
-xps4 ring4_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=2.9 as=3.48 pd=11.45 ps=13.74  $ ten 2/2 um fingers against the reference's eight: 1.25 I_osc into the ramp; L=2 holds the copy as the drain swings
-xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=5 ad=1.74 as=1.74 pd=6.87 ps=6.87  $ five 2/2 um fingers against the reference's four: 1.25 I_osc out of the ramp; L=2 holds the copy as the drain swings
-xpdump4 vss ring3_trip ring4_ps vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to the charge switch: takes the current to vss between ramps, so the starve drain waits where the ramp starts
-xndump4 vdd ring3_trip ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to the discharge switch: feeds the discharge current from vdd between ramps
-xndischarge4 ring4 ring3_out ring4_ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch at the drain, L=0.15 for a small drain on the ramp node
-xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1  $ 4.0 fF MIM, the linear share of the ramp node (about 16 fF in all): sets about 100 MHz at tt
-xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.731 as=0.731 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C, wide so it answers the ramp fast
-xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
-xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables (3 um of gate) with a sharp edge
-xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output inverter, half the PMOS width
-xpen4 ring4_up ring3_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ snap-up, a follower from the cell output: finishes the ramp past the trip; small, as it loads the output
-xpsnap4 ring4_dn ring4_out ring4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ snap-down, a follower from the cell output
-xnen4 ring4_dn ring3_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-* ring links, folded so that each is about 10 um of met1
-cw_ring0_out ring0_out vss 2f
-cw_ring0_trip ring0_trip vss 2f
-cw_ring1_out ring1_out vss 2f
-cw_ring1_trip ring1_trip vss 2f
-cw_ring2_out ring2_out vss 2f
-cw_ring2_trip ring2_trip vss 2f
-cw_ring3_out ring3_out vss 2f
-cw_ring3_trip ring3_trip vss 2f
-cw_ring4_out ring4_out vss 2f
-cw_ring4_trip ring4_trip vss 2f
+* five-stage current-starved ring
+xps0 sp0 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi0 ring0 ring4 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni0 ring0 ring4 sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns0 sn0 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 0, 1:1 copy of nref
+xps1 sp1 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi1 ring1 ring0 sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni1 ring1 ring0 sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns1 sn1 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 1, 1:1 copy of nref
+xps2 sp2 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi2 ring2 ring1 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni2 ring2 ring1 sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns2 sn2 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 2, 1:1 copy of nref
+xps3 sp3 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi3 ring3 ring2 sp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni3 ring3 ring2 sn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns3 sn3 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 3, 1:1 copy of nref
+xps4 sp4 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi4 ring4 ring3 sp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni4 ring4 ring3 sn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns4 sn4 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 4, 1:1 copy of nref
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
 
 * clamps
-xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring0 to vss against its own charge current, so it restarts with a full rising edge
-xpclamp1 ring1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring1 to vdd
-xnclamp2 ring2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring2 to vss
-xpclamp3 ring3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring3 to vdd
-xnclamp4 ring4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ ring4 to vss
+xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring0 to vss: its stage fights it, so it restarts with a full rising edge
+xpclamp1 ring1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring1 to vdd, overpowers 15 uA of starve current
+xnclamp2 ring2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring2 (the buffer input) to vss
+xpclamp3 ring3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring3 to vdd
+xnclamp4 ring4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring4 to vss
 
 * clock buffers
-xnclka clka ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: a light load on the cell output
-xpclka clka ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2x the NMOS for equal edges
-xnclk clk clka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clk driver: 40 fF load in about 100 ps
-xpclk clk clka vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ 2x the NMOS for equal edges
-xnclkb1 clkb1 ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to nclka
-xpclkb1 clkb1 ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to pclka
-xnclkb2 clkb2 clkb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the third inversion of the clkb path
-xpclkb2 clkb2 clkb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2x the NMOS for equal edges
-xnclkb clkb clkb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
-xpclkb clkb clkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ matched to pclk
+xnbuf1 buf1 ring2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ first buffer: minimum size, least load and crowbar on the slow ring edge
+xpbuf1 buf1 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4.8x the NMOS: trip point set for 50 % duty on the ring's edges (simulated at tt)
+xnbuf2 buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ second buffer, restores the edge
+xpbuf2 buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x the NMOS for equal edges
+xntgn buf1d vdd buf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate: matches the delay of buf2 on the clkb side
+xptgn buf1d vss buf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate, PMOS half
+xnkeepa buf1d buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair aligns buf2 and buf1d
+xpkeepa buf1d buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnkeepb buf2 buf1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xpkeepb buf2 buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clk driver: 40 fF load in about 100 ps
+xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
+xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
+xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
 
 * estimated wire loads
 cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
