@@ -40,14 +40,8 @@ def main():
 
     tb = pattern.bit_period(ppm)
     bits = pattern.burst(PREAMBLE, DATA_BYTES, SEED)
-    lines = ["* vitaclock acquisition from the field condition"]
-    lines += macro.header_lines()
-    lines += macro.macro_lines(**macro.line_sources(pattern.pwl(bits, T0, tb, 0.05)))
-    lines += macro.digital_input("en", "pwl(0 0 %g 0 %g {vdd})" % (T0, T0 + 0.1e-9))
-    lines += macro.digital_input("rst_n", "pwl(0 0 20n 0 20.1n {vdd})")
-    lines += macro.digital_input("test", "dc 0")
-    lines += macro.trim_sources(code)
-    lines += [".ic v(xdut.xlf.ctop)=0", ".save rclk dout i(vdd)", ".end"]
+    lines = macro.field_deck("vitaclock acquisition from the field condition", bits, T0, tb, code,
+                             ["rclk", "dout", "i(vdd)"])
     macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb)
 
     rises, rx = macro.retimed_bits(sim, vdd, tb)

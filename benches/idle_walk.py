@@ -75,14 +75,8 @@ def run_sample(seed):
         tb = pattern.bit_period(0)
         bits = pattern.burst(PREAMBLE, DATA_BYTES, seed=1)
         t_idle = T0 + len(bits) * tb
-        lines = ["* vitaclock idle-line walk: lock on a burst, then an idle line with en high"]
-        lines += macro.header_lines()
-        lines += macro.macro_lines(**macro.line_sources(pattern.pwl(bits, T0, tb, 0.05)))
-        lines += macro.digital_input("en", "pwl(0 0 %g 0 %g {vdd})" % (T0, T0 + 0.1e-9))
-        lines += macro.digital_input("rst_n", "pwl(0 0 20n 0 20.1n {vdd})")
-        lines += macro.digital_input("test", "dc 0")
-        lines += macro.trim_sources(code)
-        lines += [".ic v(xdut.xlf.ctop)=0", ".save rclk dout %s" % HELD, ".end"]
+        lines = macro.field_deck("vitaclock idle-line walk: lock on a burst, then an idle line with en high",
+                                 bits, T0, tb, code, ["rclk", "dout", HELD])
         macro.run_macro(sim, os.path.join(wd, "idle_walk.sp"), lines, t_idle + IDLE_S)
         rises, rx = macro.retimed_bits(sim, 1.8, tb)
         errs, _, _ = errors.judge(bits, rises, rx, T0, tb, *LOCK_WINDOW)

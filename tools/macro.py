@@ -214,6 +214,20 @@ def searched_session(wd, step, log=print):
     return sim, code, freqs[code]
 
 
+def field_deck(title, bits, t0, tb, code, saved):
+    """A whole-macro deck from the field condition: C_lf at 0 V, rst_n low until 20 ns, en raised
+    as the burst `bits` begins at t0, the trim pins at `code`, `saved` nodes kept."""
+    lines = ["* " + title]
+    lines += header_lines()
+    lines += macro_lines(**line_sources(pattern.pwl(bits, t0, tb, 0.05)))
+    lines += digital_input("en", "pwl(0 0 %g 0 %g {vdd})" % (t0, t0 + 0.1e-9))
+    lines += digital_input("rst_n", "pwl(0 0 20n 0 20.1n {vdd})")
+    lines += digital_input("test", "dc 0")
+    lines += trim_sources(code)
+    lines += [".ic v(xdut.xlf.ctop)=0", ".save %s" % " ".join(saved), ".end"]
+    return lines
+
+
 def line_sources(leg, offset=0.0):
     """The two legs' PWL arguments for macro_lines, from one leg's (time, value) pairs, with a
     differential offset (V) split between the legs."""

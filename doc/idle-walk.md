@@ -6,7 +6,7 @@ below is the least-squares slope of the voltage on C_lf from 0.2 us into the idl
 (1.5 us of idle), after the macro has locked from the field condition on a burst of 100 preamble
 bits and two 8b/10b bytes. Each sample searches its own trim code at the macro's step setting
 (0.2 ns cap, device bypass on). Mismatch samples use the kit's mismatch switch (MC_MM_SWITCH) with
-`.option seed` 1 to 10. All figures are schematic, tt, 1.8 V, 27 C.
+`.option seed` 1 to 10. All figures are schematic, tt, 1.8 V, 27 C, on the cells of commit b4d0e3b (the first-cut DAC and pump, before the trim DAC of 0.5/2 um units and the pump units moved into the VCO).
 
 The record is made by `make idle_walk` (benches/idle_walk.py), which runs every sample and writes
 this table. The figures here come from four invocations of the same script on a shared machine

@@ -11,3 +11,5 @@ Fix: the up source is now 8 units of the VCO's pass device on the VCO's pass gat
 I_vi/20 as soon as the V-to-I is, with a series switch on rx_on; the NMOS mirror is W=1.5 L=3
 (a quarter of the area), so its gate charges in about 0.15 us. Cost: the pump's mismatch grows
 (the area traded for speed), not yet simulated at the corners (pending: cp_match_mismatch).
+
+Later: the up source and the down mirror's reference are adjacent units on the VCO's pass gate, and the down mirror runs whenever the VCO does (doc/records/cp_start.md).
