@@ -21,7 +21,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from tools import edges, ring  # noqa: E402
+from tools import edges, macro, ring  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 COMBINED = os.path.join(KIT, "libs.tech", "combined")
@@ -88,10 +88,7 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
     lines += digital_input("hi", "dc {vdd}") + digital_input("lo", "dc 0")
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    # the DAC's switch lines as ctrl decodes them: two binary bits, a thermometer of the upper four
-    switches = [("bin0", code & 1), ("bin1", (code >> 1) & 1)]
-    switches += [("seg%d" % k, int((code >> 2) >= k)) for k in range(1, 16)]
-    for name, on in switches:
+    for name, on in macro.dac_switches(code):
         lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
     lines += [
         "xbias vdd 0 ibias hi lo lo hi iota irx bias",

@@ -138,3 +138,21 @@ def test_largest_magnitude_both_orders_and_signs():
 def test_largest_magnitude_fails_on_missing_point(bad):
     with pytest.raises(search.SearchError):
         search.largest_magnitude(bad)
+
+
+def test_dac_switches_decode():
+    from tools import macro
+    on = lambda code: [n for n, v in macro.dac_switches(code) if v]
+    assert on(0) == []
+    assert on(63) == ["bin0", "bin1"] + ["seg%d" % k for k in range(1, 16)]
+    assert on(5) == ["bin0", "seg1"]
+    assert on(50) == ["bin1"] + ["seg%d" % k for k in range(1, 13)]
+    assert len(macro.dac_switches(31)) == 17
+
+
+def test_dac_switches_reject_out_of_range():
+    import pytest
+    from tools import macro
+    for bad in (-1, 64):
+        with pytest.raises(ValueError):
+            macro.dac_switches(bad)

@@ -98,6 +98,15 @@ def digital_input(name, pwl_or_dc):
             "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name)]
 
 
+def dac_switches(code):
+    """The VCO's DAC switch lines for a trim code, as ctrl decodes them: bin0 and bin1 are the two
+    low bits, and seg k is on while the upper four bits are at least k. Returns (name, on) pairs."""
+    if not 0 <= code <= 63:
+        raise ValueError("trim code %r is not 0 to 63" % (code,))
+    lines = [("bin0", code & 1), ("bin1", (code >> 1) & 1)]
+    return lines + [("seg%d" % k, int((code >> 2) >= k)) for k in range(1, 16)]
+
+
 def trim_sources(code, prefix="vtrim"):
     lines = []
     for b in range(6):
@@ -149,14 +158,16 @@ def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
     lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
     lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    lines += trim_sources(code)
+    # The DAC's switch lines come from bench buffers as ctrl's decode would drive them: ctrl's kit
+    # cells, static in test mode, tripled the search's time; the test-pin check of the trim bench
+    # and the whole-macro benches take the code through ctrl.
+    for name, on in dac_switches(code):
+        lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
     lines += [
         "xbias vdd 0 ibias hi lo lo hi iota irx bias",
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
         "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
-        "xctrl vdd 0 lo hi hi lo ctrl_vco_on ctrl_vco_onb ctrl_rx_on ctrl_rx_onb ctrl_hold ctrl_holdb"
-        " ctrl_preset ctrl_presetb ctrl_clamp ctrl_clampb trim0 trim1 trim2 trim3 trim4 trim5 bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 ctrl",
         "xvco vdd 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vco",
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
@@ -167,8 +178,8 @@ def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
 
 
 def set_code(sim, code, vdd):
-    for b in range(6):
-        sim.command("alter vtrim%d dc=%g" % (b, vdd if (code >> b) & 1 else 0.0))
+    for name, on in dac_switches(code):
+        sim.command("alter v%s dc=%g" % (name, vdd if on else 0.0))
 
 
 def window(sim, code, vdd, step):
