@@ -1,49 +1,213 @@
-Second review of the plan
-=========================
+Design review table
+===================
 
-Cases found by reading the plan and the specification (nothing was simulated by that review), as
-they stand against the first-cut circuit. Each entry says what the case is, whether it held for
-the plan, and its state in the project.
+Every finding of the reviews of vitaclock: the review of the plan (R1-R10 and two minor findings),
+the second review of the plan (cases 1 and 2), the review of the first cut (C1-C9 and two minor
+findings) and the review of the revised plan (D1-D7). Severity is major where a binding row fails
+without the fix, minor otherwise. Figures are schematic unless marked otherwise, and each names
+its run: CI is the whole ``signoff run`` of ``.ci/run`` on a clean clone of the commit named in the
+README, "sim" a ``signoff sim`` of one bench at one corner, and a make target a recorded run whose
+result is in doc/.
 
-1. Control voltage drifts on an enabled, idle line
---------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 6 24 22 18
 
-The case holds for the plan. With en=1 and warm=1 the detector does not pump on an idle line, so
-C_lf floats on its leakage for as long as the line idles: at the plan's 1.5 nA into the cap-low
-19.6 pF that is about 150 mV in 2 ms, some 15 % in frequency, beyond the 7 % proportional step
-that bounds pull-in without a frequency detector. In silicon, noise at 0 V differential also toggles
-the data sampler, and a pump mismatch then walks vctrl. A short power-down keeps the bad voltage,
-and warm=1 prevents a preset. The wake bench idles only 10 us with noiseless devices, so it cannot
-show this.
-
-The ctrl logic already presets on any clear of warm while enabled (rst_n low clears warm
-asynchronously; with en=1 the macro re-enters FIRST and presets for 16 VCO cycles), so the fix is
-in the integration contract: the system pulses rst_n as the next burst begins whenever the line
-has idled with the macro enabled for longer than 10 us (README, Integration). The hold droop
-measured in a scratch run at ff_hot (about 12 pA into C_lf with the switches off) is far under the
-plan's 1.5 nA budget, but the leakage through the pump's off switches while enabled and the
-noise-driven walk are not simulated, so the 10 us limit stays as the case suggests.
-
-Since then the wake bench, now at the 0.2 ns step cap where the circuit moves, has shown a walk
-within its 10 us of idle even with noiseless devices: the voltage on C_lf went from about 0.80 V at
-lock to 1.00 V at tt, and to 0.93-0.94 V at the ff corners, so the detector pumps on the idle line
-(CI, commit c3ca3aa; doc/notes/idle-line-walk.md, cause not yet established). The contract's 10 us
-does not cover that walk.
-
-State: still open. Contract written; the walk in 10 us is listed with the wake row; the bench that
-shows a re-preset after a long idle is not built (pending row review2_idle_represet).
-
-2. Wake can stall past 40 bits when the data sampler starts on the preamble's edges
--------------------------------------------------------------------------------------
-
-The case holds for the plan. After a short power-down the held frequency is right, but the phase
-is arbitrary; if the data sampler's rising edges fall within about +-0.11 ns of the preamble's
-crossings, a sampler with the budgeted 18 mV of offset reads the same value on both edges, D equals
-Dp, and the transition-gated detector pumps neither way. At a frequency error of 0.05 % the phase
-drifts across that zone in up to 45 bits, past the wake budget. The wake bench tries one start
-phase and no mismatch.
-
-State: still open. The suggested fix (for about 24 VCO cycles after each enable, pump up whenever
-D equals Dp, which a settled receiver on the alternating preamble gives only at this phase) and a
-wake bench swept over start phase with sampler offset are listed as pending
-(review2_wake_dead_zone).
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - bench, test or run
+     - state
+   * - R1
+     - A six-step binary search keeps the code just below 100 MHz, so the residue reaches -1.59 %.
+     - major
+     - A seventh window at code+1 keeps the nearer code (tools/macro.py).
+     - trim bench, residue_pct at tt, ss_hot and ff_hot; the logic bench's cases wait for the trim logic.
+     - answered by the search (tests/test_search.py, the nearer code chosen both ways) and by the trim rows: residue +0.10 % at tt (code 32), -0.14 % at ss_hot (code 59), +0.32 % at ff_hot (code 12) (CI of commit 71a1a98 at ss_hot, `signoff sim` trim of commit c480126 at tt and ff_hot)
+   * - R2
+     - R_vi's temperature coefficient moves the frequency 3.3 % from 27 to 85 C.
+     - major
+     - vmid from a res_high_po over res_generic_nd divider (cells/lf.spice), so vmid/R_vi is flat.
+     - trim bench at -40 and 85 C; vmid/R_vi column of doc/ring-ratio.md (``make ring``).
+     - open: vmid/R_vi now within -0.57 to -0.82 % at -40 and 85 C on tt, ss and ff (operating-point scratch decks of the lf cell at 1.8 V); the drift row still misses with the first-cut ring (see C1)
+   * - R3
+     - A starved ring stopped by cutting its bias leaves nodes mid-rail, and the buffers draw tens of uA.
+     - major
+     - Clamps pull every ring node to a rail before the bias is cut (cells/vco.spice, cells/ctrl.spice).
+     - sleep bench at five ring phases, worst; wake bench restart.
+     - answered: 0.80 uA worst at ss_hot, 0.48 uA at ff_hot, 0.07 uA at tt, worst of five ring phases (CI of commit 71a1a98)
+   * - R4
+     - The residual frequency error after phase lock shrinks slowly and the late swing closes the eye.
+     - major
+     - Detector latency 1.05 bits, integral slew 0.1 %/bit, preset of 16 VCO cycles (doc/notes/loop-latency.md).
+     - acquire bench, residual_pct and lock_ui at every corner.
+     - answered at tt (lock at 15 UI, 0 errors at both rates, `signoff sim` acquire at tt, commit 71a1a98); the steered-ramp ring showed the cost of latency (doc/notes/ring-bias-latency.md); the other corners follow trim_drift (pending acquire)
+   * - R5
+     - With test=1 and en=0 the ring is off, the count is zero and the search returns code 63.
+     - major
+     - ctrl decodes vco_on = en or test and rx_on = en and not test.
+     - trim bench drives the macro with en=0, test=1 and fails on a zero count (test_count).
+     - answered (19 rclk edges in 0.2 us at tt, CI of commit c3ca3aa)
+   * - R6
+     - Plain XORs pump on an idle line where the two samplers disagree.
+     - major
+     - Transition-gated detector (cells/bbpd.spice).
+     - wake bench (16 UI of enabled idle); ``make idle_walk`` for the walk rate.
+     - open: on an enabled idle line the loop walks +21 mV/us at tt and -3 to +19 mV/us over 10 mismatch samples (doc/idle-walk.md); the contract of the 16 UI idle stands in (second review, case 1)
+   * - R7
+     - A held control voltage is trusted after any sleep, and after a long one the loop cannot recover.
+     - major
+     - Integration contract (rst_n after power-up and after power-downs longer than t_ret); the acquire bench starts from the field condition.
+     - acquire bench; the t_ret sweep at ff_hot.
+     - answered by the bench; the t_ret sweep is open (pending t_ret_sweep)
+   * - R8
+     - The trim counter crosses clock domains unguarded.
+     - major
+     - Gate synchronised into rclk, count read in the tck domain, 10-bit counter.
+     - logic bench with an rclk period in no ratio to tck's.
+     - open (trim logic not built)
+   * - R9
+     - The offset budget had no room for the estimate of 30 samples.
+     - minor
+     - Receiver and samplers sized to sigma 4 mV, systematic 6 mV.
+     - offset rows, 30 samples; a 300-sample record.
+     - answered with 30 samples in CI (data -7.98 to 8.22 mV, edge -8.61 to 8.75 mV); the 300-sample record is open (pending offset_300)
+   * - R10
+     - The searches set the CI time.
+     - major
+     - Search on the VCO alone in one ngspice process, from a short window a code; KLU; whole-macro transients at a 0.2 ns cap, the wake's power-down at 20 ns.
+     - CI wall time with each landing.
+     - CI_TIME_FILL
+   * - R minor 1
+     - Hold droop at the cap-low corner.
+     - minor
+     - Hold switches sized for leakage (cells/lf.spice).
+     - wake bench, held_move_mv.
+     - answered: the voltage on C_lf moved -0.07 to +0.31 mV over the 100 us power-down at the five corners (wake bench, CI of commit 71a1a98; budget 9 mV)
+   * - R minor 2
+     - A same-edge hold race in the retimers.
+     - minor
+     - Retimers take each latch on the opposite clock edge (cells/bbpd.spice).
+     - acquire bench.
+     - answered by design
+   * - second review, case 1
+     - The control voltage drifts on an enabled idle line, beyond the pull-in of the proportional step.
+     - major
+     - Integration contract: en falls within 16 UI of a burst's last bit; after a longer enabled idle, rst_n is pulsed as the next burst begins (README, Integration). A signal detect that stops the pump is later work.
+     - wake bench idles exactly 16 UI with en high; ``make idle_walk``.
+     - answered for the contract of 16 UI (wake bench, 0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition); the re-preset bench after a longer idle is open (pending review2_idle_represet)
+   * - second review, case 2
+     - The wake stalls when the data sampler starts on the preamble's crossings with offset.
+     - major
+     - See C7.
+     - wake bench at the worst phase.
+     - met at tt, ss_hot and ff_hot at the worst phase without a circuit change (0 errors, wake at 14 to 16 UI); 5 errors at ff_cold and 23 at ss_cold at the worst phase, as at the nominal one, where the acquisition itself misses (CI of commit 71a1a98); the up-pump while D equals Dp after enable is not built (pending review2_wake_dead_zone)
+   * - C1
+     - The ring's period follows the switch thresholds: f*vdd/I_osc falls 9 % (tt, 1.62 V, -40 C) and 27 % (ss, 1.62 V, -40 C).
+     - major
+     - Attempt 1: a steered-ramp delay cell (ramps at 1.25 I_osc, dump switches, lvt trip inverter, gated snap) held the ratio within -4.0 to +3.8 % at tt, ss and ff, but its bias nodes added most of a bit of loop latency and the main function failed at tt, so the first-cut ring is back (doc/notes/ring-bias-latency.md). Next: a cell with light bias nodes.
+     - ``make ring`` (doc/ring-ratio.md); trim bench, drift_pct.
+     - open (pending trim_drift, ring_ratio)
+   * - C2
+     - The DAC's range is short of the ss process (code 63, residue -1.78 %).
+     - major
+     - Trim DAC of 0.5/2 um units on the pass gate: 53 base units, two binary bits, 15 thermometer segments of four units decoded in ctrl; LSB 1.19 % of the mid-code current, range -36.9 % to +38.1 % about code 31 (doc/notes/vco-dac-range.md).
+     - trim bench, residue_pct; ``make dac_mismatch``.
+     - answered for the range on the slow process (residue +0.10 % at tt (code 32), -0.14 % at ss_hot (code 59), +0.32 % at ff_hot (code 12) (CI of commit 71a1a98 at ss_hot, `signoff sim` trim of commit c480126 at tt and ff_hot)); 30 of 30 samples monotonic, worst-step sigma 0.197 LSB (doc/records/dac_mismatch.md); the -38 % end is 1.1 points short by arithmetic (pending dac_range)
+   * - C3
+     - A stored search result is a cache: one bench's figure came from another bench's simulation.
+     - major
+     - The store is gone; every run searches for itself from a short window a code.
+     - CI wall time; tests/test_search.py.
+     - answered: CI_TIME_FILL
+   * - C4
+     - The loop walks on an enabled idle line (22 mV/us at tt in the first cut).
+     - major
+     - Contract of the 16 UI idle (second review, case 1); a signal detect is later work.
+     - wake bench; ``make idle_walk``.
+     - answered by the contract in the wake bench (0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition) and recorded (doc/idle-walk.md); a signal detect is later work
+   * - C5
+     - The V-to-I settles in 172-234 ns after vco_on, against 50 ns.
+     - major
+     - Not yet. With the matched arrays the pass gate carries about 3 pF; the OTA tail went from 2.5 to 10 uA for bandwidth.
+     - start deck at every corner.
+     - open: 159 to 260 ns (doc/records/cp_start.md; pending vi_start)
+   * - C6
+     - The pump's follower has no stability figure, and the stability bench loaded the pass gate with half the pump's units.
+     - minor
+     - The stability deck loads the pass gate with the pump units as drawn (two stacks of 27 legs); the follower is not yet probed.
+     - stability deck.
+     - open (pending loop_ports)
+   * - C7
+     - The wake's start phase is untested.
+     - major
+     - The wake bench wakes at the nominal and the worst phase; no circuit change yet.
+     - wake bench at the nominal and the worst phase.
+     - met at tt, ss_hot and ff_hot at the worst phase without a circuit change (0 errors, wake at 14 to 16 UI); 5 errors at ff_cold and 23 at ss_cold at the worst phase, as at the nominal one, where the acquisition itself misses (CI of commit 71a1a98)
+   * - C8
+     - Pump match under mismatch and corners is unknown.
+     - major
+     - I_up and the reference of the down mirror from adjacent stacked units on the pass gate (27 legs of two fingers each); the down mirror W=1.5 L=6 runs whenever the VCO runs.
+     - ``make cp_match``.
+     - answered: worst |mean| + 3 sigma 6.76 % at tt, 7.96 % at ss_cold, 5.82 % at ff_hot against 10 % (doc/records/cp_match.md)
+   * - C9
+     - The cells open with port headers and ruled lines.
+     - minor
+     - Headers and ruled lines removed; ports in the README's table.
+     - a reading of cells/.
+     - answered: every cell opens with its subcircuit line, reasons beside the devices, ports in the README tables
+   * - C minor 1
+     - The search's 100 ps cap reads the ring 0.9 % slow.
+     - minor
+     - The trim bench searches at a converged step (see C3).
+     - trim bench, its halved-step check.
+     - answered: the trim bench searches at 50 ps with device bypass off and fails if halving the cap moves the frequency 0.1 % or more (0 to 0.019 % at tt, ss_hot and ff_hot)
+   * - C minor 2
+     - vmid over-compensates by 1.3 % at -40 C.
+     - minor
+     - A short res_high_po in series with the diffusion leg of the vmid divider, upper leg 25.2 um.
+     - ``make ring``, vmid/R_vi column.
+     - answered: vmid/R_vi within -0.57 to -0.82 % at -40 and 85 C against 27 C on tt, ss and ff at 1.8 V (scratch operating points of the lf cell)
+   * - D1
+     - A sharpening inverter or a Schmitt stage cannot hold the ring ratio.
+     - major
+     - See C1; no such cell is used.
+     - ``make ring``.
+     - open (see C1)
+   * - D2
+     - Units small enough for a fast start are too poorly matched.
+     - major
+     - See C2 and C8.
+     - ``make dac_mismatch``, ``make cp_match``.
+     - answered (doc/records/dac_mismatch.md, doc/records/cp_match.md)
+   * - D3
+     - The drawn blocks' stability rows cannot be measured with ideal probes inside the cells.
+     - major
+     - Not yet: the Tian probe still sits in cells/vco.spice.
+     - stability deck.
+     - open (pending loop_ports)
+   * - D4
+     - In CI the macro starts at the least step's edge when the search is converged and the macro is not.
+     - major
+     - acquire and wake search at the macro's 0.2 ns cap; the trim rows keep the converged search.
+     - acquire at every corner; a converged acquisition at tt.
+     - answered in the benches (acquire and wake search at 0.2 ns); the converged acquisition at tt is open (pending converged_step)
+   * - D5
+     - The CI table counted half the work.
+     - minor
+     - Re-budgeted; wake runs start first.
+     - CI wall time.
+     - CI_TIME_FILL
+   * - D6
+     - The down current starts about 0.2 us after rx_on once its mirror is sized for match.
+     - minor
+     - The down mirror runs whenever the VCO does, with a transmission-gate diode switch: I_dn within 5 % of I_up 5.8 to 10.9 ns after rx_on with the VCO running.
+     - start deck.
+     - open after an enable from power-down, where both currents wait for the V-to-I (doc/records/cp_start.md; pending cp_start_enable)
+   * - D7
+     - The latency budget stopped at the pump pulse.
+     - minor
+     - V-to-I bandwidth of at least 50 MHz.
+     - stability deck, ugf_mhz.
+     - open: 16 to 37 MHz (CI stability deck; pending vi_bandwidth)

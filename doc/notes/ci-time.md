@@ -45,3 +45,9 @@ The wake bench runs its worst wake again when the data clock missed the preamble
 and 3 trim runs the command benches take about 170 minutes of one core, and the decks about 20
 more, so eight cores can finish the whole run in well under an hour if signoff starts the wake
 runs within the first half hour. The whole CI run was not made with these benches.
+
+The whole CI run of commit 71a1a98 (clean clone, 8 cores, with `make crossed` running two
+simulations beside it for its last 45 minutes) took 3,612 s and ended in SIGNOFF FAIL: the trim
+bench passed its 30-minute limit at tt and ff_hot (doc/notes/trim-search-decode-time.md). Signoff
+ran the ten acquire runs first, about 15 minutes, then trim, wake and the decks; the wake runs took
+about 25 to 40 minutes each and the planted fault 4 s.
