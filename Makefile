@@ -33,7 +33,7 @@ CROSSED_SHORT := $(filter-out acquire,$(subst $(comma), ,$(CROSSED_BENCHES)))
 crossed:
 	mkdir -p build
 	-signoff sim signoff/records/crossed.toml $(CROSSED_SHORT) \
-		--corner $(CROSSED_CORNERS) --samples 0 -j 2 --out build/crossed/short > build/crossed-short.log 2>&1
+		--corner $(CROSSED_CORNERS) -j 2 --out build/crossed/short > build/crossed-short.log 2>&1
 	-signoff sim signoff/records/crossed.toml acquire --corner $(CROSSED_CORNERS) --at rate_ppm=3000 -j 2 \
 		--out build/crossed/acquire > build/crossed-acquire.log 2>&1
 	{ echo "# Crossed corners"; echo; \

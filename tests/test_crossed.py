@@ -32,7 +32,7 @@ def test_log_found_by_corner_and_rate(tmp_path):
         d = tmp_path / "acquire" / "spec" / "acquire" / corner
         d.mkdir(parents=True)
         errors = "5" if corner.startswith("ss_cold_rc") else "0"
-        (d / "run.log").write_text("code = 40\nerrors = %s\nlock_ui = 30\nresidual_pct = 0.1\n" % errors)
+        (d / "command.log").write_text("code = 40\nerrors = %s\nlock_ui = 30\nresidual_pct = 0.1\n" % errors)
     rows, failed = crossed.table(str(tmp_path), ["ss_cold", "ss_cold_rc_low"], ["acquire"])
     assert not failed
     assert "| acquire | errors | 0 | 5 |" in rows

@@ -43,9 +43,11 @@ def table(root, corners, benches):
     for bench in benches:
         values = {}
         for corner in corners:
-            # a run at a set rate has the rate in its folder's name
+            # a run at a set rate has the rate in its folder's name; a deck's figures are in
+            # run.log, a command bench's in command.log
             logs = [p for pattern in (corner, corner + "_rate_ppm_*")
-                    for p in glob.glob(os.path.join(root, "*", "spec", bench, pattern, "run.log"))]
+                    for name in ("run.log", "command.log")
+                    for p in glob.glob(os.path.join(root, "*", "spec", bench, pattern, name))]
             try:
                 if len(logs) != 1:
                     raise LogError("%d run logs, not one" % len(logs))

@@ -145,8 +145,9 @@ f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temp
 worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn match within 6.8 %,
 8.0 % and 5.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot (doc/records/cp_match.md); I_dn
 follows I_up within 5 % 6 to 11 ns after rx_on with the VCO running, but 159 to 260 ns after an
-enable from power-down (doc/records/cp_start.md); the crossed corners are in
-doc/crossed-corners.md.
+enable from power-down (doc/records/cp_start.md). At the crossed corners (doc/crossed-corners.md)
+the acquisition misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold, and the data
+sampler shows 12 mV of offset with no mismatch there (listed in signoff/pending).
 
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
