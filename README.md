@@ -154,7 +154,10 @@ that list.
 
 CI time on 8 cores: 3,612 s for the run of commit 71a1a98, which ended in SIGNOFF FAIL only because
 the trim bench passed its time limit at two corners; the limit is now 60 minutes and the search's
-VCO deck drives the DAC lines from bench buffers (tools/macro.py). CITIME
+VCO deck drives the DAC lines from bench buffers (tools/macro.py). The clean-clone run of that
+commit, c480126, ended in SIGNOFF OPEN with exit 0 in 2,838 s (100 unit tests passed; `make crossed`
+ran two simulations beside it for its first 35 minutes), with every figure above as in the run of
+71a1a98 and the trim figures as in the sim runs. The 30-minute aim is not met.
 
 ## Integration
 

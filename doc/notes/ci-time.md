@@ -51,3 +51,6 @@ simulations beside it for its last 45 minutes) took 3,612 s and ended in SIGNOFF
 bench passed its 30-minute limit at tt and ff_hot (doc/notes/trim-search-decode-time.md). Signoff
 ran the ten acquire runs first, about 15 minutes, then trim, wake and the decks; the wake runs took
 about 25 to 40 minutes each and the planted fault 4 s.
+
+After the fix, the clean-clone CI run of commit c480126 ended in SIGNOFF OPEN in 2,838 s, with
+`make crossed` running two simulations beside it for its first 35 minutes.
