@@ -74,31 +74,15 @@ def kit_buffer(path):
     return path
 
 
-def digital_input(name, source):
-    return ["v%s %s_src 0 %s" % (name, name, source),
-            "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name)]
-
-
 def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=None):
     lines = header(process, vdd, temp)
     for cell in ("bias", "lf", "cp", "vco"):
         lines.append(".include %s" % os.path.join(cells or os.path.join(ROOT, "cells"), cell + ".spice"))
     lines.append(".include %s" % buffer_cell)
     lines += ["vdd vdd 0 {vdd}", "vddvco vddvco 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
-    lines += digital_input("hi", "dc {vdd}") + digital_input("lo", "dc 0")
-    lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    for name, on in macro.dac_switches(code):
-        lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
+    lines += macro.digital_input("hi", "dc {vdd}") + macro.digital_input("lo", "dc 0")
+    lines += macro.vco_alone_circuit(code, vco_supply="vddvco")
     lines += [
-        "xbias vdd 0 ibias hi lo lo hi iota irx bias",
-        "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xlf vdd 0 vctrl hi lo hi lo lf",
-        "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
-        "xvco vddvco 0 vctrl bin0 bin1 %s hi lo clamp clampb iota icp_ref icp_up clk clkb vco"
-        % " ".join("seg%d" % k for k in range(1, 16)),
-        "cld_clk clk 0 40f",
-        "cld_clkb clkb 0 40f",
         ".options bypass=0",
         ".save %s" % " ".join(SAVED.values()),
         ".control",

@@ -137,6 +137,29 @@ def macro_lines(line_p="dc 0", line_n="dc 0"):
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+def vco_alone_circuit(code, vco_supply="vdd"):
+    """The VCO alone as test mode runs it, below its supplies and the hi and lo levels: clamp inputs,
+    the DAC's switch lines at `code`, bias, lf (preset), cp (off), vco on `vco_supply`, clock loads."""
+    lines = []
+    lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
+    # The DAC's switch lines come from bench buffers as ctrl's decode would drive them: ctrl's kit
+    # cells, static in test mode, tripled the search's time; the test-pin check of the trim bench
+    # and the whole-macro benches take the code through ctrl.
+    for name, on in dac_switches(code):
+        lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
+    lines += [
+        "xbias vdd 0 ibias hi lo lo hi iota irx bias",
+        "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xlf vdd 0 vctrl hi lo hi lo lf",
+        "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
+        "xvco %s 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vco" % vco_supply,
+        "cld_clk clk 0 40f",
+        "cld_clkb clkb 0 40f",
+    ]
+    return lines
+
+
 def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
     """The trim search's circuit: the VCO alone at mid-range, as test mode runs it.
 
@@ -156,22 +179,7 @@ def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
     lines = ["* vitaclock trim search: the VCO alone at mid-range (test mode)"]
     lines += header_lines(vdd=vdd, temp=temp)
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
-    lines += digital_input("clamp", "pwl(0 {vdd} %g {vdd} %g 0)" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    lines += digital_input("clampb", "pwl(0 0 %g 0 %g {vdd})" % (CLAMP_S, CLAMP_S + 0.1e-9))
-    # The DAC's switch lines come from bench buffers as ctrl's decode would drive them: ctrl's kit
-    # cells, static in test mode, tripled the search's time; the test-pin check of the trim bench
-    # and the whole-macro benches take the code through ctrl.
-    for name, on in dac_switches(code):
-        lines += digital_input(name, "dc {%s}" % ("vdd" if on else "0"))
-    lines += [
-        "xbias vdd 0 ibias hi lo lo hi iota irx bias",
-        "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "xlf vdd 0 vctrl hi lo hi lo lf",
-        "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
-        "xvco vdd 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vco",
-        "cld_clk clk 0 40f",
-        "cld_clkb clkb 0 40f",
-    ]
+    lines += vco_alone_circuit(code)
     lines += [".options bypass=%d" % bypass, ".save clk", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
