@@ -1,4 +1,4 @@
-.subckt cp vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl
+.subckt cp vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl fol_out fol_fb
 
 * down mirror
 xmn_ref icp_ref nref_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 9 um2 for the match; W/L 1/4 keeps its Vgs, the up reference stack's drain, low enough for that stack at 1.62 V
@@ -16,16 +16,16 @@ xmp_upen up_src rx_onb icp_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 
 * current switches
 xmn_dnsw vctrl dn dn_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: little charge injection
-xmn_dnsw_b dummy dnb dn_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmn_dnsw
+xmn_dnsw_b fol_out dnb dn_src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmn_dnsw
 xmp_upsw vctrl upb up_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ on-resistance near the NMOS switch's
-xmp_upsw_b dummy up up_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as xmp_upsw
+xmp_upsw_b fol_out up up_src vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ as xmp_upsw
 
 * dummy follower
 xmn_tail fol_tail nref_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ W/L twice the reference: 3.5 uA, so it can source or sink the 1.76 uA the dummy takes
 xmn_fin fol_d1 vctrl fol_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ weak inversion, Vgs about 0.35 V: tail headroom at vctrl 0.55 V; 1 um2 of gate on vctrl
-xmn_ffb dummy dummy fol_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmn_fin
+xmn_ffb fol_out fol_fb fol_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmn_fin
 xmp_fl1 fol_d1 fol_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load, diode on the vctrl side
-xmp_fl2 dummy fol_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmp_fl1
+xmp_fl2 fol_out fol_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmp_fl1
 
 * estimated wire loads
 cw_icp_ref icp_ref vss 15f  $ 100 um of met1 from the VCO

@@ -7,7 +7,7 @@ xrx   vdd vss rxp rxn rxop rxon irx rx_on rx_onb rx
 xsd   vdd vss rxop rxon sclk_d d db sampler
 xse   vdd vss rxop rxon sclk_e e eb sampler
 xbb   vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk bbpd
-xcp   vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp
+xcp   vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp_fol cp_fol cp
 xlf   vdd vss vctrl hold holdb preset presetb lf
 xvco  vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
 + vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb vco

@@ -121,7 +121,7 @@ def cp_deck(corner, seed):
              ".include netlist.spice",
              "vdd vdd 0 {vdd}", "vctrl vctrl 0 0.8", "iiota iota 0 10u", "vhi vhi 0 {vdd}", "vlo vlo 0 0",
              "xvco vdd 0 vctrl %s vhi vlo vhi vlo iota icp_ref icp_up clk clkb vco" % mid_code,
-             "xcp vdd 0 vhi vlo vhi vlo vhi vlo vhi vlo icp_ref icp_up vctrl cp",
+             "xcp vdd 0 vhi vlo vhi vlo vhi vlo vhi vlo icp_ref icp_up vctrl cp_fol cp_fol cp",
              ".control", "set num_threads=1"]
     for v in VCTRL:
         lines += ["alter vctrl dc = %.3f" % v, "op",
@@ -147,7 +147,7 @@ def start_deck(corner, together):
              "xvco_on vco_onb 0 0 vdd vdd vco_on sky130_fd_sc_hd__inv_1",
              "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vco"
              % " ".join(["hi"] * 9 + ["lo"] * 8),
-             "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp",
+             "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp_fol cp_fol cp",
              ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
              ".control", "set num_threads=1",
              "tran 0.1n %g 0 0.1n" % T_START_STOP,
