@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit signoff crossed idle_walk clean dac_mismatch cp_match cp_start
+.PHONY: all sim ring test unit layout signoff crossed idle_walk clean dac_mismatch cp_match cp_start
 
 all: test
 
@@ -16,11 +16,24 @@ sim:
 ring:
 	$(PYTHON) benches/ring.py
 
-# Unit tests of the measurement code, then the whole sign-off on every configuration.
-test: unit signoff
+# Unit tests of the measurement code, the drawn blocks, then the whole sign-off on every configuration.
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn blocks, one GDS a block from its Magic script.
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/cp.gds
+
+layout: $(LAYOUTS)
+
+build/layout/cp.gds: layout/cp.tcl
+	mkdir -p build/layout
+	CP_GDS=$@ $(MAGIC) layout/cp.tcl < /dev/null > build/layout/cp.log 2>&1 || { cat build/layout/cp.log; exit 1; }
+	grep "^cp:\|^magic drc" build/layout/cp.log
+	test -s $@
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

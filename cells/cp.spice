@@ -27,8 +27,4 @@ xmn_ffb fol_out fol_fb fol_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.5
 xmp_fl1 fol_d1 fol_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load, diode on the vctrl side
 xmp_fl2 fol_out fol_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to xmp_fl1
 
-* estimated wire loads
-cw_icp_ref icp_ref vss 15f  $ 100 um of met1 from the VCO
-cw_icp_up icp_up vss 15f  $ 100 um of met1 from the VCO
-cw_vctrl vctrl vss 4f  $ 20 um of met1 to the port
 .ends cp
