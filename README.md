@@ -8,7 +8,10 @@ production at 1.8 V and 27 C. The loop is an Alexander bang-bang phase detector 
 charge-pump loop whose proportional step (7 %) and integral slew (0.1 % a bit) are ratios of like
 components, so they hold over process, supply and temperature.
 
-The whole circuit is in transistors (schematic level, hand-written SPICE); no block is drawn yet.
+The whole circuit is in transistors (hand-written SPICE). The charge pump is drawn: `layout/cp.tcl`
+places the kit's Magic device generators and wires them on met1 and met2 (`make layout`,
+`doc/cp-layout.png`), `signoff/cp.toml` judges its DRC, LVS and extracted stability, and the macro's
+benches simulate its extracted netlist. The other blocks are schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -34,7 +37,7 @@ The whole circuit is in transistors (schematic level, hand-written SPICE); no bl
 | ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter, warm flop, thermometer decode of the trim code (kit cells) |
 | vitaclock | cells/vitaclock.spice | the top subcircuit, included by the benches |
 
-The trim-search logic (tck, tcode[5:0], tdone), the layout, the real-number model, the datasheet
+The trim-search logic (tck, tcode[5:0], tdone), the VCO's layout, the real-number model, the datasheet
 and the production trim procedure are not built yet; `signoff/pending` lists them.
 
 ## Pins
@@ -181,7 +184,7 @@ line of `signoff run`, is signed off; SIGNOFF OPEN means every failure stands in
 On a fresh machine two commands do the work:
 
     make sim     # the main job: trim search and acquisition of the macro at the typical corner
-    make test    # the unit tests of the measurement code, then signoff run on every configuration
+    make test    # the unit tests, the drawn blocks' GDS, then signoff run on every configuration
 
 `bash .ci/run` installs what the checks use (pip and apt), runs `make test`, prints
 `signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
