@@ -1,9 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cp.tcl
-# One row of devices: the nmos on the left over a ptap strip, the pmos on the right in one nwell over an
-# ntap strip. Source and drain go up on met1 to their net's met2 track in the channel above the row,
-# gates go down to the channel below; a net used in both channels is joined by a met1 column in a gap
-# of the row.
-
 set out [expr {[info exists env(CP_GDS)] ? $env(CP_GDS) : "build/layout/cp.gds"}]
 
 drc off
@@ -35,7 +29,10 @@ proc vwire {x y1 y2 {w 0.16}} {
     rect metal1 [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
 }
 
-# device rows and channels
+# One row of devices: the nmos on the left over a ptap strip, the pmos on the right in one nwell
+# over an ntap strip. Source and drain go up on met1 to their net's met2 track in the channel above
+# the row, gates go down to the channel below; a net used in both channels is joined by a met1
+# column in a gap of the row.
 set wmax 2.0
 set bar_top [expr {$wmax / 2 + 0.39}]
 set up0 [expr {$bar_top + 0.75}]
@@ -86,33 +83,46 @@ proc place {name kind w l x nets} {
 
 proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
 
-# left to right; "gap NET" is a met1 column for a net used in both channels or on a tap strip
-set row {
+# left to right, one item a line; "gap NET" is a met1 column for a net used in both channels or on
+# a tap strip
+set row_text {
     {gap vss}
+
+    # down mirror, ABBA between dummies
     {dev xdm1 sky130_fd_pr__nfet_01v8 0.75 6 {vss vss vss}}
     {dev xref1 sky130_fd_pr__nfet_01v8 0.75 6 {vss nref_g icp_ref}}
     {dev xdn1 sky130_fd_pr__nfet_01v8 0.75 6 {dn_src nref_g vss}}
     {dev xdn2 sky130_fd_pr__nfet_01v8 0.75 6 {vss nref_g dn_src}}
     {dev xref2 sky130_fd_pr__nfet_01v8 0.75 6 {icp_ref nref_g vss}}
     {dev xdm2 sky130_fd_pr__nfet_01v8 0.75 6 {vss vss vss}}
+
     {gap nref_g}
     {dev xtail sky130_fd_pr__nfet_01v8 1.5 3 {vss nref_g fol_tail}}
     {dev xrefsw sky130_fd_pr__nfet_01v8 0.42 0.15 {icp_ref vco_on nref_g}}
     {dev xrefoff sky130_fd_pr__nfet_01v8 0.42 0.15 {nref_g vco_onb vss}}
     {gap vss}
+
+    # follower pair
     {dev xfin sky130_fd_pr__nfet_01v8_lvt 2 0.5 {fol_d1 vctrl fol_tail}}
     {dev xffb sky130_fd_pr__nfet_01v8_lvt 2 0.5 {fol_tail fol_fb fol_out}}
+
+    # down switches side by side
     {gap vctrl}
     {dev xdnsw sky130_fd_pr__nfet_01v8 0.42 0.15 {dn_src dn vctrl}}
     {dev xdnswb sky130_fd_pr__nfet_01v8 0.42 0.15 {dn_src dnb fol_out}}
     {gap vss}
+
     {well}
     {gap vdd}
     {dev xprefsw sky130_fd_pr__pfet_01v8 0.42 0.15 {icp_ref vco_onb nref_g}}
     {dev xprefpre sky130_fd_pr__pfet_01v8 0.42 0.15 {vdd vco_on icp_ref}}
     {dev xupen sky130_fd_pr__pfet_01v8 1 0.15 {icp_up rx_onb up_src}}
+
+    # up switches side by side
     {dev xupsw sky130_fd_pr__pfet_01v8 0.84 0.15 {vctrl upb up_src}}
     {dev xupswb sky130_fd_pr__pfet_01v8 0.84 0.15 {up_src up fol_out}}
+
+    # follower load
     {gap vdd}
     {dev xfl1 sky130_fd_pr__pfet_01v8 2 1 {fol_d1 fol_d1 vdd}}
     {dev xfl2 sky130_fd_pr__pfet_01v8 2 1 {vdd fol_d1 fol_out}}
@@ -120,9 +130,11 @@ set row {
     {gap vdd}
 }
 
+set row [lsearch -all -inline -not -regexp [split $row_text "\n"] {^\s*(#|$)}]
 set x 0.0
 set gaps {}
 foreach item $row {
+    set item [lindex $item 0]
     set kind [lindex $item 0]
     if {$kind eq "gap"} {
         set x [expr {$x + 0.6}]
@@ -142,8 +154,6 @@ foreach item $row {
 set width [expr {$x + 0.6}]
 
 # taps: ptap under the nmos, ntap under the pmos in the well
-set ymin [expr {$down0 - [llength $below] * $pitch}]
-set ymax [expr {$up0 + [llength $above] * $pitch}]
 rect psubdiff 0.3 [expr {$tap_y - 0.25}] [expr {$well_x - 0.3}] [expr {$tap_y + 0.25}]
 rect psubdiffcont 0.42 [expr {$tap_y - 0.085}] [expr {$well_x - 0.42}] [expr {$tap_y + 0.085}]
 rect locali 0.3 [expr {$tap_y - 0.17}] [expr {$well_x - 0.3}] [expr {$tap_y + 0.17}]
@@ -216,7 +226,8 @@ select top cell
 drc on
 drc check
 drc catchup
-puts "cp: [format %.2f $width] um wide, [format %.2f [expr {$ymax - $ymin}]] um high"
+lassign [select bbox] x1 y1 x2 y2
+puts "cp: [format %.2f [expr {($x2 - $x1) * 0.005}]] um wide, [format %.2f [expr {($y2 - $y1) * 0.005}]] um high"
 puts "magic drc: [drc list count total] errors"
 file mkdir [file dirname $out]
 gds write $out
