@@ -122,7 +122,7 @@ def write_table(results, path):
     text = ["# Control voltage walk on an enabled idle line",
             "",
             "Written by `make idle_walk` (benches/idle_walk.py); schematic, tt, 1.8 V, 27 C, at the "
-            "macro's step setting (0.2 ns cap, device bypass on). Each sample searches its own trim "
+            "macro's step setting (0.1 ns cap, device bypass on). Each sample searches its own trim "
             "code, locks from the field condition on a burst of %d preamble bits and %d 8b/10b bytes "
             "(errors counted over bits %d to %d), then idles at 0 V differential with en high for "
             "%.1f us. The rate is the least-squares slope of the voltage on C_lf from %.1f us into the "

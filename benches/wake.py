@@ -15,9 +15,9 @@ the nominal phase and at the worst.
    The shift is measured on the nominal wake (the receiver's output crossings against the data
    sampler's first clock edges) and corrected on the worst wake itself.
 The transients hand the state on, each starting from a last one's node voltages (.ic): the burst
-and the idle to 0.1 us after en falls, at the 0.2 ns step cap of the other whole-macro benches; the
+and the idle to 0.1 us after en falls, at the 0.1 ns step cap of the other whole-macro benches; the
 power-down to 0.1 us before en rises, at a 20 ns cap, where only the held control voltage moves;
-each wake at 0.2 ns (doc/notes/wake-step-cap.md). A transient whose first values of C_lf and vctrl
+each wake at 0.1 ns (doc/notes/wake-step-cap.md). A transient whose first values of C_lf and vctrl
 are more than 1 mV from the end of the one it starts from fails the bench.
 Prints errors (the worse of errors_nominal and errors_worst: retimed bits wrong, missing or extra,
 40 to 100 UI after enable), wake_ui_nominal and wake_ui_worst (the first bit after enable from

@@ -26,16 +26,16 @@ F_MIN = 50e6
 # Step settings, (cap, device bypass). Both the cap and device bypass move the ring's simulated
 # frequency (doc/notes/step-cap-frequency.md). CONVERGED is the trim rows' setting: with bypass off,
 # halving its cap to HALVED moved the ring by 0.01 % at tt, where a tighter reltol at a 100 ps cap
-# did not help. MACRO is the whole-macro transients' own, which reads the ring slow (code 34 at tt:
-# 100.34 MHz, where the converged search counted 258, 100.78 MHz or more), so the acquire and wake
-# benches search with it too; at 0.3 ns the kit flops of the retiming chain missed a bit now and
-# then (doc/notes/step-cap-retiming.md).
+# did not help. MACRO is the whole-macro transients' own, which reads the ring slow, so the acquire
+# and wake benches search with it too. At 0.2 ns the data sampler misread a 250 mV eye at ff_cold
+# (doc/notes/ff-cold-step-cap.md), and at 0.3 ns the kit flops of the retiming chain missed a bit
+# at tt (doc/notes/step-cap-retiming.md).
 CONVERGED = ("50p", 0)
 HALVED = ("25p", 0)
-MAXSTEP_MACRO = "0.2n"
+MAXSTEP_MACRO = "0.1n"
 MACRO = (MAXSTEP_MACRO, 1)
 # The wake bench's 100 us of power-down, where nothing but the held control voltage moves, runs as a
-# transient of its own at a 20 ns cap; where the circuit moves, the wake bench keeps 0.2 ns
+# transient of its own at a 20 ns cap; where the circuit moves, the wake bench keeps the macro's cap
 # (doc/notes/wake-step-cap.md: at a 5 ns cap the ring ran at 74 MHz at tt).
 MAXSTEP_SLEEP = "20n"
 
