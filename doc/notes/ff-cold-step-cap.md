@@ -10,13 +10,16 @@ code 12 from the search at the macro's cap, was run three ways in scratch runs o
 | 0.2 ns | on | 7 | 228 |
 | 0.2 ns | off | 14 | 237 |
 | 0.1 ns | on | 0 | 15 |
+| 0.05 ns | on | 0 | 15 |
 
 At 0.2 ns the sampling clock's rising edge fell 0.36 to 0.63 UI after the receiver's last crossing,
 with at least 251 mV of differential signal at the edge, yet the data sampler's decision disagreed
 with the sign of its input 4 times in 100 bits and the retiming flop missed 3 times. At 0.1 ns the
-edge fell 0.40 to 0.66 UI after the crossing (290 mV at least) and every decision was right.
+edge fell 0.40 to 0.66 UI after the crossing (290 mV at least) and every decision was right, as
+at 0.05 ns (0.38 to 0.67 UI, 291 mV), so 0.1 ns is converged for the decisions.
 Cause: at ff, -40 C, the StrongARM latch and the kit flops regenerate in a few tens of ps, and a
-0.2 ns cap with device bypass on resolves those edges too coarsely. The eye and the loop are not the
+0.2 ns cap resolves those edges, and the receiver's output (251 mV at the edge against 290 mV), too
+coarsely. The eye and the loop are not the
 cause: the phase and the frequency agree between the two runs.
 Fix: the whole-macro transients and the acquire and wake benches' search run at a 0.1 ns cap
 (tools/macro.py, MACRO). Device bypass is not the cause: at 0.2 ns with bypass off the sampler
