@@ -2,7 +2,7 @@
 
 Seen: the acquisition at ff_cold (CI of commit 71a1a98, schematic) made 11 and 7 errors at -3000 and
 +3000 ppm with the rclk frequency right (residual -0.32 and +0.19 %). The same burst at +3000 ppm,
-code 12 from the search at the macro's cap, was run three ways in scratch runs of the acquire deck
+code 12 from the search in each, was run four ways in scratch runs of the acquire deck
 (whole macro, extracted pump, ff_cold):
 
 | step cap | device bypass | errors, 160-240 UI | lock (UI) |
