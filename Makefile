@@ -25,7 +25,7 @@ unit:
 # Drawn blocks, one GDS a block from its Magic script.
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/cp.gds
+LAYOUTS := build/layout/cp.gds build/layout/vco.gds
 
 layout: $(LAYOUTS)
 
@@ -33,6 +33,12 @@ build/layout/cp.gds: layout/cp.tcl
 	mkdir -p build/layout
 	CP_GDS=$@ $(MAGIC) layout/cp.tcl < /dev/null > build/layout/cp.log 2>&1 || { cat build/layout/cp.log; exit 1; }
 	grep "^cp:\|^magic drc" build/layout/cp.log
+	test -s $@
+
+build/layout/vco.gds: layout/vco.tcl
+	mkdir -p build/layout
+	VCO_GDS=$@ $(MAGIC) layout/vco.tcl < /dev/null > build/layout/vco.log 2>&1 || { cat build/layout/vco.log; exit 1; }
+	grep "^vco:\|^magic drc" build/layout/vco.log
 	test -s $@
 
 signoff:
