@@ -19,6 +19,14 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# via2 pad; the pmos row's sources and drains cross the shared channel on met3, clear of the nmos
+# row's met1
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
 # li1 to met1 on a tap strip
 proc mcon {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -46,9 +54,9 @@ proc tap {kind x1 x2 y} {
 # unit arrays on pgate
 
 # Every finger on pgate is an instance of one 0.5/2 cell. A finger's source and drain go up on met1
-# to its net's met2 track in the channel above its row; the lower gate bars of a row are joined by a
-# met1 strip that runs out to the pgate column on the left. Dummies have source and drain on vdd and
-# their gate on the strip.
+# to its net's met2 track in the channel above its row; the lower gate bars of a row's active fingers
+# are joined by a met1 strip, taken under the end dummies on met2 to the pgate column on the left.
+# Dummies have gate, source and drain on vdd (netgen keeps a dummy whose gate is on another net).
 set unit_pitch 3.16
 set unit_sd 1.205
 set track_pitch 0.6
@@ -155,7 +163,7 @@ foreach p $rest {
 if {[llength $loose]} { error "dac: loose slots $loose" }
 
 # finger rows, bottom up: each finger {left gate right}
-set dummy {vdd pgate vdd}
+set dummy {vdd vdd vdd}
 set array_rows {}
 for {set r 0} {$r < $dac_rows} {incr r} {
     set row [lrepeat $dac_end_dummies $dummy]
@@ -197,6 +205,7 @@ set x_array 2.6
 set y 0.0
 set row_y {}
 set array_nets {}
+set active {}
 foreach row $array_rows {
     # tracks: the row's drain nets, then vdd on top beside the next row's tap
     set nets {}
@@ -218,6 +227,11 @@ foreach row $array_rows {
         move to [expr {round($x * 200) - $unit_half_w}] [expr {round($y * 200) - $unit_half_h}]
         select clear
         lassign $f left gate right
+        if {$gate eq "pgate"} {
+            lappend active $x
+        } else {
+            rect metal1 [expr {$x - 1.285}] [expr {$y + 0.455}] [expr {$x + 1.285}] [expr {$y + 0.685}]
+        }
         foreach side {-1 1} net [list $left $right] {
             set sx [expr {$x + $side * $unit_sd}]
             rect metal1 [expr {$x + $side * 1.03}] [expr {$y - 0.25}] [expr {$sx + $side * 0.08}] [expr {$y + 0.25}]
@@ -229,7 +243,13 @@ foreach row $array_rows {
     }
     set x_end [expr {$x - $unit_pitch / 2}]
 
-    rect metal1 $x_pgate [expr {$y - 0.685}] [expr {$x_end - $unit_pitch / 2 + 0.98}] [expr {$y - 0.455}]
+    set active [lsort -real $active]
+    set x1 [lindex $active 0]
+    rect metal1 [expr {$x1 - 0.98}] [expr {$y - 0.685}] [expr {[lindex $active end] + 0.98}] [expr {$y - 0.455}]
+    via1 $x1 [expr {$y - 0.57}]
+    via1 $x_pgate [expr {$y - 0.57}]
+    rect metal2 $x_pgate [expr {$y - 0.72}] $x1 [expr {$y - 0.42}]
+    set active {}
     tap n [expr {$x_vdd - 0.25}] [expr {$x_end - 0.3}] [expr {$y - 1.2}]
     mcon $x_vdd [expr {$y - 1.2}]
     via1 $x_vdd [expr {$y - 1.2}]
@@ -269,6 +289,442 @@ vwire $x_vdd $y_array_bottom $y_array_top 0.3 metal2
 vwire $x_pgate $y_array_bottom $y_array_top 0.3
 rect nwell [expr {$x_vdd - 0.6}] [expr {$y_array_bottom - 0.3}] [expr {$x_end + 0.3}] [expr {$y_array_top + 0.3}]
 
+# rows below the arrays
+unset ty
+
+# Every other device is drawn as NF fingers of W/NF side by side, the pmos in a row above a shared
+# channel and the nmos in a row below it. Sources and drains go to their net's met2 track in that
+# channel, pmos gates up to a channel above the pmos row, nmos gates down to one below the nmos row.
+# A net used in more than one channel is joined by a met1 column through both rows, placed at the
+# end of the group where it first needs one. A device is written as in the schematic:
+#   {NAME DRAIN GATE SOURCE BULK MODEL W L NF}
+#   {mesh PATTERN DEVICE DEVICE}   fingers of two devices in the order of PATTERN (a, b)
+
+# ota
+set ota {
+    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
+    {xptail tail iota vdd vdd pfet_01v8 8 1 4}
+    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
+    {mesh abbaabba {xpinfb outa ota_fb tail tail pfet_01v8_lvt 4 0.5 4} {xpinref outb vctrl tail tail pfet_01v8_lvt 4 0.5 4}}
+    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
+    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
+    {mesh abbaabba {xnloada outa outa vss vss nfet_01v8 1.68 0.5 4} {xnloadb outb outb vss vss nfet_01v8 1.68 0.5 4}}
+    {mesh abbaab {xnouta pgate outa vss vss nfet_01v8 1.26 0.5 3} {xnoutb pmir outb vss vss nfet_01v8 1.26 0.5 3}}
+    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
+    {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
+}
+
+# v-to-i cascode (R_vi is drawn below the rows)
+set vi {
+    {xpcas rvi_top iota pdrain pdrain pfet_01v8_lvt 8 0.5 2}
+}
+
+# dac switches
+set dac_switches {
+    {xnswbase dacbase vco_on osc_n vss nfet_01v8_lvt 2 0.15 2}
+    {xnswbin0 bin0_d bin0 osc_n vss nfet_01v8_lvt 0.42 0.15 1}
+    {xnswbin1 bin1_d bin1 osc_n vss nfet_01v8_lvt 0.42 0.15 1}
+}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend dac_switches [list xnswseg$k seg${k}_d seg$k osc_n vss nfet_01v8_lvt 0.42 0.15 1]
+}
+
+# power-down switches
+set power_down {
+    {xpoffiota iota vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffpg pgate vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffpm pmir vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffosc osc_p vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnoffna outa vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffnb outb vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffosc osc_n vco_onb vss vss nfet_01v8 0.42 0.15 1}
+}
+
+# ring bias
+set ring_bias {
+    {xnref osc_n osc_n vss vss nfet_01v8 4 1 4}
+    {xnpref osc_p osc_n vss vss nfet_01v8 4 1 4}
+    {xpref osc_p osc_p vdd vdd pfet_01v8_lvt 8 1 4}
+}
+
+# delay cells, one template; the ring nodes' tracks all span the whole ring
+set delay_cells {}
+for {set k 0} {$k < 5} {incr k} {
+    set in ring[expr {($k + 4) % 5}]
+    lappend delay_cells \
+        [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
+        [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
+        [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
+        [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
+}
+set equal_nets {ring0 ring1 ring2 ring3 ring4}
+
+# clamps
+set clamps {
+    {xnclamp0 ring0 clamp vss vss nfet_01v8 0.42 0.15 1}
+    {xpclamp1 ring1 clampb vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclamp2 ring2 clamp vss vss nfet_01v8 0.42 0.15 1}
+    {xpclamp3 ring3 clampb vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclamp4 ring4 clamp vss vss nfet_01v8 0.42 0.15 1}
+}
+
+# clock buffers
+set clock_buffers {
+    {xnbuf1 buf1 ring2 vss vss nfet_01v8 0.42 0.15 1}
+    {xpbuf1 buf1 ring2 vdd vdd pfet_01v8 2 0.15 1}
+    {xnbuf2 buf2 buf1 vss vss nfet_01v8 0.42 0.15 1}
+    {xpbuf2 buf2 buf1 vdd vdd pfet_01v8 1 0.15 1}
+    {xntgn buf1d vdd buf1 vss nfet_01v8 0.42 0.15 1}
+    {xptgn buf1d vss buf1 vdd pfet_01v8 0.42 0.15 1}
+    {xnkeepa buf1d buf2 vss vss nfet_01v8 0.42 0.15 1}
+    {xpkeepa buf1d buf2 vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnkeepb buf2 buf1d vss vss nfet_01v8 0.42 0.15 1}
+    {xpkeepb buf2 buf1d vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclk clk buf2 vss vss nfet_01v8 2 0.15 2}
+    {xpclk clk buf2 vdd vdd pfet_01v8 2.4 0.15 2}
+    {xnclkb clkb buf1d vss vss nfet_01v8 2 0.15 2}
+    {xpclkb clkb buf1d vdd vdd pfet_01v8 2.4 0.15 2}
+}
+
+set groups {ota vi dac_switches power_down ring_bias delay_cells clamps clock_buffers}
+
+# first pass: x of every finger and column, the channels each net uses
+proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
+
+set reserve [list [expr {$x_columns - 0.8}] [expr {$column([lindex $array_nets end]) + 0.8}]]
+set rx(p) $x_array
+set rx(n) $x_array
+set fingers {}
+set columns {}
+set wells {}
+set width(p) 0.42
+set width(n) 0.42
+
+# room in a row, kept clear of the arrays' columns
+proc take {row room} {
+    global rx reserve
+    lassign $reserve r1 r2
+    if {$rx($row) + $room > $r1 && $rx($row) < $r2} { set rx($row) $r2 }
+    set at $rx($row)
+    set rx($row) [expr {$rx($row) + $room}]
+    return $at
+}
+
+proc use {net channel} {
+    global channels
+    if {![info exists channels($net)] || $channel ni $channels($net)} { lappend channels($net) $channel }
+}
+
+# a column for a net through both rows, or from a tap strip to the channel (from the ntap it
+# crosses the nmos row's stubs in the channel, so it takes room in both rows)
+proc column {net kind} {
+    global rx columns
+    if {$kind ne "n"} {
+        set at [expr {max($rx(p), $rx(n))}]
+        set rx(p) $at
+        set rx(n) $at
+        set at [take p 1.2]
+        set rx(n) $rx(p)
+    } else {
+        set at [take $kind 1.2]
+    }
+    lappend columns [list $net $kind [expr {$at + 0.6}]]
+}
+
+proc finger {name model w l nets} {
+    global fingers wells width rx
+    regexp {__([np])fet} $model -> row
+    lassign $nets drain gate source bulk
+    if {$row eq "p" && ([llength $wells] == 0 || [lindex $wells end 0] ne $bulk)} {
+        if {[llength $wells]} {
+            lset wells end 2 $rx(p)
+            take p 2.0
+        }
+        set x1 $rx(p)
+        column $bulk p
+        lappend wells [list $bulk $x1 0]
+    }
+    set e [extent $l]
+    set at [expr {[take $row [expr {2 * $e}]] + $e}]
+    lappend fingers [list $name $model $w $l $at $source $gate $drain]
+    set width($row) [expr {max($width($row), $w)}]
+    use $source m
+    use $drain m
+    use $gate [expr {$row eq "p" ? "t" : "b"}]
+}
+
+proc device {d} {
+    lassign $d name drain gate source bulk model w l nf
+    for {set f 0} {$f < $nf} {incr f} {
+        finger $name$f sky130_fd_pr__$model [expr {double($w) / $nf}] $l [list $drain $gate $source $bulk]
+    }
+}
+
+set joined {}
+foreach group $groups {
+    set rx(p) [set rx(n) [expr {max($rx(p), $rx(n))}]]
+    column vss n
+    foreach item [set $group] {
+        if {[lindex $item 0] eq "mesh"} {
+            lassign $item mesh pattern a b
+            set count(a) 0
+            set count(b) 0
+            foreach letter [split $pattern ""] {
+                set d [set $letter]
+                lassign $d name drain gate source bulk model w l nf
+                finger $name[incr count($letter)] sky130_fd_pr__$model [expr {double($w) / $nf}] $l [list $drain $gate $source $bulk]
+            }
+            if {$count(a) != [lindex $a 8] || $count(b) != [lindex $b 8]} { error "mesh $pattern does not match $a $b" }
+        } else {
+            device $item
+        }
+    }
+    foreach net [lsort [array names channels]] {
+        if {[llength $channels($net)] > 1 && (![dict exists $joined $net] || [llength [dict get $joined $net]] < [llength $channels($net)])} {
+            column $net both
+            dict set joined $net $channels($net)
+        }
+    }
+}
+lset wells end 2 $rx(p)
+set x_rows_end [expr {max($rx(p), $rx(n))}]
+
+# channels in y, from the top: pmos gates, ntap, pmos, sources and drains, nmos, ptap, nmos gates
+foreach net [array names channels] {
+    foreach c $channels($net) { lappend on($c) $net }
+}
+foreach c {t m b} { set on($c) [lsort $on($c)] }
+set y 0.0
+set i 0
+set top_t -3.0
+foreach net $on(t) { set yt($net) [expr {$top_t - $i * $track_pitch}]; incr i }
+set tap_p [expr {$top_t - ($i - 1) * $track_pitch - 0.9}]
+set y_p [expr {$tap_p - $width(p) / 2 - 1.14}]
+set y_via1 [expr {$y_p - $width(p) / 2 - 0.98}]
+set y_via2 [expr {$y_via1 - 0.5}]
+set top_m [expr {$y_via2 - 0.6}]
+set i 0
+foreach net $on(m) { set ym($net) [expr {$top_m - $i * $track_pitch}]; incr i }
+set y_n [expr {$top_m - ($i - 1) * $track_pitch - $width(n) / 2 - 1.14}]
+set tap_n [expr {$y_n - $width(n) / 2 - 1.14}]
+set i 0
+foreach net $on(b) { set yb($net) [expr {$tap_n - 0.9 - $i * $track_pitch}]; incr i }
+puts "rows: t $top_t tap_p $tap_p p $y_p m $top_m n $y_n tap_n $tap_n"
+set y_bottom [expr {$tap_n - 0.9 - ($i - 1) * $track_pitch - 0.16}]
+
+proc track_y {net channel} {
+    global yt ym yb
+    return [set y${channel}($net)]
+}
+
+# second pass: devices, stubs to the tracks
+set cells {}
+foreach f $fingers {
+    lassign $f name model w l fx source gate drain
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set key "$model $w $l"
+    regexp {__([np])fet} $model -> row
+    set fy [expr {$row eq "p" ? $y_p : $y_n}]
+    set dir [expr {$row eq "p" ? -1 : 1}]
+    box values 0 0 0 0
+    if {[dict exists $cells $key]} {
+        select cell [getcell [dict get $cells $key]]
+    } else {
+        set before [cellname list children vco]
+        magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
+        foreach c [cellname list children vco] {
+            if {$c ni $before} { dict set cells $key $c }
+        }
+        select cell $name
+    }
+    lassign [select bbox] x1 y1 x2 y2
+    move to [expr {round($fx * 200) - ($x2 - $x1) / 2}] [expr {round($fy * 200) - ($y2 - $y1) / 2}]
+    select clear
+
+    set bar [expr {max($l / 2 - 0.02, 0.145)}]
+    set sd [expr {$bar + 0.225}]
+    # the gate is taken from the bar on the gate channel's side; the other bar grows to the least
+    # metal area, away from the device
+    set far [expr {$fy + $dir * ($w / 2 + 0.16)}]
+    rect metal1 [expr {$fx - $bar}] $far [expr {$fx + $bar}] [expr {$far + $dir * 0.36}]
+    foreach side {-1 1} net [list $source $drain] {
+        set inner [expr {$fx + $side * ($l / 2 + 0.03)}]
+        set outer [expr {$fx + $side * ($sd + 0.08)}]
+        rect metal1 $inner [expr {$fy - $w / 2}] $outer [expr {$fy + $w / 2}]
+        set sx [expr {$fx + $side * $sd}]
+        set ty $ym($net)
+        if {$row eq "n"} {
+            vwire $sx [expr {$fy + $w / 2 - 0.1}] $ty
+            via1 $sx $ty
+        } else {
+            vwire $sx [expr {$fy - $w / 2 + 0.1}] $y_via1
+            via1 $sx $y_via1
+            vwire $sx $y_via1 $y_via2 0.3 metal2
+            via2 $sx $y_via2
+            vwire $sx $y_via2 $ty 0.3 metal3
+            via2 $sx $ty
+        }
+        lappend spread($net,m) $sx
+    }
+    set gc [expr {$row eq "p" ? "t" : "b"}]
+    set ty [track_y $gate $gc]
+    vwire $fx [expr {$fy - $dir * ($w / 2 + 0.3)}] $ty
+    via1 $fx $ty
+    lappend spread($gate,$gc) $fx
+}
+
+
+# R_vi upright beside the rows: top end on rvi_top's track, bottom end on the nmos gates' vss track.
+# The kit's generator allows only its fixed widths of high-po poly; wmax is raised to draw the
+# schematic's 0.5 um.
+set x_res [expr {$x_rows_end + 1.5}]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrvi w 0.5 l 67 wmin 0.35 wmax 0.5 nx 1 guard 0
+select cell xrvi
+lassign [select bbox] x1 y1 x2 y2
+set res_top [expr {$ym(rvi_top) - 1.0}]
+move to [expr {round($x_res * 200) - ($x2 - $x1) / 2}] [expr {round($res_top * 200) - ($y2 - $y1)}]
+select clear
+set res_ends [list [expr {$res_top - 1.05}] [expr {$res_top - ($y2 - $y1) * 0.005 + 1.05}]]
+vwire $x_res [lindex $res_ends 0] $ym(rvi_top)
+via1 $x_res $ym(rvi_top)
+lappend spread(rvi_top,m) $x_res
+if {[lindex $res_ends 1] > $yb(vss) - 1.0} { error "R_vi ends above the vss track" }
+vwire $x_res [lindex $res_ends 1] $yb(vss)
+via1 $x_res $yb(vss)
+lappend spread(vss,b) $x_res
+
+# ring capacitors under the delay cells, top plate on met4 up to the ring node's track, bottom plate
+# on met3 to the vss track
+set lo ""
+foreach net $equal_nets {
+    foreach v $spread($net,b) {
+        if {$lo eq "" || $v < $lo} { set lo $v }
+        if {$lo eq "" || ![info exists hi] || $v > $hi} { set hi $v }
+    }
+}
+set cap_y [expr {$y_bottom - 3.0}]
+box values 0 0 0 0
+set before [cellname list children vco]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcr0 w 2 l 1.45 lmin 1.0 wmin 1.0
+foreach c [cellname list children vco] {
+    if {$c ni $before} { set cap_cell $c }
+}
+for {set k 0} {$k < 5} {incr k} {
+    set cx [expr {$lo + ($k + 0.5) * ($hi - $lo) / 5}]
+    if {$k > 0} {
+        box values 0 0 0 0
+        select cell [getcell $cap_cell]
+    } else {
+        select cell xcr0
+    }
+    move to [expr {round(($cx - 1.93) * 200)}] [expr {round(($cap_y - 0.925) * 200)}]
+    select clear
+    set net ring$k
+    set tx [expr {$cx - 0.73}]
+    set ty $yb($net)
+    via2 $tx $ty
+    rect metal3 [expr {$tx - 0.2}] [expr {$ty - 0.92}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+    rect via3 [expr {$tx - 0.16}] [expr {$ty - 0.86}] [expr {$tx + 0.16}] [expr {$ty - 0.54}]
+    rect metal4 [expr {$tx - 0.2}] $cap_y [expr {$tx + 0.2}] [expr {$ty - 0.5}]
+    lappend spread($net,b) $tx
+    set bx [expr {$cx + 1.0}]
+    via2 $bx $yb(vss)
+    rect metal3 [expr {$bx - 0.2}] [expr {$cap_y + 0.5}] [expr {$bx + 0.2}] [expr {$yb(vss) + 0.2}]
+    lappend spread(vss,b) $bx
+}
+unset hi
+
+# columns
+foreach c $columns {
+    lassign $c net kind cx
+    set ys {}
+    if {$kind eq "both"} {
+        foreach ch $channels($net) {
+            set ty [track_y $net $ch]
+            via1 $cx $ty
+            lappend spread($net,$ch) $cx
+            lappend ys $ty
+        }
+    } else {
+        if {"m" ni $channels($net)} { error "$net has no track for its tap" }
+        set ty $ym($net)
+        via1 $cx $ty
+        lappend spread($net,m) $cx
+        set tap_y [expr {$kind eq "p" ? $tap_p : $tap_n}]
+        mcon $cx $tap_y
+        set ys [list $ty $tap_y]
+    }
+    vwire $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+
+# the arrays' pgate, vdd and drain columns down to the channel
+vwire $x_pgate $y_array_bottom $ym(pgate)
+via1 $x_pgate $ym(pgate)
+lappend spread(pgate,m) $x_pgate
+via1 $x_vdd $y_array_bottom
+vwire $x_vdd $y_array_bottom $ym(vdd)
+via1 $x_vdd $ym(vdd)
+lappend spread(vdd,m) $x_vdd
+foreach net $array_nets {
+    if {![info exists ym($net)]} continue
+    vwire $column($net) [lindex [lsort -real $column_y($net)] 0] $ym($net)
+    via1 $column($net) $ym($net)
+    lappend spread($net,m) $column($net)
+}
+
+# tracks; the ring nodes' tracks all as long as the longest
+foreach c {t m b} {
+    set lo ""
+    foreach net $equal_nets {
+        if {![info exists spread($net,$c)]} continue
+        foreach v $spread($net,$c) {
+            if {$lo eq "" || $v < $lo} { set lo $v }
+            if {$lo eq "" || ![info exists hi] || $v > $hi} { set hi $v }
+        }
+    }
+    foreach net $equal_nets {
+        if {[info exists spread($net,$c)]} { lappend spread($net,$c) $lo $hi }
+    }
+    unset -nocomplain hi
+}
+foreach key [array names spread] {
+    lassign [split $key ,] net c
+    track [track_y $net $c] {*}$spread($key)
+}
+
+# wells and taps
+foreach w $wells {
+    lassign $w bulk x1 x2
+    rect nwell $x1 [expr {$y_p - $width(p) / 2 - 0.6}] $x2 [expr {$tap_p + 0.5}]
+    tap n [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $tap_p
+}
+tap p [expr {$x_array + 0.2}] [expr {$x_rows_end - 0.2}] $tap_n
+
+
+# ports, labelled on a track of theirs (the pump outputs on their columns)
+set ports {vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
+    seg14 seg15 vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb}
+set i 0
+foreach net $ports {
+    if {[info exists column($net)]} {
+        set lx $column($net)
+        set ly [lindex [lsort -real $column_y($net)] end]
+        set layer metal1
+    } else {
+        foreach c {m t b} {
+            if {[info exists spread($net,$c)]} break
+        }
+        set lx [lindex [lsort -real $spread($net,$c)] 0]
+        set ly [track_y $net $c]
+        set layer metal2
+    }
+    box values [um [expr {$lx - 0.15}]] [um [expr {$ly - 0.15}]] [um [expr {$lx + 0.15}]] [um [expr {$ly + 0.15}]]
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make [incr i]
+}
+
 select top cell
 drc on
 drc check
@@ -276,6 +732,11 @@ drc catchup
 lassign [select bbox] x1 y1 x2 y2
 puts "vco: [format %.2f [expr {($x2 - $x1) * 0.005}]] um wide, [format %.2f [expr {($y2 - $y1) * 0.005}]] um high"
 puts "magic drc: [drc list count total] errors"
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes {
+        puts "  $why at [lmap v $b { format %.2f [expr {$v * 0.005}] }]"
+    }
+}
 file mkdir [file dirname $out]
 gds write $out
 quit -noprompt
