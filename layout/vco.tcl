@@ -199,12 +199,25 @@ foreach row [lreverse $array_rows] {
     puts "map: $text"
 }
 
+# columns on the left: vdd (met2), pgate, then one a drain net, joined to the net's track in every row
+set array_nets {}
+foreach row $array_rows {
+    foreach f $row {
+        foreach net [list [lindex $f 0] [lindex $f 2]] {
+            if {$net ne "vdd" && $net ni $array_nets} { lappend array_nets $net }
+        }
+    }
+}
 set x_vdd 0.6
 set x_pgate 1.8
-set x_array 2.6
+set i 0
+foreach net $array_nets {
+    set column($net) [expr {3.0 + $i * $track_pitch}]
+    incr i
+}
+set x_array [expr {$column([lindex $array_nets end]) + 0.8}]
 set y 0.0
 set row_y {}
-set array_nets {}
 set active {}
 foreach row $array_rows {
     # tracks: the row's drain nets, then vdd on top beside the next row's tap
@@ -216,7 +229,6 @@ foreach row $array_rows {
     foreach net $nets {
         set ty($net) [expr {$y + $track0 + $i * $track_pitch}]
         incr i
-        if {$net ne "vdd" && $net ni $array_nets} { lappend array_nets $net }
     }
 
     set x [expr {$x_array + $unit_pitch / 2}]
@@ -265,17 +277,10 @@ foreach row $array_rows {
 set y_array_bottom -1.45
 set y_array_top $y_top
 
-# columns on the right, one a drain net, joined to the net's track in every row
-set x_columns [expr {$x_end + 0.8}]
-set i 0
-foreach net $array_nets {
-    set column($net) [expr {$x_columns + $i * $track_pitch}]
-    incr i
-}
 foreach item $row_y {
     lassign $item net ry y
     if {$net eq "vdd"} continue
-    track $y [lindex [lsort -real $span($net,$ry)] 0] $column($net)
+    track $y [lindex [lsort -real $span($net,$ry)] end] $column($net)
     via1 $column($net) $y
     lappend column_y($net) $y
 }
@@ -284,7 +289,6 @@ foreach net $array_nets {
     vwire $column($net) [lindex $ys 0] [lindex $ys end]
 }
 
-# pgate and vdd columns on the left
 vwire $x_vdd $y_array_bottom $y_array_top 0.3 metal2
 vwire $x_pgate $y_array_bottom $y_array_top 0.3
 rect nwell [expr {$x_vdd - 0.6}] [expr {$y_array_bottom - 0.3}] [expr {$x_end + 0.3}] [expr {$y_array_top + 0.3}]
@@ -314,7 +318,7 @@ set ota {
     {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
 }
 
-# v-to-i cascode (R_vi is drawn below the rows)
+# v-to-i cascode (R_vi is drawn beside the rows)
 set vi {
     {xpcas rvi_top iota pdrain pdrain pfet_01v8_lvt 8 0.5 2}
 }
@@ -347,18 +351,6 @@ set ring_bias {
     {xpref osc_p osc_p vdd vdd pfet_01v8_lvt 8 1 4}
 }
 
-# delay cells, one template; the ring nodes' tracks all span the whole ring
-set delay_cells {}
-for {set k 0} {$k < 5} {incr k} {
-    set in ring[expr {($k + 4) % 5}]
-    lappend delay_cells \
-        [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
-        [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
-        [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
-        [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
-}
-set equal_nets {ring0 ring1 ring2 ring3 ring4}
-
 # clamps
 set clamps {
     {xnclamp0 ring0 clamp vss vss nfet_01v8 0.42 0.15 1}
@@ -386,12 +378,33 @@ set clock_buffers {
     {xpclkb clkb buf1d vdd vdd pfet_01v8 2.4 0.15 2}
 }
 
-set groups {ota vi dac_switches power_down ring_bias delay_cells clamps clock_buffers}
+# delay cells, one template: the switches first, with the clamp on the cell's output and any clock
+# buffer on its input beside them, then the column that the input's tracks meet, then the starved
+# pair. The cells are placed in the order 0 4 1 3 2, so that no ring node spans more than two cells,
+# and the ring nodes' tracks are then made equally long.
+set equal_nets {ring0 ring1 ring2 ring3 ring4}
+set delay_cells {}
+foreach k {0 4 1 3 2} {
+    set in ring[expr {($k + 4) % 5}]
+    lappend delay_cells \
+        [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
+        [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
+        [lsearch -inline -index 1 $clamps ring$k] \
+        {*}[lsearch -all -inline -index 2 $clock_buffers $in] \
+        {join} \
+        [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
+        [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
+}
+foreach net $equal_nets {
+    set clock_buffers [lsearch -all -inline -not -index 2 $clock_buffers $net]
+}
+
+set groups {dac_switches vi ota power_down ring_bias delay_cells clock_buffers}
 
 # first pass: x of every finger and column, the channels each net uses
 proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
 
-set reserve [list [expr {$x_columns - 0.8}] [expr {$column([lindex $array_nets end]) + 0.8}]]
+set reserve {-1 -1}
 set rx(p) $x_array
 set rx(n) $x_array
 set fingers {}
@@ -400,7 +413,7 @@ set wells {}
 set width(p) 0.42
 set width(n) 0.42
 
-# room in a row, kept clear of the arrays' columns
+# room in a row, kept clear of a reserved range
 proc take {row room} {
     global rx reserve
     lassign $reserve r1 r2
@@ -418,7 +431,7 @@ proc use {net channel} {
 # a column for a net through both rows, or from a tap strip to the channel (from the ntap it
 # crosses the nmos row's stubs in the channel, so it takes room in both rows)
 proc column {net kind} {
-    global rx columns
+    global rx columns last_column
     if {$kind ne "n"} {
         set at [expr {max($rx(p), $rx(n))}]
         set rx(p) $at
@@ -429,6 +442,7 @@ proc column {net kind} {
         set at [take $kind 1.2]
     }
     lappend columns [list $net $kind [expr {$at + 0.6}]]
+    set last_column($net) [expr {$at + 0.6}]
 }
 
 proc finger {name model w l nets} {
@@ -460,12 +474,26 @@ proc device {d} {
     }
 }
 
+# a column for each net that has come to use more than one channel; it runs through both rows, so
+# a channel that the net uses later gets a via on the same column
 set joined {}
+proc join_channels {} {
+    global channels joined
+    foreach net [lsort [array names channels]] {
+        if {[llength $channels($net)] > 1 && ![dict exists $joined $net]} {
+            column $net both
+            dict set joined $net $channels($net)
+        }
+    }
+}
+
 foreach group $groups {
     set rx(p) [set rx(n) [expr {max($rx(p), $rx(n))}]]
     column vss n
     foreach item [set $group] {
-        if {[lindex $item 0] eq "mesh"} {
+        if {$item eq "join"} {
+            join_channels
+        } elseif {[lindex $item 0] eq "mesh"} {
             lassign $item mesh pattern a b
             set count(a) 0
             set count(b) 0
@@ -479,12 +507,7 @@ foreach group $groups {
             device $item
         }
     }
-    foreach net [lsort [array names channels]] {
-        if {[llength $channels($net)] > 1 && (![dict exists $joined $net] || [llength [dict get $joined $net]] < [llength $channels($net)])} {
-            column $net both
-            dict set joined $net $channels($net)
-        }
-    }
+    join_channels
 }
 lset wells end 2 $rx(p)
 set x_rows_end [expr {max($rx(p), $rx(n))}]
@@ -595,15 +618,8 @@ vwire $x_res [lindex $res_ends 1] $yb(vss)
 via1 $x_res $yb(vss)
 lappend spread(vss,b) $x_res
 
-# ring capacitors under the delay cells, top plate on met4 up to the ring node's track, bottom plate
+# ring capacitors under their nodes' columns, top plate on met4 up to the node's track, bottom plate
 # on met3 to the vss track
-set lo ""
-foreach net $equal_nets {
-    foreach v $spread($net,b) {
-        if {$lo eq "" || $v < $lo} { set lo $v }
-        if {$lo eq "" || ![info exists hi] || $v > $hi} { set hi $v }
-    }
-}
 set cap_y [expr {$y_bottom - 3.0}]
 box values 0 0 0 0
 set before [cellname list children vco]
@@ -611,14 +627,18 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcr0 w 2 l 1.45 lmin 1.0 wmin 
 foreach c [cellname list children vco] {
     if {$c ni $before} { set cap_cell $c }
 }
-for {set k 0} {$k < 5} {incr k} {
-    set cx [expr {$lo + ($k + 0.5) * ($hi - $lo) / 5}]
-    if {$k > 0} {
+set order {}
+for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
+set cx ""
+foreach item [lsort -real -index 1 $order] {
+    lassign $item k at
+    if {$cx ne ""} {
         box values 0 0 0 0
         select cell [getcell $cap_cell]
     } else {
         select cell xcr0
     }
+    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
     move to [expr {round(($cx - 1.93) * 200)}] [expr {round(($cap_y - 0.925) * 200)}]
     select clear
     set net ring$k
@@ -634,7 +654,6 @@ for {set k 0} {$k < 5} {incr k} {
     rect metal3 [expr {$bx - 0.2}] [expr {$cap_y + 0.5}] [expr {$bx + 0.2}] [expr {$yb(vss) + 0.2}]
     lappend spread(vss,b) $bx
 }
-unset hi
 
 # columns
 foreach c $columns {
@@ -674,20 +693,21 @@ foreach net $array_nets {
     lappend spread($net,m) $column($net)
 }
 
-# tracks; the ring nodes' tracks all as long as the longest
-foreach c {t m b} {
-    set lo ""
-    foreach net $equal_nets {
+# tracks; the ring nodes' tracks made equally long in all, the shorter ones grown in the channel
+set longest 0
+foreach net $equal_nets {
+    set length($net) 0
+    foreach c {t m b} {
         if {![info exists spread($net,$c)]} continue
-        foreach v $spread($net,$c) {
-            if {$lo eq "" || $v < $lo} { set lo $v }
-            if {$lo eq "" || ![info exists hi] || $v > $hi} { set hi $v }
-        }
+        set xs [lsort -real $spread($net,$c)]
+        set length($net) [expr {$length($net) + [lindex $xs end] - [lindex $xs 0]}]
     }
-    foreach net $equal_nets {
-        if {[info exists spread($net,$c)]} { lappend spread($net,$c) $lo $hi }
-    }
-    unset -nocomplain hi
+    set longest [expr {max($longest, $length($net))}]
+}
+puts "ring wiring before equalising: [lmap net $equal_nets { format "%s %.1f" $net $length($net) }]"
+foreach net $equal_nets {
+    set xs [lsort -real $spread($net,m)]
+    lappend spread($net,m) [expr {[lindex $xs end] + $longest - $length($net)}]
 }
 foreach key [array names spread] {
     lassign [split $key ,] net c
