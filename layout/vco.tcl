@@ -512,28 +512,100 @@ foreach group $groups {
 lset wells end 2 $rx(p)
 set x_rows_end [expr {max($rx(p), $rx(n))}]
 
-# channels in y, from the top: pmos gates, ntap, pmos, sources and drains, nmos, ptap, nmos gates
-foreach net [array names channels] {
-    foreach c $channels($net) { lappend on($c) $net }
+# every via's x in each channel, known before the tracks get their heights
+proc pin {net c x} {
+    global reach
+    lappend reach($net,$c) $x
 }
-foreach c {t m b} { set on($c) [lsort $on($c)] }
-set y 0.0
-set i 0
+foreach f $fingers {
+    lassign $f name model w l fx source gate drain
+    regexp {__([np])fet} $model -> row
+    set sd [expr {max($l / 2.0 - 0.02, 0.145) + 0.225}]
+    pin $source m [expr {$fx - $sd}]
+    pin $drain m [expr {$fx + $sd}]
+    pin $gate [expr {$row eq "p" ? "t" : "b"}] $fx
+}
+foreach c $columns {
+    lassign $c net kind cx
+    if {$kind eq "both"} {
+        foreach ch $channels($net) { pin $net $ch $cx }
+    } else {
+        pin $net m $cx
+    }
+}
+pin pgate m $x_pgate
+pin vdd m $x_vdd
+foreach net $array_nets {
+    if {[info exists channels($net)]} { pin $net m $column($net) }
+}
+set x_res [expr {$x_rows_end + 1.5}]
+set x_riser [expr {$x_res + 1.5}]
+pin rvi_top m $x_res
+pin vss b $x_riser
+set cx ""
+foreach k [lsort -command {apply {{a b} { global last_column; expr {$last_column(ring$a) < $last_column(ring$b) ? -1 : 1} }}} {0 1 2 3 4}] {
+    set at $last_column(ring$k)
+    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
+    set cap_x($k) $cx
+    pin ring$k b [expr {$cx - 0.73}]
+    pin vss b [expr {$cx + 1.0}]
+}
+
+# the ring nodes' tracks made equally long in all, the shorter ones grown in the shared channel
+set longest 0
+foreach net $equal_nets {
+    set length($net) 0
+    foreach c {t m b} {
+        if {![info exists reach($net,$c)]} continue
+        set xs [lsort -real $reach($net,$c)]
+        set length($net) [expr {$length($net) + [lindex $xs end] - [lindex $xs 0]}]
+    }
+    set longest [expr {max($longest, $length($net))}]
+}
+puts "ring wiring before equalising: [lmap net $equal_nets { format "%s %.1f" $net $length($net) }]"
+foreach net $equal_nets {
+    set xs [lsort -real $reach($net,m)]
+    pin $net m [expr {[lindex $xs end] + $longest - $length($net)}]
+}
+
+# tracks: nets whose spans do not overlap share a height (left-edge packing)
+proc pack {c} {
+    global reach
+    set spans {}
+    foreach key [array names reach *,$c] {
+        set net [lindex [split $key ,] 0]
+        set xs [lsort -real $reach($key)]
+        lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set ends {}
+    set slot {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net lo hi
+        set i 0
+        while {$i < [llength $ends] && [lindex $ends $i] + 0.8 > $lo} { incr i }
+        if {$i == [llength $ends]} { lappend ends $hi } else { lset ends $i $hi }
+        dict set slot $net $i
+    }
+    return [list $slot [llength $ends]]
+}
+
+# channels in y, from the top: pmos gates, ntap, pmos, sources and drains, nmos, ptap, nmos gates
 set top_t -3.0
-foreach net $on(t) { set yt($net) [expr {$top_t - $i * $track_pitch}]; incr i }
-set tap_p [expr {$top_t - ($i - 1) * $track_pitch - 0.9}]
+lassign [pack t] level levels
+dict for {net i} $level { set yt($net) [expr {$top_t - $i * $track_pitch}] }
+set tap_p [expr {$top_t - ($levels - 1) * $track_pitch - 0.9}]
 set y_p [expr {$tap_p - $width(p) / 2 - 1.14}]
 set y_via1 [expr {$y_p - $width(p) / 2 - 0.98}]
 set y_via2 [expr {$y_via1 - 0.5}]
 set top_m [expr {$y_via2 - 0.6}]
-set i 0
-foreach net $on(m) { set ym($net) [expr {$top_m - $i * $track_pitch}]; incr i }
-set y_n [expr {$top_m - ($i - 1) * $track_pitch - $width(n) / 2 - 1.14}]
+lassign [pack m] level levels
+dict for {net i} $level { set ym($net) [expr {$top_m - $i * $track_pitch}] }
+set y_n [expr {$top_m - ($levels - 1) * $track_pitch - $width(n) / 2 - 1.14}]
 set tap_n [expr {$y_n - $width(n) / 2 - 1.14}]
-set i 0
-foreach net $on(b) { set yb($net) [expr {$tap_n - 0.9 - $i * $track_pitch}]; incr i }
-puts "rows: t $top_t tap_p $tap_p p $y_p m $top_m n $y_n tap_n $tap_n"
-set y_bottom [expr {$tap_n - 0.9 - ($i - 1) * $track_pitch - 0.16}]
+lassign [pack b] level levels
+dict for {net i} $level { set yb($net) [expr {$tap_n - 0.9 - $i * $track_pitch}] }
+set y_bottom [expr {$tap_n - 0.9 - ($levels - 1) * $track_pitch - 0.16}]
+puts "rows: t $top_t tap_p $tap_p p $y_p m $top_m n $y_n tap_n $tap_n bottom $y_bottom"
 
 proc track_y {net channel} {
     global yt ym yb
@@ -585,7 +657,7 @@ foreach f $fingers {
             via1 $sx $y_via1
             vwire $sx $y_via1 $y_via2 0.3 metal2
             via2 $sx $y_via2
-            vwire $sx $y_via2 $ty 0.3 metal3
+            vwire $sx $y_via2 $ty 0.36 metal3
             via2 $sx $ty
         }
         lappend spread($net,m) $sx
@@ -598,25 +670,29 @@ foreach f $fingers {
 }
 
 
-# R_vi upright beside the rows: top end on rvi_top's track, bottom end on the nmos gates' vss track.
-# The kit's generator allows only its fixed widths of high-po poly; wmax is raised to draw the
-# schematic's 0.5 um.
-set x_res [expr {$x_rows_end + 1.5}]
+# R_vi lying under the ring capacitors: its right end rises beside the rows to rvi_top's track, its
+# left end returns on met2 under it to a riser onto the nmos gates' vss track. The kit's generator
+# allows only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
+set y_res [expr {$y_bottom - 7.0}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrvi w 0.5 l 67 wmin 0.35 wmax 0.5 nx 1 guard 0
 select cell xrvi
+rotate 90
 lassign [select bbox] x1 y1 x2 y2
-set res_top [expr {$ym(rvi_top) - 1.0}]
-move to [expr {round($x_res * 200) - ($x2 - $x1) / 2}] [expr {round($res_top * 200) - ($y2 - $y1)}]
+set res_length [expr {($x2 - $x1) * 0.005}]
+move to [expr {round(($x_res + 1.05 - $res_length) * 200)}] [expr {round($y_res * 200) - ($y2 - $y1) / 2}]
 select clear
-set res_ends [list [expr {$res_top - 1.05}] [expr {$res_top - ($y2 - $y1) * 0.005 + 1.05}]]
-vwire $x_res [lindex $res_ends 0] $ym(rvi_top)
+vwire $x_res $y_res $ym(rvi_top)
 via1 $x_res $ym(rvi_top)
 lappend spread(rvi_top,m) $x_res
-if {[lindex $res_ends 1] > $yb(vss) - 1.0} { error "R_vi ends above the vss track" }
-vwire $x_res [lindex $res_ends 1] $yb(vss)
-via1 $x_res $yb(vss)
-lappend spread(vss,b) $x_res
+set x_return [expr {$x_res + 1.05 - $res_length + 1.05}]
+vwire $x_return $y_res [expr {$y_res - 1.5}]
+via1 $x_return [expr {$y_res - 1.5}]
+rect metal2 $x_return [expr {$y_res - 1.65}] $x_riser [expr {$y_res - 1.35}]
+via1 $x_riser [expr {$y_res - 1.5}]
+vwire $x_riser [expr {$y_res - 1.5}] $yb(vss)
+via1 $x_riser $yb(vss)
+lappend spread(vss,b) $x_riser
 
 # ring capacitors under their nodes' columns, top plate on met4 up to the node's track, bottom plate
 # on met3 to the vss track
@@ -627,18 +703,14 @@ magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcr0 w 2 l 1.45 lmin 1.0 wmin 
 foreach c [cellname list children vco] {
     if {$c ni $before} { set cap_cell $c }
 }
-set order {}
-for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
-set cx ""
-foreach item [lsort -real -index 1 $order] {
-    lassign $item k at
-    if {$cx ne ""} {
+for {set k 0} {$k < 5} {incr k} {
+    if {$k > 0} {
         box values 0 0 0 0
         select cell [getcell $cap_cell]
     } else {
         select cell xcr0
     }
-    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
+    set cx $cap_x($k)
     move to [expr {round(($cx - 1.93) * 200)}] [expr {round(($cap_y - 0.925) * 200)}]
     select clear
     set net ring$k
@@ -693,25 +765,16 @@ foreach net $array_nets {
     lappend spread($net,m) $column($net)
 }
 
-# tracks; the ring nodes' tracks made equally long in all, the shorter ones grown in the channel
-set longest 0
-foreach net $equal_nets {
-    set length($net) 0
-    foreach c {t m b} {
-        if {![info exists spread($net,$c)]} continue
-        set xs [lsort -real $spread($net,$c)]
-        set length($net) [expr {$length($net) + [lindex $xs end] - [lindex $xs 0]}]
-    }
-    set longest [expr {max($longest, $length($net))}]
-}
-puts "ring wiring before equalising: [lmap net $equal_nets { format "%s %.1f" $net $length($net) }]"
-foreach net $equal_nets {
-    set xs [lsort -real $spread($net,m)]
-    lappend spread($net,m) [expr {[lindex $xs end] + $longest - $length($net)}]
-}
+# tracks, checked against every via placed
 foreach key [array names spread] {
+    set xs [lsort -real $reach($key)]
+    foreach v $spread($key) {
+        if {$v < [lindex $xs 0] - 0.01 || $v > [lindex $xs end] + 0.01} { error "$key: via at $v off its track" }
+    }
+}
+foreach key [array names reach] {
     lassign [split $key ,] net c
-    track [track_y $net $c] {*}$spread($key)
+    track [track_y $net $c] {*}$reach($key)
 }
 
 # wells and taps
@@ -734,9 +797,9 @@ foreach net $ports {
         set layer metal1
     } else {
         foreach c {m t b} {
-            if {[info exists spread($net,$c)]} break
+            if {[info exists reach($net,$c)]} break
         }
-        set lx [lindex [lsort -real $spread($net,$c)] 0]
+        set lx [lindex [lsort -real $reach($net,$c)] 0]
         set ly [track_y $net $c]
         set layer metal2
     }
