@@ -220,15 +220,20 @@ set y 0.0
 set row_y {}
 set active {}
 foreach row $array_rows {
-    # tracks: the row's drain nets, then vdd on top beside the next row's tap
+    # tracks: the pass device's drain first, where its 134 stubs are shortest, with a free track
+    # beside it (its capacitance is a pole of the V-to-I loop), the other drain nets, then vdd
     set nets {}
     foreach f $row { lappend nets [lindex $f 0] [lindex $f 2] }
     set nets [lsearch -all -inline -not [lsort -unique $nets] vdd]
+    if {"pdrain" in $nets} {
+        set nets [concat pdrain [lsearch -all -inline -not $nets pdrain]]
+    }
     lappend nets vdd
     set i 0
     foreach net $nets {
         set ty($net) [expr {$y + $track0 + $i * $track_pitch}]
         incr i
+        if {$net eq "pdrain"} { incr i }
     }
 
     set x [expr {$x_array + $unit_pitch / 2}]
@@ -271,7 +276,7 @@ foreach row $array_rows {
         lappend row_y [list $net $y $ty($net)]
         track $ty($net) {*}[lsort -real $span($net,$y)]
     }
-    set y_top [expr {$ty(vdd) + 0.15}]
+    set y_top [expr {$ty([lindex $nets end]) + 0.15}]
     set y [expr {$y_top + 0.4 + 1.45}]
 }
 set y_array_bottom -1.45
@@ -306,21 +311,22 @@ unset ty
 
 # ota
 set ota {
-    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
-    {xptail tail iota vdd vdd pfet_01v8 8 1 4}
     {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
     {mesh abbaabba {xpinfb outa ota_fb tail tail pfet_01v8_lvt 4 0.5 4} {xpinref outb vctrl tail tail pfet_01v8_lvt 4 0.5 4}}
     {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
+    {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
+    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
+    {xptail tail iota vdd vdd pfet_01v8 8 1 4}
     {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
     {mesh abbaabba {xnloada outa outa vss vss nfet_01v8 1.68 0.5 4} {xnloadb outb outb vss vss nfet_01v8 1.68 0.5 4}}
     {mesh abbaab {xnouta pgate outa vss vss nfet_01v8 1.26 0.5 3} {xnoutb pmir outb vss vss nfet_01v8 1.26 0.5 3}}
     {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
-    {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
 }
 
-# v-to-i cascode (R_vi is drawn beside the rows)
+# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here)
 set vi {
     {xpcas rvi_top iota pdrain pdrain pfet_01v8_lvt 8 0.5 2}
+    {resistor xrvi rvi_top vss}
 }
 
 # dac switches
@@ -493,6 +499,8 @@ foreach group $groups {
     foreach item [set $group] {
         if {$item eq "join"} {
             join_channels
+        } elseif {[lindex $item 0] eq "resistor"} {
+            use [lindex $item 2] r
         } elseif {[lindex $item 0] eq "mesh"} {
             lassign $item mesh pattern a b
             set count(a) 0
@@ -538,9 +546,7 @@ pin vdd m $x_vdd
 foreach net $array_nets {
     if {[info exists channels($net)]} { pin $net m $column($net) }
 }
-set x_res [expr {$x_rows_end + 1.5}]
-set x_riser [expr {$x_res + 1.5}]
-pin rvi_top m $x_res
+set x_riser [expr {$x_rows_end + 1.5}]
 pin vss b $x_riser
 set cx ""
 foreach k [lsort -command {apply {{a b} { global last_column; expr {$last_column(ring$a) < $last_column(ring$b) ? -1 : 1} }}} {0 1 2 3 4}] {
@@ -568,25 +574,38 @@ foreach net $equal_nets {
     pin $net m [expr {[lindex $xs end] + $longest - $length($net)}]
 }
 
-# tracks: nets whose spans do not overlap share a height (left-edge packing)
+# tracks: nets whose spans do not overlap share a height (left-edge packing); two nets of the
+# V-to-I loop or the ring are not put on neighbouring heights where their spans overlap
+set loop_nets {outa outb tail pmir iota pgate pdrain rvi_top ota_fb ring0 ring1 ring2 ring3 ring4}
 proc pack {c} {
-    global reach
+    global reach loop_nets
     set spans {}
     foreach key [array names reach *,$c] {
         set net [lindex [split $key ,] 0]
         set xs [lsort -real $reach($key)]
         lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
     }
-    set ends {}
+    set levels {}
     set slot {}
     foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
         lassign $span net lo hi
-        set i 0
-        while {$i < [llength $ends] && [lindex $ends $i] + 0.8 > $lo} { incr i }
-        if {$i == [llength $ends]} { lappend ends $hi } else { lset ends $i $hi }
+        for {set i 0} {1} {incr i} {
+            if {$i == [llength $levels]} { lappend levels {} }
+            set free 1
+            foreach j [list [expr {$i - 1}] $i [expr {$i + 1}]] {
+                if {$j < 0 || $j >= [llength $levels]} continue
+                foreach other [lindex $levels $j] {
+                    lassign $other o olo ohi
+                    set near [expr {$lo < $ohi + 0.8 && $olo < $hi + 0.8}]
+                    if {$near && ($j == $i || ($net in $loop_nets && $o in $loop_nets))} { set free 0 }
+                }
+            }
+            if {$free} break
+        }
+        lset levels $i [concat [lindex $levels $i] [list $span]]
         dict set slot $net $i
     }
-    return [list $slot [llength $ends]]
+    return [list $slot [llength $levels]]
 }
 
 # channels in y, from the top: pmos gates, ntap, pmos, sources and drains, nmos, ptap, nmos gates
@@ -608,7 +627,7 @@ set y_bottom [expr {$tap_n - 0.9 - ($levels - 1) * $track_pitch - 0.16}]
 puts "rows: t $top_t tap_p $tap_p p $y_p m $top_m n $y_n tap_n $tap_n bottom $y_bottom"
 
 proc track_y {net channel} {
-    global yt ym yb
+    global yt ym yb yr
     return [set y${channel}($net)]
 }
 
@@ -670,22 +689,21 @@ foreach f $fingers {
 }
 
 
-# R_vi lying under the ring capacitors: its right end rises beside the rows to rvi_top's track, its
-# left end returns on met2 under it to a riser onto the nmos gates' vss track. The kit's generator
-# allows only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
+# R_vi lying under the rows, from the foot of rvi_top's column to the right; its far end returns on
+# met2 under it to a riser onto the nmos gates' vss track beside the rows. The kit's generator allows
+# only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
 set y_res [expr {$y_bottom - 7.0}]
+set yr(rvi_top) $y_res
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrvi w 0.5 l 67 wmin 0.35 wmax 0.5 nx 1 guard 0
 select cell xrvi
 rotate 90
 lassign [select bbox] x1 y1 x2 y2
 set res_length [expr {($x2 - $x1) * 0.005}]
-move to [expr {round(($x_res + 1.05 - $res_length) * 200)}] [expr {round($y_res * 200) - ($y2 - $y1) / 2}]
+set x_res $last_column(rvi_top)
+move to [expr {round(($x_res - 1.05) * 200)}] [expr {round($y_res * 200) - ($y2 - $y1) / 2}]
 select clear
-vwire $x_res $y_res $ym(rvi_top)
-via1 $x_res $ym(rvi_top)
-lappend spread(rvi_top,m) $x_res
-set x_return [expr {$x_res + 1.05 - $res_length + 1.05}]
+set x_return [expr {$x_res - 2.1 + $res_length}]
 vwire $x_return $y_res [expr {$y_res - 1.5}]
 via1 $x_return [expr {$y_res - 1.5}]
 rect metal2 $x_return [expr {$y_res - 1.65}] $x_riser [expr {$y_res - 1.35}]
