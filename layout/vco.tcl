@@ -305,9 +305,12 @@ unset ty
 # channel and the nmos in a row below it. Sources and drains go to their net's met2 track in that
 # channel, pmos gates up to a channel above the pmos row, nmos gates down to one below the nmos row.
 # A net used in more than one channel is joined by a met1 column through both rows, placed at the
-# end of the group where it first needs one. A device is written as in the schematic:
+# end of the group, or at a join item, where it first needs one. A device is written as in the
+# schematic:
 #   {NAME DRAIN GATE SOURCE BULK MODEL W L NF}
 #   {mesh PATTERN DEVICE DEVICE}   fingers of two devices in the order of PATTERN (a, b)
+#   {resistor NAME TOP BOTTOM}     R_vi, drawn under the rows from the foot of TOP's column
+#   {join}                         columns here for the nets that need one
 
 # ota
 set ota {
@@ -410,7 +413,6 @@ set groups {dac_switches vi ota power_down ring_bias delay_cells clock_buffers}
 # first pass: x of every finger and column, the channels each net uses
 proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
 
-set reserve {-1 -1}
 set rx(p) $x_array
 set rx(n) $x_array
 set fingers {}
@@ -419,11 +421,9 @@ set wells {}
 set width(p) 0.42
 set width(n) 0.42
 
-# room in a row, kept clear of a reserved range
+# room in a row
 proc take {row room} {
-    global rx reserve
-    lassign $reserve r1 r2
-    if {$rx($row) + $room > $r1 && $rx($row) < $r2} { set rx($row) $r2 }
+    global rx
     set at $rx($row)
     set rx($row) [expr {$rx($row) + $room}]
     return $at
@@ -548,9 +548,12 @@ foreach net $array_nets {
 }
 set x_riser [expr {$x_rows_end + 1.5}]
 pin vss b $x_riser
+# ring capacitors each under its node's column, at least 6 um apart
+set order {}
+for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
 set cx ""
-foreach k [lsort -command {apply {{a b} { global last_column; expr {$last_column(ring$a) < $last_column(ring$b) ? -1 : 1} }}} {0 1 2 3 4}] {
-    set at $last_column(ring$k)
+foreach item [lsort -real -index 1 $order] {
+    lassign $item k at
     set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
     set cap_x($k) $cx
     pin ring$k b [expr {$cx - 0.73}]
