@@ -37,10 +37,11 @@ proc vwire {x y1 y2 {w 0.16} {layer metal1}} {
     rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
 }
 
+# tracks are of the least met2 width (most of a channel's capacitance is theirs), with pads at the vias
 proc track {y args} {
     set x1 [tcl::mathfunc::min {*}$args]
     set x2 [tcl::mathfunc::max {*}$args]
-    rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.15}] [expr {$x2 + 0.16}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
 }
 
 # tap strip: ntap in the nwell (vdd), ptap outside it (vss)
@@ -216,25 +217,31 @@ foreach net $array_nets {
     incr i
 }
 set x_array [expr {$column([lindex $array_nets end]) + 0.8}]
+set pump_tracks {icp_ref_m icp_ref {} icp_up icp_up_m}
+set pump_row 0
 set y 0.0
 set row_y {}
 set active {}
 foreach row $array_rows {
     # tracks: the pass device's drain first, where its 134 stubs are shortest, with a free track
-    # beside it (its capacitance is a pole of the V-to-I loop), the other drain nets, then vdd
+    # beside it (its capacitance is a pole of the V-to-I loop), the other drain nets, then vdd; the
+    # pump outputs apart, their order mirrored in the second row so that both see the same wiring
     set nets {}
     foreach f $row { lappend nets [lindex $f 0] [lindex $f 2] }
     set nets [lsearch -all -inline -not [lsort -unique $nets] vdd]
     if {"pdrain" in $nets} {
-        set nets [concat pdrain [lsearch -all -inline -not $nets pdrain]]
+        set nets [concat pdrain {{}} [lsearch -all -inline -not $nets pdrain]]
+    }
+    if {"icp_ref" in $nets} {
+        set nets [expr {[incr pump_row] % 2 ? $pump_tracks : [lreverse $pump_tracks]}]
     }
     lappend nets vdd
     set i 0
     foreach net $nets {
         set ty($net) [expr {$y + $track0 + $i * $track_pitch}]
         incr i
-        if {$net eq "pdrain"} { incr i }
     }
+    set nets [lsearch -all -inline -not $nets {}]
 
     set x [expr {$x_array + $unit_pitch / 2}]
     foreach f $row {
