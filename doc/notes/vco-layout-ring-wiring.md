@@ -14,6 +14,6 @@ carries the clamp on its output and the first clock buffer on its input beside i
 gets a single column, placed where it first needs one; the arrays' columns moved to the left; the
 tracks are packed (left-edge) and made equal in total length rather than each as long as the longest.
 Extracted in a scratch run of `signoff run --only pex`, the wiring capacitance on each node (the sum
-of its Cw elements) is now 15.2 to 18.2 fF. Equal track lengths do not give equal coupling, which
-leaves that 9 % spread; and the nodes still carry about three times the ring capacitor, where the
+of its Cw elements) is now 14.3 to 16.7 fF. Equal track lengths do not give equal coupling, which
+leaves that 8 % spread; and the nodes still carry about three times the ring capacitor, where the
 schematic estimates 1 fF.

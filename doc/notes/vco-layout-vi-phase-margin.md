@@ -11,7 +11,9 @@ OTA's inner nodes (outa, outb, pmir, tail, iota, 20 to 55 fF each); removing pga
 to 28 deg, since pgate is the dominant pole.
 
 Fix, partial: R_vi lies under the rows from a column at the cascode (rvi_top 7 fF), the pass drain
-takes the first track of each array channel with a free track beside it (178 fF), the OTA's pair sits
-over its loads, and nets of the loop are kept off neighbouring tracks. The same deck then gives
-45.7 deg at tt. The rest is in the V-to-I's own design: the cascode's pole with 178 fF more on the pass
-drain, and the OTA's mirror nodes at 20 to 31 fF.
+takes the first track of each array channel with a free track beside it, tracks are of the least
+met2 width (pass drain 160 fF, pgate 513 fF), the OTA's pair sits over its loads, and nets of the loop
+are kept off neighbouring tracks. The same deck on the extracted netlist then gives 46.1 deg at tt and
+46.1 to 56.0 deg over the five corners, against 66.8 to 72.4 deg on the scratch schematic. The rest is
+in the V-to-I's own design: the cascode's pole with 160 fF more on the pass drain, and the OTA's mirror
+nodes at 19 to 29 fF.
