@@ -1,7 +1,8 @@
 # VCO layout: ring nodes loaded by their own tracks
 
 Seen: the first extraction gave 55 to 68 fF of wiring on each ring node, against the 5.8 fF ring
-capacitor and the 1 fF estimate in the schematic, so the ring would have run several times slow.
+capacitor and the 1 fF estimate in the schematic, several times the charge that sets the ring's
+frequency.
 
 Cause: each ring node had tracks in three channels (sources and drains, pmos gates, nmos gates), and
 they were long. The cells were placed in ring order, so ring4 ran back over the whole ring; the clamps
@@ -15,5 +16,5 @@ gets a single column, placed where it first needs one; the arrays' columns moved
 tracks are packed (left-edge) and made equal in total length rather than each as long as the longest.
 Extracted in a scratch run of `signoff run --only pex`, the wiring capacitance on each node (the sum
 of its Cw elements) is now 14.3 to 16.7 fF. Equal track lengths do not give equal coupling, which
-leaves that 8 % spread; and the nodes still carry about three times the ring capacitor, where the
+leaves that 8 % spread; and the nodes still carry two to three times the ring capacitor, where the
 schematic estimates 1 fF.
