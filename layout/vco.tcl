@@ -698,7 +698,6 @@ foreach f $fingers {
     lappend spread($gate,$gc) $fx
 }
 
-
 # R_vi lying under the rows, from the foot of rvi_top's column to the right; its far end returns on
 # met2 under it to a riser onto the nmos gates' vss track beside the rows. The kit's generator allows
 # only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
