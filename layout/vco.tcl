@@ -1,0 +1,852 @@
+set out [expr {[info exists env(VCO_GDS)] ? $env(VCO_GDS) : "build/layout/vco.gds"}]
+
+drc off
+snap internal
+load vco -force
+box values 0 0 0 0
+
+proc um {v} { return [format "%.3fum" $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# via1 pad with both metals around it
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via2 pad; the pmos row's sources and drains cross the shared channel on met3, clear of the nmos
+# row's met1
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# li1 to met1 on a tap strip
+proc mcon {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc vwire {x y1 y2 {w 0.16} {layer metal1}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+# tracks are of the least met2 width (most of a channel's capacitance is theirs), with pads at the vias
+proc track {y args} {
+    set x1 [tcl::mathfunc::min {*}$args]
+    set x2 [tcl::mathfunc::max {*}$args]
+    rect metal2 [expr {$x1 - 0.16}] [expr {$y - 0.07}] [expr {$x2 + 0.16}] [expr {$y + 0.07}]
+}
+
+# tap strip: ntap in the nwell (vdd), ptap outside it (vss)
+proc tap {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect ${diff}cont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect locali $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+}
+
+# unit arrays on pgate
+
+# Every finger on pgate is an instance of one 0.5/2 cell. A finger's source and drain go up on met1
+# to its net's met2 track in the channel above its row; the lower gate bars of a row's active fingers
+# are joined by a met1 strip, taken under the end dummies on met2 to the pgate column on the left.
+# Dummies have gate, source and drain on vdd (netgen keeps a dummy whose gate is on another net).
+set unit_pitch 3.16
+set unit_sd 1.205
+set track_pitch 0.6
+set track0 1.2
+
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 unit0 w 0.5 l 2 nf 1 m 1 guard 0 topc 1 botc 1
+select cell unit0
+set unit_cell [lindex [cellname list children vco] 0]
+lassign [select bbox] x1 y1 x2 y2
+set unit_half_w [expr {($x2 - $x1) / 2}]
+set unit_half_h [expr {($y2 - $y1) / 2}]
+delete
+select clear
+
+# dac: drain net and fingers; segments and binary bits take point-symmetric pairs of slots nearest
+# the centre, the base and the pass device share the rest evenly
+set dac_rows 5
+set dac_columns 50
+set dac_end_dummies 3
+set dac_centre {
+    seg1_d 4 seg2_d 4 seg3_d 4 seg4_d 4 seg5_d 4 seg6_d 4 seg7_d 4 seg8_d 4
+    seg9_d 4 seg10_d 4 seg11_d 4 seg12_d 4 seg13_d 4 seg14_d 4 seg15_d 4
+    bin1_d 2 bin0_d 1
+}
+set dac_fill {dacbase 53 pdrain 134}
+
+# pump: legs of two stacked fingers (vdd to the middle node, middle node to the output), icp_ref and
+# icp_up alternating along each row
+set pump_rows 2
+set pump_end_dummies 1
+set pump_legs {
+    {icp_ref_m icp_ref 27}
+    {icp_up_m icp_up 27}
+}
+
+# dac slots and their point-symmetric pairs, nearest the centre first
+set pairs {}
+for {set r 0} {$r < $dac_rows} {incr r} {
+    for {set c 0} {$c < $dac_columns} {incr c} {
+        set i [expr {$r * $dac_columns + $c}]
+        set j [expr {($dac_rows - 1 - $r) * $dac_columns + $dac_columns - 1 - $c}]
+        if {$i > $j} continue
+        set dx [expr {($c - ($dac_columns - 1) / 2.0) * $unit_pitch}]
+        set dy [expr {($r - ($dac_rows - 1) / 2.0) * 14.0}]
+        lappend pairs [list [expr {hypot($dx, $dy)}] $i $j]
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+set slots_total [expr {$dac_rows * $dac_columns}]
+set fingers_total 0
+foreach {net n} [concat $dac_centre $dac_fill] { incr fingers_total $n }
+if {$fingers_total != $slots_total} { error "dac: $fingers_total fingers for $slots_total slots" }
+
+# centre entries take one pair each in turn, the order reversed every round
+set next 0
+set loose {}
+foreach {net n} $dac_centre { set need($net) $n }
+set order [dict keys $dac_centre]
+set left [tcl::mathop::+ {*}[dict values $dac_centre]]
+while {$left > 0} {
+    foreach net $order {
+        if {$need($net) == 0} continue
+        lassign [lindex $pairs $next] d i j
+        incr next
+        set slot($i) $net
+        if {$need($net) >= 2} {
+            set slot($j) $net
+            incr need($net) -2
+            incr left -2
+        } else {
+            lappend loose $j
+            incr need($net) -1
+            incr left -1
+        }
+    }
+    set order [lreverse $order]
+}
+
+# fill: an odd entry takes a loose slot, then pairs go to whichever entry lags its share most
+foreach {net n} $dac_fill {
+    set want($net) $n
+    if {$n % 2 && [llength $loose]} {
+        set slot([lindex $loose 0]) $net
+        set loose [lrange $loose 1 end]
+        incr want($net) -1
+    }
+    set got($net) 0
+}
+set rest [lrange $pairs $next end]
+set k 0
+foreach p $rest {
+    incr k
+    set best ""
+    foreach {net n} $dac_fill {
+        set lag [expr {$want($net) / 2.0 * $k / [llength $rest] - $got($net)}]
+        if {$best eq "" || $lag > $best_lag} { set best $net; set best_lag $lag }
+    }
+    lassign $p d i j
+    set slot($i) $best
+    set slot($j) $best
+    incr got($best)
+}
+if {[llength $loose]} { error "dac: loose slots $loose" }
+
+# finger rows, bottom up: each finger {left gate right}
+set dummy {vdd vdd vdd}
+set array_rows {}
+for {set r 0} {$r < $dac_rows} {incr r} {
+    set row [lrepeat $dac_end_dummies $dummy]
+    for {set c 0} {$c < $dac_columns} {incr c} {
+        lappend row [list vdd pgate $slot([expr {$r * $dac_columns + $c}])]
+    }
+    lappend array_rows [concat $row [lrepeat $dac_end_dummies $dummy]]
+}
+set legs {}
+foreach leg $pump_legs { lappend legs [lindex $leg 2] }
+set leg_count [expr {[tcl::mathop::+ {*}$legs] / $pump_rows}]
+for {set r 0} {$r < $pump_rows} {incr r} {
+    set row [lrepeat $pump_end_dummies $dummy]
+    for {set c 0} {$c < $leg_count} {incr c} {
+        lassign [lindex $pump_legs [expr {($c + $r) % [llength $pump_legs]}]] middle output
+        lappend row [list vdd pgate $middle] [list $middle pgate $output]
+    }
+    lappend array_rows [concat $row [lrepeat $pump_end_dummies $dummy]]
+}
+
+# the map, one letter a finger (drain net), into the log
+set letter {pdrain p dacbase b bin0_d l bin1_d m icp_ref_m R icp_up_m U icp_ref r icp_up u vdd .}
+foreach row [lreverse $array_rows] {
+    set text ""
+    foreach f $row {
+        set net [lindex $f 2]
+        if {[regexp {^seg([0-9]+)_d$} $net -> k]} {
+            append text [format %x $k]
+        } else {
+            append text [dict get $letter $net]
+        }
+    }
+    puts "map: $text"
+}
+
+# columns on the left: vdd (met2), pgate, then one a drain net, joined to the net's track in every row
+set array_nets {}
+foreach row $array_rows {
+    foreach f $row {
+        foreach net [list [lindex $f 0] [lindex $f 2]] {
+            if {$net ne "vdd" && $net ni $array_nets} { lappend array_nets $net }
+        }
+    }
+}
+set x_vdd 0.6
+set x_pgate 1.8
+set i 0
+foreach net $array_nets {
+    set column($net) [expr {3.0 + $i * $track_pitch}]
+    incr i
+}
+set x_array [expr {$column([lindex $array_nets end]) + 0.8}]
+set pump_tracks {icp_ref_m icp_ref {} icp_up icp_up_m}
+set pump_row 0
+set y 0.0
+set row_y {}
+set active {}
+foreach row $array_rows {
+    # tracks: the pass device's drain first, where its 134 stubs are shortest, with a free track
+    # beside it (its capacitance is a pole of the V-to-I loop), the other drain nets, then vdd; the
+    # pump outputs apart, their order mirrored in the second row so that both see the same wiring
+    set nets {}
+    foreach f $row { lappend nets [lindex $f 0] [lindex $f 2] }
+    set nets [lsearch -all -inline -not [lsort -unique $nets] vdd]
+    if {"pdrain" in $nets} {
+        set nets [concat pdrain {{}} [lsearch -all -inline -not $nets pdrain]]
+    }
+    if {"icp_ref" in $nets} {
+        set nets [expr {[incr pump_row] % 2 ? $pump_tracks : [lreverse $pump_tracks]}]
+    }
+    lappend nets vdd
+    set i 0
+    foreach net $nets {
+        set ty($net) [expr {$y + $track0 + $i * $track_pitch}]
+        incr i
+    }
+    set nets [lsearch -all -inline -not $nets {}]
+
+    set x [expr {$x_array + $unit_pitch / 2}]
+    foreach f $row {
+        box values 0 0 0 0
+        set use [getcell $unit_cell]
+        select cell $use
+        move to [expr {round($x * 200) - $unit_half_w}] [expr {round($y * 200) - $unit_half_h}]
+        select clear
+        lassign $f left gate right
+        if {$gate eq "pgate"} {
+            lappend active $x
+        } else {
+            rect metal1 [expr {$x - 1.285}] [expr {$y + 0.455}] [expr {$x + 1.285}] [expr {$y + 0.685}]
+        }
+        foreach side {-1 1} net [list $left $right] {
+            set sx [expr {$x + $side * $unit_sd}]
+            rect metal1 [expr {$x + $side * 1.03}] [expr {$y - 0.25}] [expr {$sx + $side * 0.08}] [expr {$y + 0.25}]
+            vwire $sx [expr {$y + 0.15}] $ty($net)
+            via1 $sx $ty($net)
+            lappend span($net,$y) $sx
+        }
+        set x [expr {$x + $unit_pitch}]
+    }
+    set x_end [expr {$x - $unit_pitch / 2}]
+
+    set active [lsort -real $active]
+    set x1 [lindex $active 0]
+    rect metal1 [expr {$x1 - 0.98}] [expr {$y - 0.685}] [expr {[lindex $active end] + 0.98}] [expr {$y - 0.455}]
+    via1 $x1 [expr {$y - 0.57}]
+    via1 $x_pgate [expr {$y - 0.57}]
+    rect metal2 $x_pgate [expr {$y - 0.72}] $x1 [expr {$y - 0.42}]
+    set active {}
+    tap n [expr {$x_vdd - 0.25}] [expr {$x_end - 0.3}] [expr {$y - 1.2}]
+    mcon $x_vdd [expr {$y - 1.2}]
+    via1 $x_vdd [expr {$y - 1.2}]
+    lappend span(vdd,$y) $x_vdd
+
+    foreach net $nets {
+        lappend row_y [list $net $y $ty($net)]
+        track $ty($net) {*}[lsort -real $span($net,$y)]
+    }
+    set y_top [expr {$ty([lindex $nets end]) + 0.15}]
+    set y [expr {$y_top + 0.4 + 1.45}]
+}
+set y_array_bottom -1.45
+set y_array_top $y_top
+
+foreach item $row_y {
+    lassign $item net ry y
+    if {$net eq "vdd"} continue
+    track $y [lindex [lsort -real $span($net,$ry)] end] $column($net)
+    via1 $column($net) $y
+    lappend column_y($net) $y
+}
+foreach net $array_nets {
+    set ys [lsort -real $column_y($net)]
+    vwire $column($net) [lindex $ys 0] [lindex $ys end]
+}
+
+vwire $x_vdd $y_array_bottom $y_array_top 0.3 metal2
+vwire $x_pgate $y_array_bottom $y_array_top 0.3
+rect nwell [expr {$x_vdd - 0.6}] [expr {$y_array_bottom - 0.3}] [expr {$x_end + 0.3}] [expr {$y_array_top + 0.3}]
+
+# rows below the arrays
+unset ty
+
+# Every other device is drawn as NF fingers of W/NF side by side, the pmos in a row above a shared
+# channel and the nmos in a row below it. Sources and drains go to their net's met2 track in that
+# channel, pmos gates up to a channel above the pmos row, nmos gates down to one below the nmos row.
+# A net used in more than one channel is joined by a met1 column through both rows, placed at the
+# end of the group, or at a join item, where it first needs one. A device is written as in the
+# schematic:
+#   {NAME DRAIN GATE SOURCE BULK MODEL W L NF}
+#   {mesh PATTERN DEVICE DEVICE}   fingers of two devices in the order of PATTERN (a, b)
+#   {resistor NAME TOP BOTTOM}     R_vi, drawn under the rows from the foot of TOP's column
+#   {join}                         columns here for the nets that need one
+
+# ota
+set ota {
+    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
+    {mesh abbaabba {xpinfb outa ota_fb tail tail pfet_01v8_lvt 4 0.5 4} {xpinref outb vctrl tail tail pfet_01v8_lvt 4 0.5 4}}
+    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
+    {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
+    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
+    {xptail tail iota vdd vdd pfet_01v8 8 1 4}
+    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
+    {mesh abbaabba {xnloada outa outa vss vss nfet_01v8 1.68 0.5 4} {xnloadb outb outb vss vss nfet_01v8 1.68 0.5 4}}
+    {mesh abbaab {xnouta pgate outa vss vss nfet_01v8 1.26 0.5 3} {xnoutb pmir outb vss vss nfet_01v8 1.26 0.5 3}}
+    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
+}
+
+# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here)
+set vi {
+    {xpcas rvi_top iota pdrain pdrain pfet_01v8_lvt 8 0.5 2}
+    {resistor xrvi rvi_top vss}
+}
+
+# dac switches
+set dac_switches {
+    {xnswbase dacbase vco_on osc_n vss nfet_01v8_lvt 2 0.15 2}
+    {xnswbin0 bin0_d bin0 osc_n vss nfet_01v8_lvt 0.42 0.15 1}
+    {xnswbin1 bin1_d bin1 osc_n vss nfet_01v8_lvt 0.42 0.15 1}
+}
+for {set k 1} {$k <= 15} {incr k} {
+    lappend dac_switches [list xnswseg$k seg${k}_d seg$k osc_n vss nfet_01v8_lvt 0.42 0.15 1]
+}
+
+# power-down switches
+set power_down {
+    {xpoffiota iota vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffpg pgate vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffpm pmir vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpoffosc osc_p vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnoffna outa vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffnb outb vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffosc osc_n vco_onb vss vss nfet_01v8 0.42 0.15 1}
+}
+
+# ring bias
+set ring_bias {
+    {xnref osc_n osc_n vss vss nfet_01v8 4 1 4}
+    {xnpref osc_p osc_n vss vss nfet_01v8 4 1 4}
+    {xpref osc_p osc_p vdd vdd pfet_01v8_lvt 8 1 4}
+}
+
+# clamps
+set clamps {
+    {xnclamp0 ring0 clamp vss vss nfet_01v8 0.42 0.15 1}
+    {xpclamp1 ring1 clampb vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclamp2 ring2 clamp vss vss nfet_01v8 0.42 0.15 1}
+    {xpclamp3 ring3 clampb vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclamp4 ring4 clamp vss vss nfet_01v8 0.42 0.15 1}
+}
+
+# clock buffers
+set clock_buffers {
+    {xnbuf1 buf1 ring2 vss vss nfet_01v8 0.42 0.15 1}
+    {xpbuf1 buf1 ring2 vdd vdd pfet_01v8 2 0.15 1}
+    {xnbuf2 buf2 buf1 vss vss nfet_01v8 0.42 0.15 1}
+    {xpbuf2 buf2 buf1 vdd vdd pfet_01v8 1 0.15 1}
+    {xntgn buf1d vdd buf1 vss nfet_01v8 0.42 0.15 1}
+    {xptgn buf1d vss buf1 vdd pfet_01v8 0.42 0.15 1}
+    {xnkeepa buf1d buf2 vss vss nfet_01v8 0.42 0.15 1}
+    {xpkeepa buf1d buf2 vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnkeepb buf2 buf1d vss vss nfet_01v8 0.42 0.15 1}
+    {xpkeepb buf2 buf1d vdd vdd pfet_01v8 0.42 0.15 1}
+    {xnclk clk buf2 vss vss nfet_01v8 2 0.15 2}
+    {xpclk clk buf2 vdd vdd pfet_01v8 2.4 0.15 2}
+    {xnclkb clkb buf1d vss vss nfet_01v8 2 0.15 2}
+    {xpclkb clkb buf1d vdd vdd pfet_01v8 2.4 0.15 2}
+}
+
+# delay cells, one template: the switches first, with the clamp on the cell's output and any clock
+# buffer on its input beside them, then the column that the input's tracks meet, then the starved
+# pair. The cells are placed in the order 0 4 1 3 2, so that no ring node spans more than two cells,
+# and the ring nodes' tracks are then made equally long.
+set equal_nets {ring0 ring1 ring2 ring3 ring4}
+set delay_cells {}
+foreach k {0 4 1 3 2} {
+    set in ring[expr {($k + 4) % 5}]
+    lappend delay_cells \
+        [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
+        [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
+        [lsearch -inline -index 1 $clamps ring$k] \
+        {*}[lsearch -all -inline -index 2 $clock_buffers $in] \
+        {join} \
+        [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
+        [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
+}
+foreach net $equal_nets {
+    set clock_buffers [lsearch -all -inline -not -index 2 $clock_buffers $net]
+}
+
+set groups {dac_switches vi ota power_down ring_bias delay_cells clock_buffers}
+
+# first pass: x of every finger and column, the channels each net uses
+proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
+
+set rx(p) $x_array
+set rx(n) $x_array
+set fingers {}
+set columns {}
+set wells {}
+set width(p) 0.42
+set width(n) 0.42
+
+# room in a row
+proc take {row room} {
+    global rx
+    set at $rx($row)
+    set rx($row) [expr {$rx($row) + $room}]
+    return $at
+}
+
+proc use {net channel} {
+    global channels
+    if {![info exists channels($net)] || $channel ni $channels($net)} { lappend channels($net) $channel }
+}
+
+# a column for a net through both rows, or from a tap strip to the channel (from the ntap it
+# crosses the nmos row's stubs in the channel, so it takes room in both rows)
+proc column {net kind} {
+    global rx columns last_column
+    if {$kind ne "n"} {
+        set at [expr {max($rx(p), $rx(n))}]
+        set rx(p) $at
+        set rx(n) $at
+        set at [take p 1.2]
+        set rx(n) $rx(p)
+    } else {
+        set at [take $kind 1.2]
+    }
+    lappend columns [list $net $kind [expr {$at + 0.6}]]
+    set last_column($net) [expr {$at + 0.6}]
+}
+
+proc finger {name model w l nets} {
+    global fingers wells width rx
+    regexp {__([np])fet} $model -> row
+    lassign $nets drain gate source bulk
+    if {$row eq "p" && ([llength $wells] == 0 || [lindex $wells end 0] ne $bulk)} {
+        if {[llength $wells]} {
+            lset wells end 2 $rx(p)
+            take p 2.0
+        }
+        set x1 $rx(p)
+        column $bulk p
+        lappend wells [list $bulk $x1 0]
+    }
+    set e [extent $l]
+    set at [expr {[take $row [expr {2 * $e}]] + $e}]
+    lappend fingers [list $name $model $w $l $at $source $gate $drain]
+    set width($row) [expr {max($width($row), $w)}]
+    use $source m
+    use $drain m
+    use $gate [expr {$row eq "p" ? "t" : "b"}]
+}
+
+proc device {d} {
+    lassign $d name drain gate source bulk model w l nf
+    for {set f 0} {$f < $nf} {incr f} {
+        finger $name$f sky130_fd_pr__$model [expr {double($w) / $nf}] $l [list $drain $gate $source $bulk]
+    }
+}
+
+# a column for each net that has come to use more than one channel; it runs through both rows, so
+# a channel that the net uses later gets a via on the same column
+set joined {}
+proc join_channels {} {
+    global channels joined
+    foreach net [lsort [array names channels]] {
+        if {[llength $channels($net)] > 1 && ![dict exists $joined $net]} {
+            column $net both
+            dict set joined $net $channels($net)
+        }
+    }
+}
+
+foreach group $groups {
+    set rx(p) [set rx(n) [expr {max($rx(p), $rx(n))}]]
+    column vss n
+    foreach item [set $group] {
+        if {$item eq "join"} {
+            join_channels
+        } elseif {[lindex $item 0] eq "resistor"} {
+            use [lindex $item 2] r
+        } elseif {[lindex $item 0] eq "mesh"} {
+            lassign $item mesh pattern a b
+            set count(a) 0
+            set count(b) 0
+            foreach letter [split $pattern ""] {
+                set d [set $letter]
+                lassign $d name drain gate source bulk model w l nf
+                finger $name[incr count($letter)] sky130_fd_pr__$model [expr {double($w) / $nf}] $l [list $drain $gate $source $bulk]
+            }
+            if {$count(a) != [lindex $a 8] || $count(b) != [lindex $b 8]} { error "mesh $pattern does not match $a $b" }
+        } else {
+            device $item
+        }
+    }
+    join_channels
+}
+lset wells end 2 $rx(p)
+set x_rows_end [expr {max($rx(p), $rx(n))}]
+
+# every via's x in each channel, known before the tracks get their heights
+proc pin {net c x} {
+    global reach
+    lappend reach($net,$c) $x
+}
+foreach f $fingers {
+    lassign $f name model w l fx source gate drain
+    regexp {__([np])fet} $model -> row
+    set sd [expr {max($l / 2.0 - 0.02, 0.145) + 0.225}]
+    pin $source m [expr {$fx - $sd}]
+    pin $drain m [expr {$fx + $sd}]
+    pin $gate [expr {$row eq "p" ? "t" : "b"}] $fx
+}
+foreach c $columns {
+    lassign $c net kind cx
+    if {$kind eq "both"} {
+        foreach ch $channels($net) { pin $net $ch $cx }
+    } else {
+        pin $net m $cx
+    }
+}
+pin pgate m $x_pgate
+pin vdd m $x_vdd
+foreach net $array_nets {
+    if {[info exists channels($net)]} { pin $net m $column($net) }
+}
+set x_riser [expr {$x_rows_end + 1.5}]
+pin vss b $x_riser
+# ring capacitors each under its node's column, at least 6 um apart
+set order {}
+for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
+set cx ""
+foreach item [lsort -real -index 1 $order] {
+    lassign $item k at
+    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
+    set cap_x($k) $cx
+    pin ring$k b [expr {$cx - 0.73}]
+    pin vss b [expr {$cx + 1.0}]
+}
+
+# the ring nodes' tracks made equally long in all, the shorter ones grown in the shared channel
+set longest 0
+foreach net $equal_nets {
+    set length($net) 0
+    foreach c {t m b} {
+        if {![info exists reach($net,$c)]} continue
+        set xs [lsort -real $reach($net,$c)]
+        set length($net) [expr {$length($net) + [lindex $xs end] - [lindex $xs 0]}]
+    }
+    set longest [expr {max($longest, $length($net))}]
+}
+puts "ring wiring before equalising: [lmap net $equal_nets { format "%s %.1f" $net $length($net) }]"
+foreach net $equal_nets {
+    set xs [lsort -real $reach($net,m)]
+    pin $net m [expr {[lindex $xs end] + $longest - $length($net)}]
+}
+
+# tracks: nets whose spans do not overlap share a height (left-edge packing); two nets of the
+# V-to-I loop or the ring are not put on neighbouring heights where their spans overlap
+set loop_nets {outa outb tail pmir iota pgate pdrain rvi_top ota_fb ring0 ring1 ring2 ring3 ring4}
+proc pack {c} {
+    global reach loop_nets
+    set spans {}
+    foreach key [array names reach *,$c] {
+        set net [lindex [split $key ,] 0]
+        set xs [lsort -real $reach($key)]
+        lappend spans [list $net [lindex $xs 0] [lindex $xs end]]
+    }
+    set levels {}
+    set slot {}
+    foreach span [lsort -real -index 1 [lsort -index 0 $spans]] {
+        lassign $span net lo hi
+        for {set i 0} {1} {incr i} {
+            if {$i == [llength $levels]} { lappend levels {} }
+            set free 1
+            foreach j [list [expr {$i - 1}] $i [expr {$i + 1}]] {
+                if {$j < 0 || $j >= [llength $levels]} continue
+                foreach other [lindex $levels $j] {
+                    lassign $other o olo ohi
+                    set near [expr {$lo < $ohi + 0.8 && $olo < $hi + 0.8}]
+                    if {$near && ($j == $i || ($net in $loop_nets && $o in $loop_nets))} { set free 0 }
+                }
+            }
+            if {$free} break
+        }
+        lset levels $i [concat [lindex $levels $i] [list $span]]
+        dict set slot $net $i
+    }
+    return [list $slot [llength $levels]]
+}
+
+# channels in y, from the top: pmos gates, ntap, pmos, sources and drains, nmos, ptap, nmos gates
+set top_t -3.0
+lassign [pack t] level levels
+dict for {net i} $level { set yt($net) [expr {$top_t - $i * $track_pitch}] }
+set tap_p [expr {$top_t - ($levels - 1) * $track_pitch - 0.9}]
+set y_p [expr {$tap_p - $width(p) / 2 - 1.14}]
+set y_via1 [expr {$y_p - $width(p) / 2 - 0.98}]
+set y_via2 [expr {$y_via1 - 0.5}]
+set top_m [expr {$y_via2 - 0.6}]
+lassign [pack m] level levels
+dict for {net i} $level { set ym($net) [expr {$top_m - $i * $track_pitch}] }
+set y_n [expr {$top_m - ($levels - 1) * $track_pitch - $width(n) / 2 - 1.14}]
+set tap_n [expr {$y_n - $width(n) / 2 - 1.14}]
+lassign [pack b] level levels
+dict for {net i} $level { set yb($net) [expr {$tap_n - 0.9 - $i * $track_pitch}] }
+set y_bottom [expr {$tap_n - 0.9 - ($levels - 1) * $track_pitch - 0.16}]
+puts "rows: t $top_t tap_p $tap_p p $y_p m $top_m n $y_n tap_n $tap_n bottom $y_bottom"
+
+proc track_y {net channel} {
+    global yt ym yb yr
+    return [set y${channel}($net)]
+}
+
+# second pass: devices, stubs to the tracks
+set cells {}
+foreach f $fingers {
+    lassign $f name model w l fx source gate drain
+    set w [expr {double($w)}]
+    set l [expr {double($l)}]
+    set key "$model $w $l"
+    regexp {__([np])fet} $model -> row
+    set fy [expr {$row eq "p" ? $y_p : $y_n}]
+    set dir [expr {$row eq "p" ? -1 : 1}]
+    box values 0 0 0 0
+    if {[dict exists $cells $key]} {
+        select cell [getcell [dict get $cells $key]]
+    } else {
+        set before [cellname list children vco]
+        magic::gencell sky130::$model $name w $w l $l nf 1 m 1 guard 0 topc 1 botc 1
+        foreach c [cellname list children vco] {
+            if {$c ni $before} { dict set cells $key $c }
+        }
+        select cell $name
+    }
+    lassign [select bbox] x1 y1 x2 y2
+    move to [expr {round($fx * 200) - ($x2 - $x1) / 2}] [expr {round($fy * 200) - ($y2 - $y1) / 2}]
+    select clear
+
+    set bar [expr {max($l / 2 - 0.02, 0.145)}]
+    set sd [expr {$bar + 0.225}]
+    # the gate is taken from the bar on the gate channel's side; the other bar grows to the least
+    # metal area, away from the device
+    set far [expr {$fy + $dir * ($w / 2 + 0.16)}]
+    rect metal1 [expr {$fx - $bar}] $far [expr {$fx + $bar}] [expr {$far + $dir * 0.36}]
+    foreach side {-1 1} net [list $source $drain] {
+        set inner [expr {$fx + $side * ($l / 2 + 0.03)}]
+        set outer [expr {$fx + $side * ($sd + 0.08)}]
+        rect metal1 $inner [expr {$fy - $w / 2}] $outer [expr {$fy + $w / 2}]
+        set sx [expr {$fx + $side * $sd}]
+        set ty $ym($net)
+        if {$row eq "n"} {
+            vwire $sx [expr {$fy + $w / 2 - 0.1}] $ty
+            via1 $sx $ty
+        } else {
+            vwire $sx [expr {$fy - $w / 2 + 0.1}] $y_via1
+            via1 $sx $y_via1
+            vwire $sx $y_via1 $y_via2 0.3 metal2
+            via2 $sx $y_via2
+            vwire $sx $y_via2 $ty 0.36 metal3
+            via2 $sx $ty
+        }
+        lappend spread($net,m) $sx
+    }
+    set gc [expr {$row eq "p" ? "t" : "b"}]
+    set ty [track_y $gate $gc]
+    vwire $fx [expr {$fy - $dir * ($w / 2 + 0.3)}] $ty
+    via1 $fx $ty
+    lappend spread($gate,$gc) $fx
+}
+
+# R_vi lying under the rows, from the foot of rvi_top's column to the right; its far end returns on
+# met2 under it to a riser onto the nmos gates' vss track beside the rows. The kit's generator allows
+# only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
+set y_res [expr {$y_bottom - 7.0}]
+set yr(rvi_top) $y_res
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrvi w 0.5 l 67 wmin 0.35 wmax 0.5 nx 1 guard 0
+select cell xrvi
+rotate 90
+lassign [select bbox] x1 y1 x2 y2
+set res_length [expr {($x2 - $x1) * 0.005}]
+set x_res $last_column(rvi_top)
+move to [expr {round(($x_res - 1.05) * 200)}] [expr {round($y_res * 200) - ($y2 - $y1) / 2}]
+select clear
+set x_return [expr {$x_res - 2.1 + $res_length}]
+vwire $x_return $y_res [expr {$y_res - 1.5}]
+via1 $x_return [expr {$y_res - 1.5}]
+rect metal2 $x_return [expr {$y_res - 1.65}] $x_riser [expr {$y_res - 1.35}]
+via1 $x_riser [expr {$y_res - 1.5}]
+vwire $x_riser [expr {$y_res - 1.5}] $yb(vss)
+via1 $x_riser $yb(vss)
+lappend spread(vss,b) $x_riser
+
+# ring capacitors under their nodes' columns, top plate on met4 up to the node's track, bottom plate
+# on met3 to the vss track
+set cap_y [expr {$y_bottom - 3.0}]
+box values 0 0 0 0
+set before [cellname list children vco]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcr0 w 2 l 1.45 lmin 1.0 wmin 1.0
+foreach c [cellname list children vco] {
+    if {$c ni $before} { set cap_cell $c }
+}
+for {set k 0} {$k < 5} {incr k} {
+    if {$k > 0} {
+        box values 0 0 0 0
+        select cell [getcell $cap_cell]
+    } else {
+        select cell xcr0
+    }
+    set cx $cap_x($k)
+    move to [expr {round(($cx - 1.93) * 200)}] [expr {round(($cap_y - 0.925) * 200)}]
+    select clear
+    set net ring$k
+    set tx [expr {$cx - 0.73}]
+    set ty $yb($net)
+    via2 $tx $ty
+    rect metal3 [expr {$tx - 0.2}] [expr {$ty - 0.92}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+    rect via3 [expr {$tx - 0.16}] [expr {$ty - 0.86}] [expr {$tx + 0.16}] [expr {$ty - 0.54}]
+    rect metal4 [expr {$tx - 0.2}] $cap_y [expr {$tx + 0.2}] [expr {$ty - 0.5}]
+    lappend spread($net,b) $tx
+    set bx [expr {$cx + 1.0}]
+    via2 $bx $yb(vss)
+    rect metal3 [expr {$bx - 0.2}] [expr {$cap_y + 0.5}] [expr {$bx + 0.2}] [expr {$yb(vss) + 0.2}]
+    lappend spread(vss,b) $bx
+}
+
+# columns
+foreach c $columns {
+    lassign $c net kind cx
+    set ys {}
+    if {$kind eq "both"} {
+        foreach ch $channels($net) {
+            set ty [track_y $net $ch]
+            via1 $cx $ty
+            lappend spread($net,$ch) $cx
+            lappend ys $ty
+        }
+    } else {
+        if {"m" ni $channels($net)} { error "$net has no track for its tap" }
+        set ty $ym($net)
+        via1 $cx $ty
+        lappend spread($net,m) $cx
+        set tap_y [expr {$kind eq "p" ? $tap_p : $tap_n}]
+        mcon $cx $tap_y
+        set ys [list $ty $tap_y]
+    }
+    vwire $cx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+
+# the arrays' pgate, vdd and drain columns down to the channel
+vwire $x_pgate $y_array_bottom $ym(pgate)
+via1 $x_pgate $ym(pgate)
+lappend spread(pgate,m) $x_pgate
+via1 $x_vdd $y_array_bottom
+vwire $x_vdd $y_array_bottom $ym(vdd)
+via1 $x_vdd $ym(vdd)
+lappend spread(vdd,m) $x_vdd
+foreach net $array_nets {
+    if {![info exists ym($net)]} continue
+    vwire $column($net) [lindex [lsort -real $column_y($net)] 0] $ym($net)
+    via1 $column($net) $ym($net)
+    lappend spread($net,m) $column($net)
+}
+
+# tracks, checked against every via placed
+foreach key [array names spread] {
+    set xs [lsort -real $reach($key)]
+    foreach v $spread($key) {
+        if {$v < [lindex $xs 0] - 0.01 || $v > [lindex $xs end] + 0.01} { error "$key: via at $v off its track" }
+    }
+}
+foreach key [array names reach] {
+    lassign [split $key ,] net c
+    track [track_y $net $c] {*}$reach($key)
+}
+
+# wells and taps
+foreach w $wells {
+    lassign $w bulk x1 x2
+    rect nwell $x1 [expr {$y_p - $width(p) / 2 - 0.6}] $x2 [expr {$tap_p + 0.5}]
+    tap n [expr {$x1 + 0.2}] [expr {$x2 - 0.2}] $tap_p
+}
+tap p [expr {$x_array + 0.2}] [expr {$x_rows_end - 0.2}] $tap_n
+
+
+# ports, labelled on a track of theirs (the pump outputs on their columns)
+set ports {vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
+    seg14 seg15 vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb}
+set i 0
+foreach net $ports {
+    if {[info exists column($net)]} {
+        set lx $column($net)
+        set ly [lindex [lsort -real $column_y($net)] end]
+        set layer metal1
+    } else {
+        foreach c {m t b} {
+            if {[info exists reach($net,$c)]} break
+        }
+        set lx [lindex [lsort -real $reach($net,$c)] 0]
+        set ly [track_y $net $c]
+        set layer metal2
+    }
+    box values [um [expr {$lx - 0.15}]] [um [expr {$ly - 0.15}]] [um [expr {$lx + 0.15}]] [um [expr {$ly + 0.15}]]
+    label $net FreeSans 0.2um 0 0 0 c $layer
+    port make [incr i]
+}
+
+select top cell
+drc on
+drc check
+drc catchup
+lassign [select bbox] x1 y1 x2 y2
+puts "vco: [format %.2f [expr {($x2 - $x1) * 0.005}]] um wide, [format %.2f [expr {($y2 - $y1) * 0.005}]] um high"
+puts "magic drc: [drc list count total] errors"
+foreach {why boxes} [drc listall why] {
+    foreach b $boxes {
+        puts "  $why at [lmap v $b { format %.2f [expr {$v * 0.005}] }]"
+    }
+}
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
