@@ -39,7 +39,9 @@ xload_dqb data_qb 0 0 vdd vdd data_qb_l sky130_fd_sc_hd__inv_1
 xload_eqb edge_qb 0 0 vdd vdd edge_qb_l sky130_fd_sc_hd__inv_1
 
 .save v(inp) v(inn) v(data_q) v(edge_q)
-.tran 1n 2.1u
+* The step is capped at 0.2 ns: with the simulator's own step (up to 1 ns) the data sampler made single
+* wrong decisions on 24 mV of input at ss, -40 C, 1.62 V with low passives (doc/notes/offset-deck-step.md).
+.tran 1n 2.1u 0 0.2n
 
 * switching points: q is 0 at -40 mV before the ramp starts (t > 50 ns, five decisions)
 .meas tran data_up_p find v(inp) when v(data_q)=0.8 rise=1 td=50n

@@ -29,8 +29,10 @@ What fails there:
 - The acquisition at ss_cold_rc_low misses (32 errors, residual -16.1 %) as it does at ss_cold: the
   first-cut ring's drift at -40 C and 1.62 V (pending trim_drift and acquire). At the fast process
   with high passives and hot at low supply it locks at 15 to 16 UI.
-- The data sampler through the receiver shows 12.0 mV of offset with no mismatch at ss_cold_rc_low
-  (24 mV between the rising and falling thresholds), against 0.02 mV at ss_cold; the edge sampler
-  does not. With the 30-sample spread at tt (3 sigma about 8 mV) that leaves little of the 25 mV
-  limit. Listed in signoff/pending (crossed_offset).
+- The data sampler through the receiver showed 12.0 mV of offset with no mismatch at ss_cold_rc_low.
+  It came from the offset deck, not the circuit: at the simulator's own step of up to 1 ns the
+  sampler made single wrong decisions on 24 mV of input. With the step capped at 0.2 ns the deck
+  gives -0.011 mV there and within 0.02 mV at the other three corners (`signoff sim` of the offset
+  deck of commit 6e1c0f5 at the four corners, doc/notes/offset-deck-step.md); the table above keeps
+  the figures of the first run.
 - The V-to-I's unity-gain frequency falls to 4.3 MHz at ss_cold_rc_low (pending vi_bandwidth).
