@@ -33,6 +33,6 @@ What fails there:
   It came from the offset deck, not the circuit: at the simulator's own step of up to 1 ns the
   sampler made single wrong decisions on 24 mV of input. With the step capped at 0.2 ns the deck
   gives -0.011 mV there and within 0.02 mV at the other three corners (`signoff sim` of the offset
-  deck of commit 6e1c0f5 at the four corners, doc/notes/offset-deck-step.md); the table above keeps
+  deck of commit 2d0c49c at the four corners, doc/notes/offset-deck-step.md); the table above keeps
   the figures of the first run.
 - The V-to-I's unity-gain frequency falls to 4.3 MHz at ss_cold_rc_low (pending vi_bandwidth).
