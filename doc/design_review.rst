@@ -136,9 +136,9 @@ result is in doc/.
    * - C6
      - The pump's follower has no stability figure, and the stability bench loaded the pass gate with half the pump's units.
      - minor
-     - The stability deck loads the pass gate with the pump units as drawn (two stacks of 27 legs); the follower is not yet probed.
-     - stability deck.
-     - open (pending loop_ports)
+     - The stability deck loads the pass gate with the pump units as drawn (two stacks of 27 legs). The follower's loop leaves cp through fol_out and fol_fb, joined in the top, and benches/cp_stability.sp probes it with the pump's real loads at vctrl 0.55 and 1.10 V.
+     - cp_stability deck, the row of signoff/cp.toml on the extracted pump.
+     - answered for the follower: 77.3 deg worst (ff_hot), unity gain 34 to 66 MHz, on the extracted pump at the five corners (``signoff run signoff/cp.toml``, commit afd365a); the V-to-I's ports are D3
    * - C7
      - The wake's start phase is untested.
      - major
