@@ -38,7 +38,7 @@ SAVED = {
     "clkb": "v(clkb)",
     "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8[id]",
     "vmid": "v(xlf.vmid)",
-    "fbr": "v(xvco.fbr)",
+    "fbr": "v(vi_fb)",
     "irvi": "@r.xvco.xrvi.rbody[i]",
     "ivco": "i(vddvco)",
     "osc_n": "v(xvco.osc_n)",

@@ -1,11 +1,13 @@
 vitaclock stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pass + R_vi), Tian's method
-* The V-to-I loop is the macro's feedback amplifier. Its loop gain is taken with the Tian probe left in the
-* cell (vstb in series from R_vi's top to the OTA input, istb into that input): one .ac with the voltage
-* half at 1 V, one with the current half at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
+* The V-to-I loop leaves the vco cell through two ports, rvi_top (R_vi's top) and ota_fb (the OTA's
+* feedback input), which the top joins by a net. Here the Tian probe joins them: vstb in series from
+* rvi_top to ota_fb, istb into ota_fb. One .ac with the voltage half at 1 V, one with the current half
+* at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
 * Bias as in use: 10 uA sunk from iota (the bench's stand-in for the bias block, whose input is a bias
-* current), vco_on high, trim code 31 (the mid code), icp_ref and icp_up into NMOS diodes, clk/clkb loaded
-* by 40 fF. The ring is held clamped (clamp=1), its defined power-up state: the V-to-I loop does not pass
-* through the ring, and a clamped ring has a well-defined operating point.
+* current), vco_on high, trim code 31 (the mid code), icp_ref and icp_up into NMOS diodes drawn as the
+* pump's down reference, clk/clkb loaded by 40 fF. The ring is held clamped (clamp=1), its defined
+* power-up state: the V-to-I loop does not pass through the ring, and a clamped ring has a
+* well-defined operating point.
 * Prints pm_deg (worst phase margin of the four) and ugf_mhz (lowest unity-gain frequency).
 * Corner, temperature, vdd and the models come from the sign-off tool.
 
@@ -30,8 +32,11 @@ cclkb clkb vss 40f
 * both pump units are in the cell, on the pass gate beside the dac
 xvco vdd vss vctrl dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
 + dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
-+ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb vco
-+ stb_v={sv} stb_i={si}
++ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb vco
+
+* tian probe between the loop ports
+vstb ota_fb rvi_top dc 0 ac {sv}
+istb vss ota_fb dc 0 ac {si}
 
 .control
 set num_threads=1
@@ -43,15 +48,15 @@ foreach vcv 0.55 1.10
   alterparam si=0
   reset
   ac dec 40 1k 10g
-  let vx_v = v(xvco.fb)
-  let ix_v = i(v.xvco.vstb)
+  let vx_v = v(ota_fb)
+  let ix_v = i(vstb)
   set p_v = $curplot
   alterparam sv=0
   alterparam si=1
   reset
   ac dec 40 1k 10g
-  let vx_i = v(xvco.fb)
-  let ix_i = i(v.xvco.vstb)
+  let vx_i = v(ota_fb)
+  let ix_i = i(vstb)
   let vx_vv = {$p_v}.vx_v
   let ix_vv = {$p_v}.ix_v
   let dd = 2*(ix_vv*vx_i - vx_vv*ix_i) + vx_vv + ix_i

@@ -1,25 +1,39 @@
 .subckt vco vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
-+ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb
-+ params: stb_v=0 stb_i=0
++ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb
 
 * ota
-xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail finger
-xptail tail iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ tail 10 uA (1:1 with iota), four times the first cut: pgate carries 2.6 times the gate area for the dac and pump matching, and the UGF must stay near 25 MHz
-xpinfb outa fb tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ lvt pair at 5 uA a side, W=4: a low Vsg leaves the tail headroom at high vctrl and 1.62 V; small drains keep the mirror poles high; bulk at source for headroom
-xpinref outb vctrl tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ matched to pinfb; W*L = 2 um2: offset moves I_vi, the trim absorbs it
-xnloada outa outa vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load 5 uA, four fingers so the output mirror can be 3/4
-xnouta pgate outa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror: Gm = 0.75 gm of the pair, low enough for 60 deg of phase margin; sinks 3.75 uA from the pass gate
-xnloadb outb outb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=4 ad=0.244 as=0.365 pd=1.16 ps=2.58  $ diode load matched to nloada
-xnoutb pmir outb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 nf=3 ad=0.244 as=0.244 pd=1.58 ps=1.58  $ 3:4 mirror into the PMOS mirror diode
-xpmir pmir pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ PMOS mirror diode 3.75 uA; small so its pole (half the signal) stays high
-xpout pgate pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ sources 3.75 uA into the pass gate: the OTA's only high-impedance node
+xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail source fingers
+xpnb nb iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ 1:1 copy of iota, 10 uA into the NMOS bias diode; the full 10 uA charges nb in a few ns at enable
+xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ NMOS bias diode; L=0.5 keeps the gate load on nb small for the start
+xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=6 ad=1.015 as=1.353 pd=1.74 ps=4.653  $ tail 35 uA (3.5:1), 17.5 uA a side: pair gm sets a unity-gain frequency above 50 MHz at ss_hot
+xninfb fa ota_fb tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ native pair: Vgs 0.1-0.26 V leaves the tail 0.3 V at vctrl 0.55 V and needs no headroom above vctrl 1.10 V at 1.62 V; 5 fF on the feedback node
+xninref fb2 vctrl tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ matched to xninfb; offset moves I_vi, the trim absorbs it
+xpsrca fa iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ fold source 23 uA (2.4:1 of iota in W/L): 5 uA left for the folded branch; L=0.5 keeps iota's load small for the start
+xpsrcb fb2 iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ matched to xpsrca
+xpfca na gcas fa fa sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ folded cascode, lvt: 1/gm near 20 kOhm on fa keeps the fold pole near 1 GHz
+xpfcb pgate gcas fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ output cascode into the pass gate, matched to xpfca
+xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, 5 uA; small so its pole stays near 1 GHz
+xnmb pgate na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ 1:1 output mirror: sinks the folded branch's current from the pass gate
+xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=18.5  $ 13 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz)
+xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF: blocks dc from the pass drain, corner well under the unity-gain frequency
 
-* v-to-i pass device, R_vi, stability probe
+* pass-gate slew
+xpbdn st fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while fb2 sits 0.3 V under vdd; conducts when the tail pulls fb2 down (I_vi far too low)
+xnstd st st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of the 10:1 boost mirror
+xnstpd st nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA: pulls st down once xpbdn turns off, and sets the boost threshold
+xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16  $ 10:1 sink on the pass gate at start
+xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the pass gate up when fa collapses (I_vi far too high); off in operation
+
+* cascode bias
+xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ lvt diode at 10 uA, denser than the cascodes: their sources sit 0.2-0.35 V under vdd, the pass device's Vsd at vctrl 1.10 V and 1.62 V
+xpcben cbs vco_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode in power-down, where gcas is held at vss
+xncb gcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ 10 uA (1:1 of nb)
+xccb gcas vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds gcas against the cascodes' Cgs, which otherwise rings with the pass cascode near 40 MHz
+
+* v-to-i pass device and R_vi
 xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
-xpcas fbr iota pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ cascode, gate on the quiet iota node: hides the pass drain (about 140 fF with its Cgd) from R_vi, its pole well above the UGF; holds the pass Vsd near 0.45 V
-xrvi fbr vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
-vstb fb fbr dc 0 ac {stb_v}  $ Tian probe, voltage half (0 V in operation)
-istb vss fb dc 0 ac {stb_i}  $ Tian probe, current half (0 A in operation)
+xpcas rvi_top gcas pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74  $ cascode, lvt and wide: hides the pass drain from R_vi and stays saturated with 0.2 V at vctrl 1.10 V and 1.62 V
+xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
 
 * pump units
 xpicpt icp_ref_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ 27 legs of two stacked fingers carry 13.5 fingers' current, I_vi/10; stacking quadruples the area for 1.1 % sigma
@@ -66,11 +80,13 @@ xnswseg14 seg14_d seg14 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0
 xnswseg15 seg15_d seg15 osc_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the lsb switch; 0.75 uA at most
 
 * power-down switches
-xpoffiota iota vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: iota to vdd, tail cut
+xpoffiota iota vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: iota to vdd, fold sources cut
 xpoffpg pgate vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: pass gate to vdd, V-to-I, DAC and icp_ref cut
-xpoffpm pmir vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA mirror gate to vdd
-xnoffna outa vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA load gate to vss
-xnoffnb outb vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: OTA load gate to vss
+xpofftail tail vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: tail to vdd, so the native pair is off with vctrl held on its gate
+xnoffnb nb vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: NMOS bias gate to vss
+xnoffna na vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: output mirror gate to vss
+xnoffst st vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: boost gate to vss
+xnoffcb gcas vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: cascode gate to vss; at enable the diode pulls it up from below
 xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: NMOS starve gate to vss
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
 
@@ -131,7 +147,7 @@ xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=
 
 * estimated wire loads
 cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
-cw_fb fb vss 2f  $ 10 um of met1, R_vi to the OTA input
+cw_fb ota_fb vss 2f  $ 10 um of met1, R_vi to the OTA input
 cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
 cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
 cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages

@@ -10,7 +10,7 @@ xbb   vdd vss clk clkb rx_on d e sclk_d sclk_e up upb dn dnb dout rclk bbpd
 xcp   vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp
 xlf   vdd vss vctrl hold holdb preset presetb lf
 xvco  vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15
-+ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb vco
++ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb vi_fb vi_fb vco
 
 * Estimated wire loads between blocks, until the macro is drawn.
 cw_rxop  rxop  vss 10f $ 50 um of met1, receiver to both samplers
@@ -22,6 +22,7 @@ cw_iota  iota  vss 5f $ 25 um of met1, bias to the OTA
 cw_irx   irx   vss 5f $ 25 um of met1, bias to the receiver
 cw_icp   icp_ref vss 5f $ 25 um of met1, VCO to the charge pump
 cw_icpup icp_up vss 5f $ 25 um of met1, VCO to the charge pump
+cw_vi_fb vi_fb vss 1f $ 5 um of met1, the V-to-I loop's two ports joined beside the VCO
 cw_bin0 bin0 vss 5f $ 25 um of met1, ctrl to the VCO's DAC switches, as each line below
 cw_bin1 bin1 vss 5f
 cw_seg1 seg1 vss 5f

@@ -153,7 +153,7 @@ def vco_alone_circuit(code, vco_supply="vdd"):
         "xrxl irx irx 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xlf vdd 0 vctrl hi lo hi lo lf",
         "xcp vdd 0 lo hi lo hi lo hi hi lo icp_ref icp_up vctrl cp",
-        "xvco %s 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vco" % vco_supply,
+        "xvco %s 0 vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 hi lo clamp clampb iota icp_ref icp_up clk clkb vi_fb vi_fb vco" % vco_supply,
         "cld_clk clk 0 40f",
         "cld_clkb clkb 0 40f",
     ]

@@ -103,7 +103,7 @@ def dac_deck(seed):
              "vhi hi 0 {vdd}", "vlo lo 0 0"] + code_sources() + [
              "xctrl vdd 0 lo hi hi lo c_von c_vonb c_rxon c_rxonb c_hold c_holdb c_pre c_preb c_clamp c_clampb",
              "+ trim0 trim1 trim2 trim3 trim4 trim5 bin0 bin1 %s ctrl" % segs,
-             "xvco vdd 0 vctrl bin0 bin1 %s hi lo hi lo iota icp_ref icp_up clk clkb vco" % segs,
+             "xvco vdd 0 vctrl bin0 bin1 %s hi lo hi lo iota icp_ref icp_up clk clkb vi_fb vi_fb vco" % segs,
              "xdref icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              "xdup icp_up icp_up 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58",
              ".control", "set num_threads=1"]
@@ -120,7 +120,7 @@ def cp_deck(corner, seed):
     lines = ["* pump units: I_up and I_dn over the vctrl range, one mismatch sample", header(corner, seed),
              ".include netlist.spice",
              "vdd vdd 0 {vdd}", "vctrl vctrl 0 0.8", "iiota iota 0 10u", "vhi vhi 0 {vdd}", "vlo vlo 0 0",
-             "xvco vdd 0 vctrl %s vhi vlo vhi vlo iota icp_ref icp_up clk clkb vco" % mid_code,
+             "xvco vdd 0 vctrl %s vhi vlo vhi vlo iota icp_ref icp_up clk clkb vi_fb vi_fb vco" % mid_code,
              "xcp vdd 0 vhi vlo vhi vlo vhi vlo vhi vlo icp_ref icp_up vctrl cp",
              ".control", "set num_threads=1"]
     for v in VCTRL:
@@ -145,7 +145,7 @@ def start_deck(corner, together):
              "vvco vco_in 0 " + (edge if together else "{vdd}"),
              "xvcob vco_in 0 0 vdd vdd vco_onb sky130_fd_sc_hd__inv_1",
              "xvco_on vco_onb 0 0 vdd vdd vco_on sky130_fd_sc_hd__inv_1",
-             "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vco"
+             "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vi_fb vi_fb vco"
              % " ".join(["hi"] * 9 + ["lo"] * 8),
              "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp",
              ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id] v(rx_on)",

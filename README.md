@@ -102,6 +102,8 @@ complement of the same name without it.
 | | iota | in | OTA bias, 10 uA sunk by the bias block |
 | | icp_ref, icp_up | out | I_vi/10 each, from adjacent units on the pass gate |
 | | clk, clkb | out | complementary clocks, about 40 fF each |
+| | rvi_top | out | the top of R_vi, the V-to-I loop's output; joined to ota_fb in the top |
+| | ota_fb | in | the OTA's feedback input; joined to rvi_top in the top |
 | ctrl | vdd, vss | supply | |
 | | en, rst_n, test | in | the macro's pins |
 | | clk | in | the VCO clock, counts the preset window |
@@ -113,8 +115,8 @@ complement of the same name without it.
 | | trim0 to trim5 | in | the macro's trim pins |
 | | bin0, bin1, seg1 to seg15 | out | to the VCO's DAC switches, seg k = (trim[5:2] >= k) |
 
-The vco cell has two parameters, stb_v and stb_i, the two halves of the Tian probe in the V-to-I
-loop (zero in operation), which the stability deck sets.
+The V-to-I loop leaves the vco cell through rvi_top and ota_fb, which the top joins by a net. The
+stability deck places the Tian probe between them, so the cell holds no ideal source.
 
 ## Results
 
