@@ -18,10 +18,13 @@ xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=18.5  $ 13 kOhm: cancels the pas
 xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF: blocks dc from the pass drain, corner well under the unity-gain frequency
 
 * pass-gate slew
-xpbdn st fb2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ off while fb2 sits 0.3 V under vdd; conducts when the tail pulls fb2 down (I_vi far too low)
-xnstd st st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of the 10:1 boost mirror
-xnstpd st nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA: pulls st down once xpbdn turns off, and sets the boost threshold
-xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=0.58 ps=6.16  $ 10:1 sink on the pass gate at start
+xprep rp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.82  $ eight pass-device fingers as a replica: 0.7 uA at vctrl 0.55 V, so rp stays high in operation
+xnsm rp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 0.27 uA: rp falls while the pass device carries under a third of its least I_vi
+xpbsten bse vco_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the boost source in power-down, where rp and st are held at vss
+xpbst st rp bse vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 5 uA into the boost mirror while rp is low, from the first ns after enable
+xnstd st st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of the boost mirror
+xnstpd st nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA: pulls st down once xpbst turns off; the diode alone holds st for tens of ns
+xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4:1 sink on the pass gate through its dead swing; stronger boosts overshoot I_vi and settle later
 xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the pass gate up when fa collapses (I_vi far too high); off in operation
 
 * cascode bias
@@ -86,6 +89,7 @@ xpofftail tail vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xnoffnb nb vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: NMOS bias gate to vss
 xnoffna na vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: output mirror gate to vss
 xnoffst st vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: boost gate to vss
+xnoffrp rp vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: replica node to vss, so the boost starts at enable
 xnoffcb gcas vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: cascode gate to vss; at enable the diode pulls it up from below
 xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: NMOS starve gate to vss
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd

@@ -136,3 +136,41 @@ def test_read_columns(tmp_path):
         records.read_columns(str(garbled), 2)
     with pytest.raises(records.RecordError):
         records.read_columns(str(tmp_path / "missing.txt"), 2)
+
+
+def settling(tau, t0=20e-9, final=17e-6, stop=400e-9, step=0.1e-9):
+    t = [k * step for k in range(int(stop / step) + 1)]
+    x = [0.0 if tk < t0 else final * (1 - math.exp(-(tk - t0) / tau)) for tk in t]
+    return t, x
+
+
+def test_final_settle_time_known_answer():
+    # first order: within 1 % after tau * ln(100)
+    t, x = settling(8e-9)
+    assert records.final_settle_time(t, x, 20e-9, 0.01) == pytest.approx(8e-9 * math.log(100), abs=0.2e-9)
+
+
+def test_final_settle_time_scales_with_tau():
+    t, x = settling(16e-9)
+    assert records.final_settle_time(t, x, 20e-9, 0.01) == pytest.approx(16e-9 * math.log(100), abs=0.2e-9)
+
+
+def test_final_settle_time_counts_an_overshoot():
+    t, x = settling(4e-9)
+    x = [v * (1.5 if 40e-9 <= tk < 60e-9 else 1.0) for tk, v in zip(t, x)]
+    assert records.final_settle_time(t, x, 20e-9, 0.01) == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_final_settle_time_not_settled():
+    t, x = settling(200e-9)
+    assert records.final_settle_time(t, x, 20e-9, 0.01) is None
+
+
+def test_final_settle_time_bad_record_fails():
+    t, x = settling(8e-9)
+    with pytest.raises(records.RecordError):
+        records.final_settle_time(t, x[:-1], 20e-9, 0.01)
+    with pytest.raises(records.RecordError):
+        records.final_settle_time(t, x, t[-1], 0.01)
+    with pytest.raises(records.RecordError):
+        records.final_settle_time(t[:5], x[:5], 0.0, 0.01)

@@ -2,7 +2,7 @@
 
     python3 -m tools.records dac_mismatch     every code's I_osc at tt, 30 samples
     python3 -m tools.records cp_match         I_up against I_dn at tt, ss_cold and ff_hot, 30 samples each
-    python3 -m tools.records cp_start         I_dn against I_up after rx_on at the five corners
+    python3 -m tools.records cp_start         I_dn against I_up after rx_on, and I_vi after vco_on, at the five corners
 
 Each run simulates its samples (one ngspice process a sample, two at a time), writes its record
 under doc/records/ and exits non-zero when a simulation fails or the record misses its budget.
@@ -35,6 +35,7 @@ ALL_CORNERS = dict(CORNERS, ss_hot=("ss", "high", 1.62, 85), ff_cold=("ff", "low
 MATCH_CORNERS = ("tt", "ss_cold", "ff_hot")
 START_BUDGET_S = 50e-9
 START_TOLERANCE = 0.05
+VI_TOLERANCE = 0.01
 T_EDGE = 20e-9
 T_START_STOP = 420e-9
 
@@ -134,7 +135,8 @@ def cp_deck(corner, seed):
 
 def start_deck(corner, together):
     """rx_on rises at T_EDGE through kit inverters; the VCO runs from the start, or (together) its
-    vco_on rises with rx_on, as at an enable from power-down. Both sources feed vctrl at vmid."""
+    vco_on rises with rx_on, as at an enable from power-down. Both sources feed vctrl at vmid.
+    I_vi is the current in R_vi."""
     edge = "pwl(0 0 %g 0 %g {vdd})" % (T_EDGE, T_EDGE + 0.1e-9)
     lines = ["* pump start: I_up and I_dn after rx_on", header(corner, 1, mismatch=False),
              ".include netlist.spice",
@@ -149,11 +151,14 @@ def start_deck(corner, together):
              % " ".join(["hi"] * 9 + ["lo"] * 8),
              "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp",
              ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
+             ".save @r.xvco.xrvi.rbody[i] v(vco_on)",
              ".control", "set num_threads=1",
              "tran 0.1n %g 0 0.1n" % T_START_STOP,
              "let iup = @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id]",
              "let idn = @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id]",
              "wrdata start.txt iup idn v(rx_on)",
+             "let ivi = @r.xvco.xrvi.rbody[i]",
+             "wrdata vi.txt ivi v(vco_on)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,6 +176,24 @@ def settle_time(t, iup, idn, t0, tolerance):
             last_bad = k
     if last_bad == len(t) - 1:
         return None
+    if last_bad is None:
+        return 0.0
+    return t[last_bad + 1] - t0
+
+
+def final_settle_time(t, x, t0, tolerance, hold=0.1):
+    """Time after t0 from which x stays within tolerance of its final value, the mean of the last
+    `hold` fraction of the record; None if the samples in that last part are not within it."""
+    if len(t) < 10 or len(t) != len(x) or t0 >= t[-1]:
+        raise RecordError("no record after the edge")
+    tail = [v for tk, v in zip(t, x) if tk >= t[-1] - hold * (t[-1] - t[0])]
+    final = sum(tail) / len(tail)
+    if final == 0 or any(abs(v - final) > tolerance * abs(final) for v in tail):
+        return None
+    last_bad = None
+    for k in range(len(t)):
+        if t[k] >= t0 and abs(x[k] - final) > tolerance * abs(final):
+            last_bad = k
     if last_bad is None:
         return 0.0
     return t[last_bad + 1] - t0
@@ -216,7 +239,7 @@ def cp_start():
         link(shared, folder)
         jobs.append((folder, start_deck(corner, together)))
     simulate(jobs)
-    out = ["# Pump start", "",
+    out = ["# Pump and V-to-I start", "",
            "Schematic, `make cp_start` (tools/records.py, start_deck): the VCO at the mid code and the pump",
            "with up and dn high, so both sources feed vctrl, which a bench source holds at 0.444 vdd. iota is",
            "sunk by a 10 uA bench source. rx_on rises through two kit inverters; either the VCO runs from",
@@ -228,6 +251,7 @@ def cp_start():
            "| corner | start | I_up at the end uA | I_dn at the end uA | settling ns | I_dn/I_up at 50 ns |",
            "|---|---|---|---|---|---|"]
     ok = True
+    vi_rows = []
     for (corner, together), (folder, _) in zip(cases, jobs):
         t, iup, idn, rx = read_columns(os.path.join(folder, "start.txt"), 3)
         iup = [abs(x) for x in iup]
@@ -237,12 +261,27 @@ def cp_start():
         k = min(range(len(t)), key=lambda i: abs(t[i] - t0 - START_BUDGET_S))
         ratio = idn[k] / iup[k] if iup[k] > 0.01 * iup[-1] else None
         ok = ok and settle is not None and settle <= START_BUDGET_S
+        if together:
+            tv, ivi, von = read_columns(os.path.join(folder, "vi.txt"), 2)
+            ivi = [abs(x) for x in ivi]
+            tv0 = rising_time(tv, von, 0.5 * ALL_CORNERS[corner][2])
+            vi_rows.append((corner, ivi[-1], max(ivi), final_settle_time(tv, ivi, tv0, VI_TOLERANCE)))
         out.append("| %s | %s | %.3f | %.3f | %s | %s |"
                    % (corner, "enable" if together else "rx_on", iup[-1] * 1e6, idn[-1] * 1e6,
                       "not settled" if settle is None else "%.1f" % (settle * 1e9),
                       "I_up under 1 %" if ratio is None else "%.3f" % ratio))
-    out += ["", "Result: %s." % ("met" if ok else "NOT MET")]
-    return "cp_start.md", "\n".join(out) + "\n", ok
+    vi_ok = len(vi_rows) == len(ALL_CORNERS) and all(r[3] is not None and r[3] <= START_BUDGET_S for r in vi_rows)
+    out += ["", "## V-to-I start", "",
+            "The same enable decks give I_vi, the current in R_vi. Its settling time is measured from",
+            "vco_on crossing half the supply to the last time that I_vi is off its final value (the mean",
+            "of the last 10 %% of the record) by more than %d %%; the budget is %d ns."
+            % (round(VI_TOLERANCE * 100), round(START_BUDGET_S * 1e9)), "",
+            "| corner | I_vi at the end uA | I_vi peak uA | settling ns |", "|---|---|---|---|"]
+    for corner, final, peak, tv in vi_rows:
+        out.append("| %s | %.3f | %.3f | %s |" % (corner, final * 1e6, peak * 1e6,
+                                                 "not settled" if tv is None else "%.1f" % (tv * 1e9)))
+    out += ["", "Result: pump start %s, V-to-I start %s." % ("met" if ok else "NOT MET", "met" if vi_ok else "NOT MET")]
+    return "cp_start.md", "\n".join(out) + "\n", ok and vi_ok
 
 
 def run(folder, deck):

@@ -11,3 +11,8 @@ and the V-to-I's start (the pass gate slewing down from vdd, about 3 pF now) tak
 Fix: none in the pump. The enable case waits for the V-to-I's start (vitaclock architecture,
 section 4, V-to-I start). While I_up is still zero the charge shared from icp_ref onto the
 mirror gate lets about 20 fC of down current through, which moves C_lf (22 pF) by about 1 mV.
+
+Later: with the V-to-I's new start (doc/notes/vco-vi-start-boost.md), the enable case enters the 5 %
+window 64 to 96 ns after rx_on at four corners and 156 ns at ss_cold, where I_up has settled by
+about 70 ns and the down mirror's gate, charged from icp_ref, takes the rest (`make cp_start`,
+schematic).

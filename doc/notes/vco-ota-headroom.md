@@ -11,3 +11,8 @@ tail current raised the pair's source-gate voltage.
 Fix: a wider input pair (W=4, L=0.5) lowers that voltage: 4.6 MHz at ss_cold and 1.10 V, 71.1
 degrees. It stays under the first cut there. Near vmid at ss_cold (0.72 V) the loop is not short of
 headroom; the corner of 1.62 V, -40 C and vctrl 1.10 V remains open.
+
+Later: the OTA's input is a native NMOS pair in a folded cascode, which needs no headroom above
+vctrl (doc/notes/vco-ota-native-loads.md). At ss_cold and vctrl 1.10 V the loop now crosses unity
+at 147 MHz with 69.8 degrees (`signoff sim signoff/vitaclock.toml stability --corner ss_cold`,
+schematic).

@@ -11,3 +11,6 @@ Fix: the OTA's tail from 2.5 to 10 uA (1:1 with the iota diode) and its input pa
 At tt the loop now crosses unity at 23.9 to 36.7 MHz with 66.0 degrees of margin (`signoff sim
 signoff/vitaclock.toml stability --corner tt`, schematic); the margin is 66.0 to 71.6 degrees at the
 five corners. Cost: 7.5 uA more from the supply while the VCO runs, and 1 um2 more gate on vctrl.
+
+Later: the unity-gain frequency is at least 50 MHz at every corner with the right-half-plane zero
+of the pass device cancelled (doc/notes/vco-vi-pass-zero.md).

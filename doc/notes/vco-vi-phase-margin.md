@@ -6,3 +6,5 @@ OTA's mirror poles sat at 100-300 MHz.
 Fix: a low-Vt cascode between the pass drain and R_vi (gate on the OTA's bias), unit L from 2 to 1,
 OTA mirrors at L=0.5, a smaller pair and less Gm: 66.6-73.7 degrees at the five corners. Cost: the
 unity-gain frequency is 21-33 MHz at tt, under the plan's 50 MHz (open).
+
+Later: the unity-gain frequency is at least 50 MHz at every corner (doc/notes/vco-vi-pass-zero.md).

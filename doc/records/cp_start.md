@@ -1,4 +1,4 @@
-# Pump start
+# Pump and V-to-I start
 
 Schematic, `make cp_start` (tools/records.py, start_deck): the VCO at the mid code and the pump
 with up and dn high, so both sources feed vctrl, which a bench source holds at 0.444 vdd. iota is
@@ -10,15 +10,29 @@ that |I_dn - I_up| exceeds 5 % of I_up; the budget is 50 ns.
 
 | corner | start | I_up at the end uA | I_dn at the end uA | settling ns | I_dn/I_up at 50 ns |
 |---|---|---|---|---|---|
-| tt | rx_on | 1.765 | 1.768 | 7.9 | 1.003 |
-| tt | enable | 1.765 | 1.768 | 176.2 | I_up under 1 % |
-| ss_cold | rx_on | 1.445 | 1.443 | 9.4 | 1.012 |
-| ss_cold | enable | 1.445 | 1.465 | 260.0 | I_up under 1 % |
-| ff_hot | rx_on | 2.163 | 2.171 | 7.4 | 1.005 |
-| ff_hot | enable | 2.163 | 2.171 | 159.1 | I_up under 1 % |
-| ss_hot | rx_on | 1.406 | 1.405 | 10.9 | 1.003 |
-| ss_hot | enable | 1.406 | 1.405 | 183.3 | I_up under 1 % |
-| ff_cold | rx_on | 2.232 | 2.239 | 5.8 | 1.003 |
-| ff_cold | enable | 2.232 | 2.239 | 173.2 | I_up under 1 % |
+| tt | rx_on | 1.770 | 1.773 | 6.8 | 1.001 |
+| tt | enable | 1.770 | 1.773 | 77.2 | 0.542 |
+| ss_cold | rx_on | 1.445 | 1.444 | 7.8 | 1.002 |
+| ss_cold | enable | 1.445 | 1.433 | 156.2 | 0.002 |
+| ff_hot | rx_on | 2.176 | 2.184 | 6.2 | 1.003 |
+| ff_hot | enable | 2.176 | 2.184 | 66.4 | 1.508 |
+| ss_hot | rx_on | 1.401 | 1.401 | 9.3 | 0.999 |
+| ss_hot | enable | 1.401 | 1.401 | 96.4 | 0.051 |
+| ff_cold | rx_on | 2.248 | 2.255 | 4.9 | 1.003 |
+| ff_cold | enable | 2.248 | 2.255 | 64.3 | 1.471 |
 
-Result: NOT MET.
+## V-to-I start
+
+The same enable decks give I_vi, the current in R_vi. Its settling time is measured from
+vco_on crossing half the supply to the last time that I_vi is off its final value (the mean
+of the last 10 % of the record) by more than 1 %; the budget is 50 ns.
+
+| corner | I_vi at the end uA | I_vi peak uA | settling ns |
+|---|---|---|---|
+| tt | 17.586 | 30.034 | 65.8 |
+| ss_cold | 14.585 | 18.231 | 69.7 |
+| ff_hot | 21.539 | 39.996 | 65.7 |
+| ss_hot | 13.733 | 17.738 | 72.2 |
+| ff_cold | 22.838 | 44.563 | 59.3 |
+
+Result: pump start NOT MET, V-to-I start NOT MET.

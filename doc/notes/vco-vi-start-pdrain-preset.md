@@ -1,0 +1,12 @@
+# V-to-I: a pass drain preset to vdd gave a false I_vi at enable
+
+Seen: with the pass drain pulled to vdd in power-down (so that the zero-cancelling capacitor on it
+starts charged), I_vi in the pump start deck rose to 16.5 uA at tt about 15 ns after vco_on while
+the pass gate was still at 1.77 V, held for about 10 ns and then fell, and the OTA stopped slewing
+the pass gate until it fell. I_vi reached 1 % later than with the drain at vss.
+
+Cause: the charge stored on the pass drain flowed through the cascode into R_vi as soon as the
+cascode's gate came down, and the loop read it as pass current.
+
+Fix: none; the pass drain is not preset. It starts near vss through the cascode, whose gate is
+held at vss in power-down.
