@@ -41,7 +41,7 @@ crossed:
 	  echo; $(PYTHON) tools/crossed.py build/crossed $(CROSSED_CORNERS) $(CROSSED_BENCHES); } > doc/crossed-corners.md.part; \
 	  status=$$?; mv doc/crossed-corners.md.part doc/crossed-corners.md; exit $$status
 
-# Records of the trim DAC and the pump (mismatch with 30 fixed seeds, start at the five corners);
+# Records of the trim DAC, the pump and the V-to-I (mismatch with 30 fixed seeds, start at the five corners);
 # each result goes to doc/records/, met or not.
 dac_mismatch:
 	$(PYTHON) -m tools.records dac_mismatch

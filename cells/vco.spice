@@ -2,7 +2,7 @@
 + vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb
 
 * ota
-xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota; four 2 um fingers match the tail source fingers
+xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota, reference of the fold sources and xpnb
 xpnb nb iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ 1:1 copy of iota, 10 uA into the NMOS bias diode; the full 10 uA charges nb in a few ns at enable
 xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ NMOS bias diode; L=0.5 keeps the gate load on nb small for the start
 xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=6 ad=1.015 as=1.353 pd=1.74 ps=4.653  $ tail 35 uA (3.5:1), 17.5 uA a side: pair gm sets a unity-gain frequency above 50 MHz at ss_hot
@@ -15,13 +15,13 @@ xpfcb pgate gcas fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1
 xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, 5 uA; small so its pole stays near 1 GHz
 xnmb pgate na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ 1:1 output mirror: sinks the folded branch's current from the pass gate
 xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=18.5  $ 13 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz)
-xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF: blocks dc from the pass drain, corner well under the unity-gain frequency
+xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck)
 
 * pass-gate slew
-xprep rp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=8 ad=0.58 as=0.725 pd=2.32 ps=3.82  $ eight pass-device fingers as a replica: 0.7 uA at vctrl 0.55 V, so rp stays high in operation
-xnsm rp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 0.27 uA: rp falls while the pass device carries under a third of its least I_vi
+xprep rp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=1.16 as=1.305 pd=4.64 ps=6.22  $ 16 pass-device fingers as a replica: 1.4 uA at vctrl 0.55 V, so rp stays high in operation; 32 fingers cost 3 MHz of unity-gain frequency
+xnsm rp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 0.7 uA: rp falls while the pass device carries under half of its least I_vi
 xpbsten bse vco_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cuts the boost source in power-down, where rp and st are held at vss
-xpbst st rp bse vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 5 uA into the boost mirror while rp is low, from the first ns after enable
+xpbst st rp bse vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ drives the boost mirror while rp is low, from the first ns after enable; L=0.5 settled I_vi 5 to 10 ns sooner than L=1
 xnstd st st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of the boost mirror
 xnstpd st nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA: pulls st down once xpbst turns off; the diode alone holds st for tens of ns
 xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4:1 sink on the pass gate through its dead swing; stronger boosts overshoot I_vi and settle later

@@ -196,7 +196,7 @@ or not:
 | `make ring` | ring ratio f*vdd/I_osc on the VCO alone at tt, ss and ff over supply and temperature (doc/ring-ratio.md) |
 | `make dac_mismatch` | trim DAC over 30 mismatch samples at tt: monotonicity, worst step (doc/records/dac_mismatch.md) |
 | `make cp_match` | I_up against I_dn over 30 mismatch samples at tt, ss_cold and ff_hot (doc/records/cp_match.md) |
-| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, five corners (doc/records/cp_start.md) |
+| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners (doc/records/cp_start.md) |
 | `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples (doc/idle-walk.md) |
 | `make crossed` | the benches once at four crossed corners (doc/crossed-corners.md) |
 

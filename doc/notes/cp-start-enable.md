@@ -13,6 +13,6 @@ section 4, V-to-I start). While I_up is still zero the charge shared from icp_re
 mirror gate lets about 20 fC of down current through, which moves C_lf (22 pF) by about 1 mV.
 
 Later: with the V-to-I's new start (doc/notes/vco-vi-start-boost.md), the enable case enters the 5 %
-window 64 to 96 ns after rx_on at four corners and 156 ns at ss_cold, where I_up has settled by
-about 70 ns and the down mirror's gate, charged from icp_ref, takes the rest (`make cp_start`,
+window 46 to 78 ns after rx_on at four corners and 140 ns at ss_cold, where I_vi has settled by
+55 ns and the down mirror's gate, charged from icp_ref, takes the rest (`make cp_start`,
 schematic).

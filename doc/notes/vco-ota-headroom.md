@@ -14,5 +14,5 @@ headroom; the corner of 1.62 V, -40 C and vctrl 1.10 V remains open.
 
 Later: the OTA's input is a native NMOS pair in a folded cascode, which needs no headroom above
 vctrl (doc/notes/vco-ota-native-loads.md). At ss_cold and vctrl 1.10 V the loop now crosses unity
-at 147 MHz with 69.8 degrees (`signoff sim signoff/vitaclock.toml stability --corner ss_cold`,
+at 146 MHz with 71.2 degrees (`signoff sim signoff/vitaclock.toml stability --corner ss_cold`,
 schematic).

@@ -15,6 +15,6 @@ change to the OTA's input or to the feedback node removes it.
 Fix: a series res_high_po and MIM capacitor (13 kOhm, 200 fF) from the OTA's output mirror node to
 the pass drain. That node carries the pass gate's current scaled by 1/(2 gm), which is s*C_pg*v_pg
 above the dominant pole, so the network injects the opposite of the s*Cdg*v_pg term into the pass
-drain. The capacitor keeps it out of the dc path. The stability deck then gives 66.2 to 87.1
-degrees and 54.5 to 159 MHz at the five corners (`signoff sim signoff/vitaclock.toml stability`,
+drain. The capacitor keeps it out of the dc path. The stability deck then gives 67.5 to 89.1
+degrees and 53.9 to 159 MHz at the five corners (`signoff sim signoff/vitaclock.toml stability`,
 schematic).

@@ -13,8 +13,8 @@ to conduct. I_vi lags the pass gate by a few nanoseconds while the pass drain ch
 also released late. The pass gate spends most of its swing (about 1 V from vdd) before the pass
 device conducts at all. A diode discharges its own gate only by its subthreshold current.
 
-Fix: the boost is keyed by a replica of eight pass-device fingers on the pass gate against a
-0.27 uA sink, so it runs from enable through the dead swing and stops while the pass device still
-carries under a third of its least I_vi; its gate has a 2.5 uA pull-down, and the mirror is 4:1
-(8:1 overshot to 2.1 times I_vi and settled in over 100 ns). I_vi now reaches 1 % 59 to 72 ns after
-vco_on (doc/records/cp_start.md), still over the 50 ns budget.
+Fix: the boost is keyed by a replica of 16 pass-device fingers on the pass gate against a 0.7 uA
+sink, so it runs from enable through the dead swing and stops while the pass device still carries
+under half of its least I_vi. Its gate has a 2.5 uA pull-down, and the mirror is 4:1 (8:1
+overshot to 2.1 times I_vi and settled later). I_vi now reaches 1 % 40.7 to 55.8 ns after vco_on
+(doc/records/cp_start.md): within 50 ns at tt and ff_cold, not at ss_cold, ss_hot and ff_hot.
