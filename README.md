@@ -105,6 +105,8 @@ complement of the same name without it.
 | | iota | in | OTA bias, 10 uA sunk by the bias block |
 | | icp_ref, icp_up | out | I_vi/10 each, from adjacent units on the pass gate |
 | | clk, clkb | out | complementary clocks, about 40 fF each |
+| | rvi_top | out | the top of R_vi, the V-to-I loop's output; joined to ota_fb in the top |
+| | ota_fb | in | the OTA's feedback input; joined to rvi_top in the top |
 | ctrl | vdd, vss | supply | |
 | | en, rst_n, test | in | the macro's pins |
 | | clk | in | the VCO clock, counts the preset window |
@@ -116,8 +118,8 @@ complement of the same name without it.
 | | trim0 to trim5 | in | the macro's trim pins |
 | | bin0, bin1, seg1 to seg15 | out | to the VCO's DAC switches, seg k = (trim[5:2] >= k) |
 
-The vco cell has two parameters, stb_v and stb_i, the two halves of the Tian probe in the V-to-I
-loop (zero in operation), which the stability deck sets.
+The V-to-I loop leaves the vco cell through rvi_top and ota_fb, which the top joins by a net. The
+stability deck places the Tian probe between them, so the cell holds no ideal source.
 
 ## Results
 
@@ -197,7 +199,7 @@ or not:
 | `make ring` | ring ratio f*vdd/I_osc on the VCO alone at tt, ss and ff over supply and temperature (doc/ring-ratio.md) |
 | `make dac_mismatch` | trim DAC over 30 mismatch samples at tt: monotonicity, worst step (doc/records/dac_mismatch.md) |
 | `make cp_match` | I_up against I_dn over 30 mismatch samples at tt, ss_cold and ff_hot (doc/records/cp_match.md) |
-| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, five corners (doc/records/cp_start.md) |
+| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners (doc/records/cp_start.md) |
 | `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples (doc/idle-walk.md) |
 | `make crossed` | the benches once at four crossed corners (doc/crossed-corners.md) |
 
