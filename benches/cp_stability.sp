@@ -64,6 +64,12 @@ foreach vcv 0.55 1.10
   meas ac fu when tmag=1 fall=1
   meas ac phu find tph when tmag=1 fall=1
   let pm_here = 180 + phu - ph_dc
+  while pm_here > 180
+    let pm_here = pm_here - 360
+  end
+  while pm_here <= -180
+    let pm_here = pm_here + 360
+  end
   let gdc = tmag[0]
   echo "vctrl = $vcv V: dc loop gain $&gdc, unity gain at $&fu Hz, phase margin $&pm_here deg"
   if pm_here < pm_worst

@@ -1,83 +1,124 @@
-vitaclock stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pass + R_vi), Tian's method
-* The V-to-I loop leaves the vco cell through two ports, rvi_top (R_vi's top) and ota_fb (the OTA's
-* feedback input), which the top joins by a net. Here the Tian probe joins them: vstb in series from
-* rvi_top to ota_fb, istb into ota_fb. One .ac with the voltage half at 1 V, one with the current half
-* at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
-* Bias as in use: 10 uA sunk from iota (the bench's stand-in for the bias block, whose input is a bias
-* current), vco_on high, trim code 31 (the mid code), icp_ref and icp_up into NMOS diodes drawn as the
-* pump's down reference, clk/clkb loaded by 40 fF. The ring is held clamped (clamp=1), its defined
-* power-up state: the V-to-I loop does not pass through the ring, and a clamped ring has a
-* well-defined operating point.
-* Prints pm_deg (worst phase margin of the four) and ugf_mhz (lowest unity-gain frequency).
-* Corner, temperature, vdd and the models come from the sign-off tool.
+vitaclock stability: every feedback amplifier's loop in the macro, Tian's method
+* Two loops leave their cells through two ports each, which the top joins by a net: the V-to-I's
+* (rvi_top to ota_fb of the vco) and the pump follower's (fol_out to fol_fb of cp). Here a Tian probe
+* joins each pair, the VCO's pump units feed the pump as in the macro, and each loop is measured in
+* turn with the other closed (its probe at zero): one .ac with the voltage half at 1 V, one with the
+* current half at 1 A, at each end of the vctrl range (0.55 V and 1.10 V).
+* Bias as in use: 10 uA sunk from iota, vco_on and rx_on high, trim code 31 (the mid code), up and dn
+* low (both pump currents steered into the dummy node), clk/clkb loaded by 40 fF, the ring clamped
+* (its defined state; neither loop passes through the ring).
+* Prints pm_deg (worst phase margin of the eight), pm_vi_deg and pm_fol_deg (each loop's worst),
+* and ugf_mhz (the V-to-I's lowest unity-gain frequency).
 
-.param sv=0 si=0 vc=0.55
+.param vv=0 vii=0 fv=0 fi=0 vc=0.55
 
 vsup vdd vss {vdd}
 vgnd vss 0 0
 vctrl vctrl vss {vc}
-* trim code 31 as ctrl decodes it (bin0, bin1, seg1 to seg7 high), vco_on high, clamp high
-vdac_on dac_on vss {vdd}
-vdac_off dac_off vss 0
-von vco_on vss {vdd}
-vonb vco_onb vss 0
-vcl clamp vss {vdd}
-vclb clampb vss 0
+vhi hi vss {vdd}
+vlo lo vss 0
 iiota iota vss 10u
-xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xupdiode icp_up icp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cclk clk vss 40f
 cclkb clkb vss 40f
 
-* both pump units are in the cell, on the pass gate beside the dac
-xvco vdd vss vctrl dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on dac_on
-+ dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off
-+ vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb vco
+* trim code 31 as ctrl decodes it (bin0, bin1, seg1 to seg7 high), clamp high
+xvco vdd vss vctrl hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo
++ hi lo hi lo iota icp_ref icp_up clk clkb rvi_top ota_fb vco
+xcp vdd vss lo hi lo hi hi lo hi lo icp_ref icp_up vctrl fol_out fol_fb cp
 
-* tian probe between the loop ports
-vstb ota_fb rvi_top dc 0 ac {sv}
-istb vss ota_fb dc 0 ac {si}
+* tian probes
+vstb_vi ota_fb rvi_top dc 0 ac {vv}
+istb_vi vss ota_fb dc 0 ac {vii}
+vstb_fol fol_fb fol_out dc 0 ac {fv}
+istb_fol vss fol_fb dc 0 ac {fi}
 
 .control
 set num_threads=1
-let pm_worst = 1000
+let pm_vi = 1000
+let pm_fol = 1000
 let ugf_low = 1e15
-foreach vcv 0.55 1.10
-  alterparam vc=$vcv
-  alterparam sv=1
-  alterparam si=0
-  reset
-  ac dec 40 1k 10g
-  let vx_v = v(ota_fb)
-  let ix_v = i(vstb)
-  set p_v = $curplot
-  alterparam sv=0
-  alterparam si=1
-  reset
-  ac dec 40 1k 10g
-  let vx_i = v(ota_fb)
-  let ix_i = i(vstb)
-  let vx_vv = {$p_v}.vx_v
-  let ix_vv = {$p_v}.ix_v
-  let dd = 2*(ix_vv*vx_i - vx_vv*ix_i) + vx_vv + ix_i
-  let tloop = -1/(1 - 1/dd)
-  let tmag = mag(tloop)
-  let tph = cph(tloop)*180/pi
-  let ph_dc = tph[0]
-  meas ac fu when tmag=1 fall=1
-  meas ac phu find tph when tmag=1 fall=1
-  let pm_here = 180 + phu - ph_dc
-  let gdc = tmag[0]
-  echo "vctrl = $vcv V: dc loop gain $&gdc, unity gain at $&fu Hz, phase margin $&pm_here deg"
-  if pm_here < pm_worst
-    let pm_worst = pm_here
+foreach k 1 2
+  foreach vcv 0.55 1.10
+    alterparam vc=$vcv
+    alterparam vv=0
+    alterparam vii=0
+    alterparam fv=0
+    alterparam fi=0
+    if $k = 1
+      alterparam vv=1
+    else
+      alterparam fv=1
+    end
+    reset
+    ac dec 40 1k 10g
+    if $k = 1
+      let vx_v = v(ota_fb)
+      let ix_v = i(vstb_vi)
+    else
+      let vx_v = v(fol_fb)
+      let ix_v = i(vstb_fol)
+    end
+    set p_v = $curplot
+    alterparam vv=0
+    alterparam fv=0
+    if $k = 1
+      alterparam vii=1
+    else
+      alterparam fi=1
+    end
+    reset
+    ac dec 40 1k 10g
+    if $k = 1
+      let vx_i = v(ota_fb)
+      let ix_i = i(vstb_vi)
+    else
+      let vx_i = v(fol_fb)
+      let ix_i = i(vstb_fol)
+    end
+    let vx_vv = {$p_v}.vx_v
+    let ix_vv = {$p_v}.ix_v
+    let dd = 2*(ix_vv*vx_i - vx_vv*ix_i) + vx_vv + ix_i
+    let tloop = -1/(1 - 1/dd)
+    let tmag = mag(tloop)
+    let tph = cph(tloop)*180/pi
+    let ph_dc = tph[0]
+    meas ac fu when tmag=1 fall=1
+    meas ac phu find tph when tmag=1 fall=1
+    let pm_here = 180 + phu - ph_dc
+    while pm_here > 180
+      let pm_here = pm_here - 360
+    end
+    while pm_here <= -180
+      let pm_here = pm_here + 360
+    end
+    let gdc = tmag[0]
+    set loop = fol
+    if $k = 1
+      set loop = vi
+    end
+    echo "$loop loop, vctrl = $vcv V: dc loop gain $&gdc, unity gain at $&fu Hz, phase margin $&pm_here deg"
+    if $k = 1
+      if pm_here < pm_vi
+        let pm_vi = pm_here
+      end
+      if fu < ugf_low
+        let ugf_low = fu
+      end
+    else
+      if pm_here < pm_fol
+        let pm_fol = pm_here
+      end
+    end
   end
-  if fu < ugf_low
-    let ugf_low = fu
-  end
+end
+let pm_worst = pm_vi
+if pm_fol < pm_worst
+  let pm_worst = pm_fol
 end
 let ugf_mhz = ugf_low/1e6
 echo "pm_deg = $&pm_worst"
+echo "pm_vi_deg = $&pm_vi"
+echo "pm_fol_deg = $&pm_fol"
 echo "ugf_mhz = $&ugf_mhz"
 .endc
 
