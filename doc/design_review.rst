@@ -130,9 +130,9 @@ result is in doc/.
    * - C5
      - The V-to-I settles in 172-234 ns after vco_on, against 50 ns.
      - major
-     - Not yet. With the matched arrays the pass gate carries about 3 pF; the OTA tail went from 2.5 to 10 uA for bandwidth.
-     - start deck at every corner.
-     - open: 159 to 260 ns (doc/records/cp_start.md; pending vi_start)
+     - A slew boost keyed by a 16-finger replica of the pass device pulls the pass gate through the 1 V it falls before the pass device conducts (doc/notes/vco-vi-start-boost.md).
+     - start deck at every corner (``make cp_start``).
+     - open: 40.7 to 55.8 ns, met at tt (49.2) and ff_cold (40.7), not at ff_hot, ss_cold and ss_hot (doc/records/cp_start.md, commit 1d8561c; was 159 to 260 ns; pending vi_start)
    * - C6
      - The pump's follower has no stability figure, and the stability bench loaded the pass gate with half the pump's units.
      - minor
@@ -184,9 +184,9 @@ result is in doc/.
    * - D3
      - The drawn blocks' stability rows cannot be measured with ideal probes inside the cells.
      - major
-     - Not yet: the Tian probe still sits in cells/vco.spice.
-     - stability deck.
-     - open (pending loop_ports)
+     - Both loops leave their cells through two ports each (vco: rvi_top and ota_fb; cp: fol_out and fol_fb), joined by a net in the top. The macro's stability deck probes both with the pump on the VCO's units; the block decks (benches/vi_stability.sp, benches/cp_stability.sp) probe each on its block for signoff/vco.toml and signoff/cp.toml.
+     - stability rows of vitaclock.toml, vco.toml and cp.toml.
+     - answered: worst 67.6 deg (V-to-I, ss_hot) and 75.4 deg (follower, ff_hot) over the five corners (`signoff sim` stability, schematic VCO, extracted pump, commit of this table); the pump's row passes on its extracted netlist; the VCO's row on its extracted netlist is open with its layout (pending layout_vco)
    * - D4
      - In CI the macro starts at the least step's edge when the search is converged and the macro is not.
      - major
@@ -208,6 +208,6 @@ result is in doc/.
    * - D7
      - The latency budget stopped at the pump pulse.
      - minor
-     - V-to-I bandwidth of at least 50 MHz.
+     - V-to-I redrawn: a native-input folded-cascode OTA driving the pass gate, with a 13 kOhm and 200 fF branch that cancels the pass device's right-half-plane zero (doc/notes/vco-vi-pass-zero.md).
      - stability deck, ugf_mhz.
-     - open: 16 to 37 MHz (CI stability deck; pending vi_bandwidth)
+     - answered on the schematic: unity gain 53.9 MHz (ss_hot) to 124.6 MHz over the five corners at the ends of the control range, phase margin at least 67.6 deg (`signoff sim` stability); the macro locks at tt at 6 UI (`signoff sim` acquire, commit 1d8561c)
