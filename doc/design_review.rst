@@ -186,7 +186,7 @@ result is in doc/.
      - major
      - Both loops leave their cells through two ports each (vco: rvi_top and ota_fb; cp: fol_out and fol_fb), joined by a net in the top. The macro's stability deck probes both with the pump on the VCO's units; the block decks (benches/vi_stability.sp, benches/cp_stability.sp) probe each on its block for signoff/vco.toml and signoff/cp.toml.
      - stability rows of vitaclock.toml, vco.toml and cp.toml.
-     - answered: worst 67.6 deg (V-to-I, ss_hot) and 75.4 deg (follower, ff_hot) over the five corners (`signoff sim` stability, schematic VCO, extracted pump, commit of this table); the pump's row passes on its extracted netlist; the VCO's row on its extracted netlist is open with its layout (pending layout_vco)
+     - answered: worst 67.6 deg (V-to-I, ss_hot) and 75.4 deg (follower, ff_hot) over the five corners (`signoff sim` stability, schematic VCO, extracted pump, commit 6802466); the pump's row passes on its extracted netlist; the VCO's row on its extracted netlist is open with its layout (pending layout_vco)
    * - D4
      - In CI the macro starts at the least step's edge when the search is converged and the macro is not.
      - major
