@@ -5,7 +5,8 @@ The circuit is the trim search's (bias, lf preset, cp off, vco, 40 fF on clk and
 the ring clamped. Each point is one ngspice batch run of its own; two run at a time. The table
 (doc/ring-ratio.md) gives f, the measured I_osc, f*vdd/I_osc and its error against the process's
 1.8 V, 27 C value, the clock duty and the error of vmid/R_vi against the same point. The reference
-points run again at half the step cap to show the step is converged.
+points run again at half the step cap to show the step is converged, and at the trim search's
+step and its half.
 
   benches/ring.py                      all points, writes doc/ring-ratio.md
   benches/ring.py --point tt 1.8 27    one point, printed (scratch runs while designing)
@@ -33,6 +34,8 @@ CLAMP_S = 2e-9
 SETTLE_S = 60e-9
 WINDOW_S = 200e-9
 STEP = 20e-12
+# the trim search's step setting (tools/macro.py CONVERGED), whose halving the table shows as well
+TRIM_STEP = float(macro.CONVERGED[0].rstrip("p")) * 1e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",
@@ -162,7 +165,7 @@ def commit_of_cells():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def table(results, halved, ends):
+def table(results, halved, ends, trim_steps):
     lines = [
         "# Ring ratio over supply and temperature",
         "",
@@ -211,6 +214,12 @@ def table(results, halved, ends):
         a, b = results[(process,) + POINTS[0]], halved[process]
         lines.append("| %s | %.3f | %.3f | %+.3f | %.3f | %.3f |" % (
             process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100, a["ratio"] / 1e12, b["ratio"] / 1e12))
+    lines += ["", "At the trim search's step (tools/macro.py CONVERGED, bypass off), halved once.", "",
+              "| process | f at %g ps (MHz) | f at %g ps (MHz) | change (%%) |" % (TRIM_STEP * 1e12, TRIM_STEP * 0.5e12),
+              "|---|---|---|---|"]
+    for process in RESCAP:
+        a, b = trim_steps[(process, TRIM_STEP)], trim_steps[(process, TRIM_STEP / 2)]
+        lines.append("| %s | %.3f | %.3f | %+.3f |" % (process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100))
     lines += ["", "## Trim range", "",
               "The ring at the ends of the trim code (0 and 63) at the two corners that bound it, with the"
               " NMOS reference diode's voltage (osc_n) that the DAC's switches must leave room for.", "",
@@ -256,19 +265,23 @@ def main():
     jobs = [(process, vdd, temp, STEP, CODE) for process in RESCAP for vdd, temp in POINTS]
     jobs += [(process, POINTS[0][0], POINTS[0][1], STEP / 2, CODE) for process in RESCAP]
     jobs += [(process, vdd, temp, STEP, code) for process, vdd, temp in TRIM_ENDS for code in (0, 63)]
+    jobs += [(process, POINTS[0][0], POINTS[0][1], step, CODE) for process in RESCAP for step in (TRIM_STEP, TRIM_STEP / 2)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda j: run_point(work, *j[:4], code=j[4]), jobs))
     results = {}
     halved = {}
     ends = {}
+    trim_steps = {}
     for job, r in zip(jobs, done):
-        if job[4] != CODE:
+        if job[3] in (TRIM_STEP, TRIM_STEP / 2):
+            trim_steps[(job[0], job[3])] = r
+        elif job[4] != CODE:
             ends[(job[0], job[1], job[2], job[4])] = r
         elif job[3] == STEP:
             results[job[:3]] = r
         else:
             halved[job[0]] = r
-    text = table(results, halved, ends)
+    text = table(results, halved, ends, trim_steps)
     with open(args.out, "w") as f:
         f.write(text)
     print(text)
