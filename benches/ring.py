@@ -39,7 +39,7 @@ TRIM_STEP = float(macro.CONVERGED[0].rstrip("p")) * 1e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",
-    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8[id]",
+    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8_lvt[id]",
     "vmid": "v(xlf.vmid)",
     "fbr": "v(xvco.fbr)",
     "irvi": "@r.xvco.xrvi.rbody[i]",

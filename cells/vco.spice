@@ -75,9 +75,9 @@ xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
 
 * ring bias
-xnref nref_d osc_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ I_osc diode, four 0.5/0.5 fingers: L = 0.5 keeps osc_n light, and the cascodes give the supply rejection that L = 2 gave
+xnref nref_d osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ I_osc diode, four 0.5/0.5 fingers: L = 0.5 keeps osc_n light, the cascodes give the supply rejection that L = 2 gave; lvt leaves the DAC switches their headroom (ss, 1.62 V, -40 C, code 63)
 xncref osc_n vcn nref_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide-swing cascode: the diode's drain sits where the copies' drains sit
-xnpref npref_d osc_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ copies I_osc into the PMOS reference, matched to nref
+xnpref npref_d osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ copies I_osc into the PMOS reference, matched to nref
 xncpref osc_p vcn npref_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, as ncref
 xpref pref_d osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ PMOS reference diode, four 1/0.5 fingers, the charge copies' finger
 xpcref osc_p vcp pref_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide-swing cascode, as ncref
@@ -85,9 +85,9 @@ xpcref osc_p vcp pref_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 * cascode bias
 * vcn and vcp carry no signal, so they are decoupled: a cell's switching kicks them through the
 * cascodes' gates and must not reach the copies' drains.
-xpvcn vcn osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one finger of pref: I_osc/4 into the vcn diode
-xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at I_osc/4 about 0.2 V over a cascode's: the copies' drain voltage
-xnvcp vcp osc_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger of nref: I_osc/4 out of the vcp diode
+xpvcn vcn osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ two fingers of pref: I_osc/2 into the vcn diode
+xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at I_osc/2 about 0.4 V over a cascode's: the copies' drain voltage
+xnvcp vcp osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger of nref: I_osc/4 out of the vcp diode
 xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vsg at I_osc/4 about 0.15 V over a cascode's
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds vcn against the cells' kicks, charges in under 10 ns at wake
 xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, as xcvcn
@@ -98,10 +98,10 @@ xpoffvcp vcp vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xps0 ring0_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
 xpcas0 ring0_pc vcp ring0_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
 xpcharge0 ring0 ring4_out ring0_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
+xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
 xncas0 ring0_nc vcn ring0_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge0 ring0 ring4_out ring0_nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node
-xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1  $ 3 fF MIM: with about 13 fF of device load, about 100 MHz at tt
+xndischarge0 ring0 ring4_out ring0_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.1  $ 4.4 fF MIM: with about 11 fF of device load, about 100 MHz at tt
 xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C
 xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
 xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables with a sharp edge
@@ -115,10 +115,10 @@ xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xps1 ring1_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
 xpcas1 ring1_pc vcp ring1_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
 xpcharge1 ring1 ring0_out ring1_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
+xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
 xncas1 ring1_nc vcn ring1_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge1 ring1 ring0_out ring1_nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node
-xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1  $ 3 fF MIM: with about 13 fF of device load, about 100 MHz at tt
+xndischarge1 ring1 ring0_out ring1_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.1  $ 4.4 fF MIM: with about 11 fF of device load, about 100 MHz at tt
 xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C
 xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
 xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables with a sharp edge
@@ -132,10 +132,10 @@ xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xps2 ring2_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
 xpcas2 ring2_pc vcp ring2_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
 xpcharge2 ring2 ring1_out ring2_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
+xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
 xncas2 ring2_nc vcn ring2_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge2 ring2 ring1_out ring2_nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node
-xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1  $ 3 fF MIM: with about 13 fF of device load, about 100 MHz at tt
+xndischarge2 ring2 ring1_out ring2_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.1  $ 4.4 fF MIM: with about 11 fF of device load, about 100 MHz at tt
 xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C
 xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
 xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables with a sharp edge
@@ -149,10 +149,10 @@ xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xps3 ring3_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
 xpcas3 ring3_pc vcp ring3_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
 xpcharge3 ring3 ring2_out ring3_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
+xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
 xncas3 ring3_nc vcn ring3_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge3 ring3 ring2_out ring3_nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node
-xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1  $ 3 fF MIM: with about 13 fF of device load, about 100 MHz at tt
+xndischarge3 ring3 ring2_out ring3_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.1  $ 4.4 fF MIM: with about 11 fF of device load, about 100 MHz at tt
 xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C
 xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
 xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables with a sharp edge
@@ -166,10 +166,10 @@ xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 a
 xps4 ring4_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
 xpcas4 ring4_pc vcp ring4_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
 xpcharge4 ring4 ring3_out ring4_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
+xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
 xncas4 ring4_nc vcn ring4_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge4 ring4 ring3_out ring4_nc vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node
-xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1  $ 3 fF MIM: with about 13 fF of device load, about 100 MHz at tt
+xndischarge4 ring4 ring3_out ring4_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.1  $ 4.4 fF MIM: with about 11 fF of device load, about 100 MHz at tt
 xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ trip inverter: lvt at its least length for overdrive at 1.62 V, -40 C
 xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter: lvt, half the PMOS width for a trip near mid-rail
 xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output inverter: drives the next cell's switches and enables with a sharp edge
