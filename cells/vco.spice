@@ -85,9 +85,9 @@ xpcref osc_p vcp pref_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 * cascode bias
 * vcn and vcp carry no signal, so they are decoupled: a cell's switching kicks them through the
 * cascodes' gates and must not reach the copies' drains.
-xpvcn vcn osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ two fingers of pref: I_osc/2 into the vcn diode
+xpvcn vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ two fingers of the vcp diode: I_osc/2 into the vcn diode; fed from vcp, not osc_p, because osc_p carries no current until vcn is up
 xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at I_osc/2 about 0.4 V over a cascode's: the copies' drain voltage
-xnvcp vcp osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger of nref: I_osc/4 out of the vcp diode
+xnvcp vcp osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one finger of nref: I_osc/4 out of the vcp diode; needs no cascode, so the bias starts from osc_n at wake
 xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vsg at I_osc/4 about 0.15 V over a cascode's
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds vcn against the cells' kicks, charges in under 10 ns at wake
 xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, as xcvcn
