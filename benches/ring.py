@@ -39,7 +39,7 @@ TRIM_STEP = float(macro.CONVERGED[0].rstrip("p")) * 1e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",
-    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8_lvt[id]",
+    "iosc": "@m.xvco.xnref.m%s[id]",
     "vmid": "v(xlf.vmid)",
     "fbr": "v(xvco.fbr)",
     "irvi": "@r.xvco.xrvi.rbody[i]",
@@ -47,6 +47,16 @@ SAVED = {
     "osc_n": "v(xvco.osc_n)",
 }
 TRIM_ENDS = [("ss", 1.62, -40), ("ff", 1.98, 85)]
+
+
+def reference_model(cells=None):
+    """The kit model of the ring's NMOS reference diode (xnref), whose drain current is I_osc."""
+    path = os.path.join(cells or os.path.join(ROOT, "cells"), "vco.spice")
+    for line in open(path):
+        tok = line.split()
+        if tok and tok[0] == "xnref" and len(tok) > 5:
+            return tok[5]
+    raise SystemExit("ring: no xnref line in %s" % path)
 
 
 def header(process, vdd, temp):
@@ -85,16 +95,17 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
     lines += ["vdd vdd 0 {vdd}", "vddvco vddvco 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
     lines += macro.digital_input("hi", "dc {vdd}") + macro.digital_input("lo", "dc 0")
     lines += macro.vco_alone_circuit(code, vco_supply="vddvco")
+    saved = [v % reference_model(cells) if "%s" in v else v for v in SAVED.values()]
     lines += [
         ".options bypass=0",
-        ".save %s" % " ".join(SAVED.values()),
+        ".save %s" % " ".join(saved),
         ".control",
         "set num_threads=1",
         "tran %g %g 0 %g" % (step, SETTLE_S + WINDOW_S, step),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata %s %s" % (data, " ".join(SAVED.values())),
+        "wrdata %s %s" % (data, " ".join(saved)),
         "quit",
         ".endc",
         ".end",
