@@ -11,14 +11,20 @@ the ramp past the trip. There is no dump path: the cascode keeps an idle copy's 
 working point, which saves the ten always-on copies of the steered cell (ring-steering-current.md).
 
 The reference diodes (xnref, lvt; xpref) sit under wide-swing cascodes of the same kind as the
-copies, so their drain voltages match the copies' at rest. The cascode gates come from two diodes
-fed from the reference (vcn from I_osc/2, vcp from I_osc/4). These nodes carry no signal and hold
-50 fF of MIM each, and xnoffvcn and xpoffvcp take them to the rails in power-down.
+copies, so their drain voltages match the copies' at rest. The cascode gates come from two diodes:
+vcp's is fed I_osc/4 by a copy on osc_n and vcn's I_osc/2 by a mirror of vcp's, so that the bias
+starts from the DAC's current alone (ring-bias-start.md). These nodes hold 50 fF of MIM each, and
+xnoffvcn and xpoffvcp take them to the rails in power-down.
+
+The cell is in cells/vco.spice at commit 355ed23. It missed the acquisition at tt, so the
+first-cut ring is back in the VCO (ring-attempt-2-acquisition.md).
 
 ## Results
 
-Figures are from `make ring` (benches/ring.py, doc/ring-ratio.md), schematic, VCO alone at code 32
-with vctrl at vmid, 20 ps cap with bypass off, on the cells of commit b197a51.
+Ring figures are from `make ring` (benches/ring.py; its table is doc/ring-ratio.md at commit
+95cede6), schematic, VCO alone at code 32 with vctrl at vmid, 20 ps cap with bypass off, on the
+cells of commit b197a51, which differ from the final cell only in feeding vcn from a copy on osc_p.
+The final cell ran at 98.76 MHz at tt, 1.8 V, 27 C with a 50 ps cap (100.28 MHz on commit b197a51).
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -47,13 +53,25 @@ capacitance.
 | osc_p | ss, 1.62 V, -40 C | 0.054 | 120 | 72 | 2.20 |
 | osc_p | ff, 1.98 V, 85 C | 0.090 | 99 | 145 | 1.10 |
 
+These were taken on commit b197a51, where osc_p still carried the vcn feed (two 1 um fingers).
 The diodes' gm from the same operating points is 0.122 to 0.142 mS for xnref and 0.069 to
 0.100 mS for xpref. The cascodes' sources (nref_d, pref_d and each copy's drain) are a few
 femtofarads on a cascode's gm of about 0.1 mS, tens of picoseconds. The steered cell of the first
 attempt had about 1.1 pF on 0.3 mS on each of osc_n and osc_p.
 
+The acquisition at tt (`signoff sim` acquire, schematic, commit 355ed23):
+
+| rate (ppm) | code | errors | lock (UI) | residual at 160 UI (%) | power (mW) |
+|---|---|---|---|---|---|
+| -3000 | 27 | 1 | 176 | +0.433 | 0.519 |
+| +3000 | 27 | 0 | 158 | -0.508 | 0.521 |
+
+The row asks for 0 errors, and the first-cut ring locks at 15 to 23 UI. The acquisition at ss_cold,
+the trim run at ss_hot, and the sleep and wake benches were not run on this cell.
+
 ## Open items
 
+- The acquisition at tt locks late and makes an error at -3000 ppm (ring-attempt-2-acquisition.md).
 - The ratio is out of its 2 % at the 1.62 V corners (tt -2.02 %, ss -3.08 %, ff -2.32 %). The cell
   keeps a fixed delay of trip, output inverter and switch, and the trip inverter's size trades the
   supply term against the temperature term (ring-trip-size-tradeoff.md, ring-trip-driven-snap.md).

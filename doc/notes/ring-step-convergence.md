@@ -8,5 +8,7 @@ Cause: not settled. The change falls as the square of the cap (0.03 % from 25 to
 points to a fast node integrated coarsely rather than a missed event. The likely ones are the
 cascodes' sources and drains, which settle in a few tens of picoseconds each time a ramp switch
 opens or closes; the first-cut ring has no such nodes and converged (0.013 %).
-Fix: open. The ring table shows the halving of the 50 ps cap beside its own 20 ps one. Until the
-cell converges at 50 ps, the trim search needs a 25 ps cap, which doubles its time.
+After the headroom changes (commit b197a51) `make ring` read +0.390 % at tt, +0.223 % at ss and
++0.290 % at ff on halving 50 ps, and +0.014 to +0.020 % on halving its own 20 ps.
+Fix: open. The ring table shows the halving of the 50 ps cap beside its own 20 ps one. Until a
+cell converges at 50 ps, the trim search would need a 25 ps cap, which doubles its time.
