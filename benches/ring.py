@@ -5,7 +5,8 @@ The circuit is the trim search's (bias, lf preset, cp off, vco, 40 fF on clk and
 the ring clamped. Each point is one ngspice batch run of its own; two run at a time. The table
 (doc/ring-ratio.md) gives f, the measured I_osc, f*vdd/I_osc and its error against the process's
 1.8 V, 27 C value, the clock duty and the error of vmid/R_vi against the same point. The reference
-points run again at half the step cap to show the step is converged.
+points run again at half the step cap to show the step is converged, and at the trim search's
+step and its half.
 
   benches/ring.py                      all points, writes doc/ring-ratio.md
   benches/ring.py --point tt 1.8 27    one point, printed (scratch runs while designing)
@@ -33,10 +34,12 @@ CLAMP_S = 2e-9
 SETTLE_S = 60e-9
 WINDOW_S = 200e-9
 STEP = 20e-12
+# the trim search's step setting (tools/macro.py CONVERGED), whose halving the table shows as well
+TRIM_STEP = float(macro.CONVERGED[0].rstrip("p")) * 1e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",
-    "iosc": "@m.xvco.xnref.msky130_fd_pr__nfet_01v8[id]",
+    "iosc": "@m.xvco.xnref.m%s[id]",
     "vmid": "v(xlf.vmid)",
     "fbr": "v(vi_fb)",
     "irvi": "@r.xvco.xrvi.rbody[i]",
@@ -44,6 +47,16 @@ SAVED = {
     "osc_n": "v(xvco.osc_n)",
 }
 TRIM_ENDS = [("ss", 1.62, -40), ("ff", 1.98, 85)]
+
+
+def reference_model(cells=None):
+    """The kit model of the ring's NMOS reference diode (xnref), whose drain current is I_osc."""
+    path = os.path.join(cells or os.path.join(ROOT, "cells"), "vco.spice")
+    for line in open(path):
+        tok = line.split()
+        if tok and tok[0] == "xnref" and len(tok) > 5:
+            return tok[5]
+    raise SystemExit("ring: no xnref line in %s" % path)
 
 
 def header(process, vdd, temp):
@@ -82,16 +95,17 @@ def deck(path, data, buffer_cell, process, vdd, temp, step, code=CODE, cells=Non
     lines += ["vdd vdd 0 {vdd}", "vddvco vddvco 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"]
     lines += macro.digital_input("hi", "dc {vdd}") + macro.digital_input("lo", "dc 0")
     lines += macro.vco_alone_circuit(code, vco_supply="vddvco")
+    saved = [v % reference_model(cells) if "%s" in v else v for v in SAVED.values()]
     lines += [
         ".options bypass=0",
-        ".save %s" % " ".join(SAVED.values()),
+        ".save %s" % " ".join(saved),
         ".control",
         "set num_threads=1",
         "tran %g %g 0 %g" % (step, SETTLE_S + WINDOW_S, step),
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        "wrdata %s %s" % (data, " ".join(SAVED.values())),
+        "wrdata %s %s" % (data, " ".join(saved)),
         "quit",
         ".endc",
         ".end",
@@ -162,7 +176,7 @@ def commit_of_cells():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def table(results, halved, ends):
+def table(results, halved, ends, trim_steps):
     lines = [
         "# Ring ratio over supply and temperature",
         "",
@@ -211,6 +225,12 @@ def table(results, halved, ends):
         a, b = results[(process,) + POINTS[0]], halved[process]
         lines.append("| %s | %.3f | %.3f | %+.3f | %.3f | %.3f |" % (
             process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100, a["ratio"] / 1e12, b["ratio"] / 1e12))
+    lines += ["", "At the trim search's step (tools/macro.py CONVERGED, bypass off), halved once.", "",
+              "| process | f at %g ps (MHz) | f at %g ps (MHz) | change (%%) |" % (TRIM_STEP * 1e12, TRIM_STEP * 0.5e12),
+              "|---|---|---|---|"]
+    for process in RESCAP:
+        a, b = trim_steps[(process, TRIM_STEP)], trim_steps[(process, TRIM_STEP / 2)]
+        lines.append("| %s | %.3f | %.3f | %+.3f |" % (process, a["f"] / 1e6, b["f"] / 1e6, (a["f"] / b["f"] - 1) * 100))
     lines += ["", "## Trim range", "",
               "The ring at the ends of the trim code (0 and 63) at the two corners that bound it, with the"
               " NMOS reference diode's voltage (osc_n) that the DAC's switches must leave room for.", "",
@@ -256,19 +276,23 @@ def main():
     jobs = [(process, vdd, temp, STEP, CODE) for process in RESCAP for vdd, temp in POINTS]
     jobs += [(process, POINTS[0][0], POINTS[0][1], STEP / 2, CODE) for process in RESCAP]
     jobs += [(process, vdd, temp, STEP, code) for process, vdd, temp in TRIM_ENDS for code in (0, 63)]
+    jobs += [(process, POINTS[0][0], POINTS[0][1], step, CODE) for process in RESCAP for step in (TRIM_STEP, TRIM_STEP / 2)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(lambda j: run_point(work, *j[:4], code=j[4]), jobs))
     results = {}
     halved = {}
     ends = {}
+    trim_steps = {}
     for job, r in zip(jobs, done):
-        if job[4] != CODE:
+        if job[3] in (TRIM_STEP, TRIM_STEP / 2):
+            trim_steps[(job[0], job[3])] = r
+        elif job[4] != CODE:
             ends[(job[0], job[1], job[2], job[4])] = r
         elif job[3] == STEP:
             results[job[:3]] = r
         else:
             halved[job[0]] = r
-    text = table(results, halved, ends)
+    text = table(results, halved, ends, trim_steps)
     with open(args.out, "w") as f:
         f.write(text)
     print(text)
