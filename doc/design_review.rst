@@ -106,7 +106,7 @@ result is in doc/.
    * - C1
      - The ring's period follows the switch thresholds: f*vdd/I_osc falls 9 % (tt, 1.62 V, -40 C) and 27 % (ss, 1.62 V, -40 C).
      - major
-     - Attempt 1: a steered-ramp delay cell (ramps at 1.25 I_osc, dump switches, lvt trip inverter, gated snap) held the ratio within -4.0 to +3.8 % at tt, ss and ff, but its bias nodes added most of a bit of loop latency and the main function failed at tt, so the first-cut ring is back (doc/notes/ring-bias-latency.md). Next: a cell with light bias nodes.
+     - Attempt 1: a steered-ramp delay cell (ramps at 1.25 I_osc, dump switches, lvt trip inverter, gated snap) held the ratio within -4.0 to +3.8 % at tt, ss and ff, but its bias nodes added most of a bit of loop latency and the main function failed at tt, so the first-cut ring is back (doc/notes/ring-bias-latency.md). Attempt 2: the same ramp cell with short cascoded starve copies, osc_n settling in 0.6 ns, held the ratio within -2.0, -3.1 and -2.3 % worst at tt, ss and ff, but the acquisition at tt missed (1 error, lock at 176 UI) and the frequency did not converge at the trim search's step (0.39 % on halving 50 ps), so it was taken out as well (doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-2-acquisition.md). A third attempt is open.
      - ``make ring`` (doc/ring-ratio.md); trim bench, drift_pct.
      - open (pending trim_drift, ring_ratio)
    * - C2
