@@ -179,7 +179,7 @@ ran two simulations beside it for its first 35 minutes), with every figure above
 ## Set-up, simulation and tests
 
 The project needs these tools on the machine: ngspice 45 with its shared library (libngspice), the
-SKY130 kit under `$PDK_ROOT` (sky130A), Python 3 with numpy and pytest, GNU make, and `signoff`,
+SKY130 kit under `$PDK_ROOT` (sky130A), Magic, netgen and KLayout, Python 3 with numpy and pytest, GNU make, and `signoff`,
 the project's sign-off command (installed in /opt/signoff, on PATH). Only SIGNOFF PASS, the last
 line of `signoff run`, is signed off; SIGNOFF OPEN means every failure stands in `signoff/pending`.
 
@@ -202,6 +202,7 @@ or not:
 | `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners (doc/records/cp_start.md) |
 | `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples (doc/idle-walk.md) |
 | `make crossed` | the benches once at four crossed corners (doc/crossed-corners.md) |
+| `make offset_300` | the offset deck over 300 mismatch samples at tt (doc/records/offset_300.md) |
 
 ## Repository
 
