@@ -148,19 +148,4 @@ xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 p
 xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
 xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
-
-* estimated wire loads
-cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
-cw_fb ota_fb vss 2f  $ 10 um of met1, R_vi to the OTA input
-cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
-cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
-cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages
-cw_ring1 ring1 vss 1f  $ 5 um of met1
-cw_ring2 ring2 vss 1f  $ 5 um of met1
-cw_ring3 ring3 vss 1f  $ 5 um of met1
-cw_ring4 ring4 vss 1f  $ 5 um of met1
-cw_icp icp_ref vss 10f  $ 50 um of met1 to the charge pump
-cw_icpup icp_up vss 10f  $ 50 um of met1 to the charge pump
-cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
-cw_clkb clkb vss 4f  $ 20 um of met1
 .ends vco

@@ -27,6 +27,13 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# via3 pad with both metals around it
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # li1 to met1 on a tap strip
 proc mcon {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -319,24 +326,45 @@ unset ty
 #   {resistor NAME TOP BOTTOM}     R_vi, drawn under the rows from the foot of TOP's column
 #   {join}                         columns here for the nets that need one
 
-# ota
-set ota {
-    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
-    {mesh abbaabba {xpinfb outa ota_fb tail tail pfet_01v8_lvt 4 0.5 4} {xpinref outb vctrl tail tail pfet_01v8_lvt 4 0.5 4}}
-    {xdpin tail tail tail tail pfet_01v8_lvt 1 0.5 1}
-    {mesh abab {xpmir pmir pmir vdd vdd pfet_01v8 1 0.5 2} {xpout pgate pmir vdd vdd pfet_01v8 1 0.5 2}}
-    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
-    {xptail tail iota vdd vdd pfet_01v8 8 1 4}
-    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
-    {mesh abbaabba {xnloada outa outa vss vss nfet_01v8 1.68 0.5 4} {xnloadb outb outb vss vss nfet_01v8 1.68 0.5 4}}
-    {mesh abbaab {xnouta pgate outa vss vss nfet_01v8 1.26 0.5 3} {xnoutb pmir outb vss vss nfet_01v8 1.26 0.5 3}}
-    {xdnload vss vss vss vss nfet_01v8 0.42 0.5 1}
+# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here); first in the
+# rows, so that the pass drain's tracks stay short
+set vi {
+    {xpcas rvi_top gcas pdrain pdrain pfet_01v8_lvt 16 0.5 4}
+    {resistor xrvi rvi_top vss}
 }
 
-# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here)
-set vi {
-    {xpcas rvi_top iota pdrain pdrain pfet_01v8_lvt 8 0.5 2}
-    {resistor xrvi rvi_top vss}
+# ota: the native pair between dummies, fold sources and output mirror interdigitated
+set ota {
+    {xpiota iota iota vdd vdd pfet_01v8 8 1 4}
+    {mesh abbaabba {xpsrca fa iota vdd vdd pfet_01v8 9.6 0.5 4} {xpsrcb fb2 iota vdd vdd pfet_01v8 9.6 0.5 4}}
+    {xpnb nb iota vdd vdd pfet_01v8 8 1 4}
+    {xpfca na gcas fa fa pfet_01v8_lvt 4 0.5 2}
+    {xpfcb pgate gcas fb2 fb2 pfet_01v8_lvt 4 0.5 2}
+    {xnnb nb nb vss vss nfet_01v8 2 0.5 2}
+    {xntail tail nb vss vss nfet_01v8 7 0.5 6}
+    {xdnat vss vss vss vss nfet_03v3_nvt 4 0.6 1}
+    {mesh abba {xninfb fa ota_fb tail vss nfet_03v3_nvt 8 0.6 2} {xninref fb2 vctrl tail vss nfet_03v3_nvt 8 0.6 2}}
+    {xdnat vss vss vss vss nfet_03v3_nvt 4 0.6 1}
+    {mesh abba {xnma na na vss vss nfet_01v8 1 0.5 2} {xnmb pgate na vss vss nfet_01v8 1 0.5 2}}
+}
+
+# pass-gate slew
+set slew {
+    {xpbup pgate fa vdd vdd pfet_01v8 1 0.5 1}
+    {xpbsten bse vco_onb vdd vdd pfet_01v8 1 0.15 1}
+    {xpbst st rp bse vdd pfet_01v8 0.42 0.5 1}
+    {xprep rp pgate vdd vdd pfet_01v8 8 2 16}
+    {xnboost pgate st vss vss nfet_01v8 2 0.5 1}
+    {xnstd st st vss vss nfet_01v8 0.5 0.5 1}
+    {xnstpd st nb vss vss nfet_01v8 0.5 0.5 1}
+    {xnsm rp nb vss vss nfet_01v8 0.42 3 1}
+}
+
+# cascode bias (its capacitor is drawn at the left, under the arrays' columns)
+set cascode_bias {
+    {xpcben cbs vco_onb vdd vdd pfet_01v8 1 0.15 1}
+    {xpcb gcas gcas cbs vdd pfet_01v8_lvt 1.68 0.8 1}
+    {xncb gcas nb vss vss nfet_01v8 2 0.5 2}
 }
 
 # dac switches
@@ -353,10 +381,13 @@ for {set k 1} {$k <= 15} {incr k} {
 set power_down {
     {xpoffiota iota vco_on vdd vdd pfet_01v8 0.42 0.15 1}
     {xpoffpg pgate vco_on vdd vdd pfet_01v8 0.42 0.15 1}
-    {xpoffpm pmir vco_on vdd vdd pfet_01v8 0.42 0.15 1}
+    {xpofftail tail vco_on vdd vdd pfet_01v8 0.42 0.15 1}
     {xpoffosc osc_p vco_on vdd vdd pfet_01v8 0.42 0.15 1}
-    {xnoffna outa vco_onb vss vss nfet_01v8 0.42 0.15 1}
-    {xnoffnb outb vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffnb nb vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffna na vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffst st vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffrp rp vco_onb vss vss nfet_01v8 0.42 0.15 1}
+    {xnoffcb gcas vco_onb vss vss nfet_01v8 0.42 0.15 1}
     {xnoffosc osc_n vco_onb vss vss nfet_01v8 0.42 0.15 1}
 }
 
@@ -394,20 +425,23 @@ set clock_buffers {
     {xpclkb clkb buf1d vdd vdd pfet_01v8 2.4 0.15 2}
 }
 
-# delay cells, one template: the switches first, with the clamp on the cell's output and any clock
-# buffer on its input beside them, then the column that the input's tracks meet, then the starved
-# pair. The cells are placed in the order 0 4 1 3 2, so that no ring node spans more than two cells,
-# and the ring nodes' tracks are then made equally long.
+# ring: the five cells' switches side by side in the order 0 4 1 3 2, each with the clamp on its
+# output and any clock buffer on its input, so that no ring node spans more than two cells of a few
+# um; the starved pairs follow as a group of their own. The ring nodes' tracks are then made equally
+# long.
+set ring_order {0 4 1 3 2}
 set equal_nets {ring0 ring1 ring2 ring3 ring4}
-set delay_cells {}
-foreach k {0 4 1 3 2} {
+set ring_switches {}
+set ring_starve {}
+foreach k $ring_order {
     set in ring[expr {($k + 4) % 5}]
-    lappend delay_cells \
+    lappend ring_switches \
         [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
         [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
         [lsearch -inline -index 1 $clamps ring$k] \
         {*}[lsearch -all -inline -index 2 $clock_buffers $in] \
-        {join} \
+        {join}
+    lappend ring_starve \
         [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
         [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
 }
@@ -415,7 +449,7 @@ foreach net $equal_nets {
     set clock_buffers [lsearch -all -inline -not -index 2 $clock_buffers $net]
 }
 
-set groups {dac_switches vi ota power_down ring_bias delay_cells clock_buffers}
+set groups {dac_switches vi ota slew cascode_bias power_down ring_bias ring_switches ring_starve clock_buffers}
 
 # first pass: x of every finger and column, the channels each net uses
 proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
@@ -555,17 +589,33 @@ foreach net $array_nets {
 }
 set x_riser [expr {$x_rows_end + 1.5}]
 pin vss b $x_riser
-# ring capacitors each under its node's column, at least 6 um apart
+# ring capacitors each under its node's column, at least 5 um apart
 set order {}
 for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
 set cx ""
 foreach item [lsort -real -index 1 $order] {
     lassign $item k at
-    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 6.0)}]
+    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 5.0)}]
     set cap_x($k) $cx
     pin ring$k b [expr {$cx - 0.73}]
     pin vss b [expr {$cx + 1.0}]
 }
+
+# left block, under the arrays' columns: C_x with its bottom plate on the pass drain's column, R_x
+# from C_x's top plate to na's track, and the cascode bias capacitor below on the vdd column
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 18.5 wmin 0.35 wmax 0.5 nx 1 guard 0
+select cell xrx
+rotate 90
+lassign [select bbox] x1 y1 x2 y2
+set rx_length [expr {($x2 - $x1) * 0.005}]
+select clear
+set x_cx [expr {$column(pdrain) + 0.6}]
+set x_nx [expr {$x_cx + 13.6}]
+set x_na [expr {$x_nx - 2.1 + $rx_length + 0.6}]
+set x_gcas [expr {($x_pgate + $column(pdrain)) / 2}]
+pin na b $x_na
+pin gcas m $x_gcas
 
 # the ring nodes' tracks made equally long in all, the shorter ones grown in the shared channel
 set longest 0
@@ -586,7 +636,7 @@ foreach net $equal_nets {
 
 # tracks: nets whose spans do not overlap share a height (left-edge packing); two nets of the
 # V-to-I loop or the ring are not put on neighbouring heights where their spans overlap
-set loop_nets {outa outb tail pmir iota pgate pdrain rvi_top ota_fb ring0 ring1 ring2 ring3 ring4}
+set loop_nets {fa fb2 na tail nb iota gcas pgate pdrain rvi_top ota_fb ring0 ring1 ring2 ring3 ring4}
 proc pack {c} {
     global reach loop_nets
     set spans {}
@@ -720,6 +770,61 @@ via1 $x_riser [expr {$y_res - 1.5}]
 vwire $x_riser [expr {$y_res - 1.5}] $yb(vss)
 via1 $x_riser $yb(vss)
 lappend spread(vss,b) $x_riser
+
+# left block: R_x under R_vi's row, C_x's top plate on met4 from R_x's far end, its bottom plate
+# on met2 from the pass drain's column. C_x is turned so that the strap to its top plate does not
+# cross the bottom plate's contact strip, which the generator brings up to met4; the cascode bias capacitor below, its top plate on met4 up to
+# gcas's track left of the rows, its bottom plate on met2 from the vdd column
+set y_rx [expr {$y_res - 3.5}]
+select cell xrx
+lassign [select bbox] x1 y1 x2 y2
+move to [expr {round(($x_nx - 1.05) * 200)}] [expr {round($y_rx * 200) - ($y2 - $y1) / 2}]
+select clear
+set y_cx [expr {$y_rx - 1.4}]
+via1 $x_nx $y_rx
+vwire $x_nx $y_rx [expr {$y_rx - 0.7}] 0.3 metal2
+via2 $x_nx [expr {$y_rx - 0.7}]
+vwire $x_nx [expr {$y_rx - 0.7}] $y_cx 0.36 metal3
+via3 $x_nx $y_cx
+set x_na_end [expr {$x_na - 0.6}]
+via1 $x_na_end $y_rx
+rect metal2 [expr {$x_na_end - 0.15}] [expr {$y_rx - 0.15}] $x_na [expr {$y_rx + 0.15}]
+via2 $x_na $y_rx
+vwire $x_na $y_rx $yb(na) 0.36 metal3
+via2 $x_na $yb(na)
+lappend spread(na,b) $x_na
+
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcx w 10 l 10
+select cell xcx
+rotate 180
+move to [expr {round($x_cx * 200)}] [expr {round(($y_cx - 5.2) * 200)}]
+select clear
+rect metal4 [expr {$x_cx + 6.66}] [expr {$y_cx - 0.2}] [expr {$x_nx + 0.2}] [expr {$y_cx + 0.2}]
+set y_pd [expr {$y_cx - 3.0}]
+vwire $column(pdrain) $ym(pdrain) $y_pd
+via1 $column(pdrain) $y_pd
+rect metal2 [expr {$column(pdrain) - 0.15}] [expr {$y_pd - 0.15}] [expr {$x_cx + 0.93}] [expr {$y_pd + 0.15}]
+via2 [expr {$x_cx + 0.93}] $y_pd
+
+set y_ccb [expr {$y_cx - 9.4}]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccb w 5 l 5
+select cell xccb
+move to [expr {round($x_cx * 200)}] [expr {round(($y_ccb - 2.7) * 200)}]
+select clear
+set y_vdd [expr {$y_ccb - 1.5}]
+vwire $x_vdd $ym(vdd) $y_vdd
+via1 $x_vdd $y_vdd
+rect metal2 [expr {$x_vdd - 0.15}] [expr {$y_vdd - 0.15}] [expr {$x_cx + 5.93}] [expr {$y_vdd + 0.15}]
+via2 [expr {$x_cx + 5.93}] $y_vdd
+rect metal4 [expr {$x_gcas - 0.2}] [expr {$y_ccb - 0.2}] [expr {$x_cx + 2.7}] [expr {$y_ccb + 0.2}]
+set y_gcas_via [expr {$ym(gcas) - 1.3}]
+vwire $x_gcas $y_ccb $y_gcas_via 0.4 metal4
+via3 $x_gcas $y_gcas_via
+vwire $x_gcas $y_gcas_via $ym(gcas) 0.36 metal3
+via2 $x_gcas $ym(gcas)
+lappend spread(gcas,m) $x_gcas
 
 # ring capacitors under their nodes' columns, top plate on met4 up to the node's track, bottom plate
 # on met3 to the vss track
