@@ -36,7 +36,7 @@ xccb gcas vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds gcas against th
 * v-to-i pass device and R_vi
 xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
 xpcas rvi_top gcas pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74  $ cascode, lvt and wide: hides the pass drain from R_vi and stays saturated with 0.2 V at vctrl 1.10 V and 1.62 V
-xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
+xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.69 l=95.3  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.69 is the kit's least characterised width above 0.5 um, and l=95.3 keeps 45.4 kOhm with that width's sheet and end resistance
 
 * pump units
 xpicpt icp_ref_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ 27 legs of two stacked fingers carry 13.5 fingers' current, I_vi/10; stacking quadruples the area for 1.1 % sigma

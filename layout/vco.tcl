@@ -602,7 +602,8 @@ foreach item [lsort -real -index 1 $order] {
 }
 
 # left block, under the arrays' columns: C_x with its bottom plate on the pass drain's column, R_x
-# from C_x's top plate to na's track, and the cascode bias capacitor below on the vdd column
+# from C_x's top plate to na's track, and the cascode bias capacitor below on the vdd column. The kit's
+# generator allows only its fixed widths of high-po poly; wmax is raised to draw R_x's 0.5 um.
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 18.5 wmin 0.35 wmax 0.5 nx 1 guard 0
 select cell xrx
@@ -749,12 +750,11 @@ foreach f $fingers {
 }
 
 # R_vi lying under the rows, from the foot of rvi_top's column to the right; its far end returns on
-# met2 under it to a riser onto the nmos gates' vss track beside the rows. The kit's generator allows
-# only its fixed widths of high-po poly; wmax is raised to draw the schematic's 0.5 um.
+# met2 under it to a riser onto the nmos gates' vss track beside the rows.
 set y_res [expr {$y_bottom - 7.0}]
 set yr(rvi_top) $y_res
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrvi w 0.5 l 67 wmin 0.35 wmax 0.5 nx 1 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrvi w 0.69 l 95.3 nx 1 guard 0
 select cell xrvi
 rotate 90
 lassign [select bbox] x1 y1 x2 y2
