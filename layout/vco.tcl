@@ -326,8 +326,9 @@ unset ty
 #   {resistor NAME TOP BOTTOM}     R_vi, drawn under the rows from the foot of TOP's column
 #   {join}                         columns here for the nets that need one
 
-# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here); first in the
-# rows, so that the pass drain's tracks stay short
+# v-to-i cascode and R_vi (drawn under the rows, its rvi_top end on a column here), placed right
+# after the dac switches: the pass drain's tracks stay short, and the dac's drain tracks end before
+# the ota
 set vi {
     {xpcas rvi_top gcas pdrain pdrain pfet_01v8_lvt 16 0.5 4}
     {resistor xrvi rvi_top vss}
@@ -771,10 +772,11 @@ vwire $x_riser [expr {$y_res - 1.5}] $yb(vss)
 via1 $x_riser $yb(vss)
 lappend spread(vss,b) $x_riser
 
-# left block: R_x under R_vi's row, C_x's top plate on met4 from R_x's far end, its bottom plate
-# on met2 from the pass drain's column. C_x is turned so that the strap to its top plate does not
-# cross the bottom plate's contact strip, which the generator brings up to met4; the cascode bias capacitor below, its top plate on met4 up to
-# gcas's track left of the rows, its bottom plate on met2 from the vdd column
+# left block: R_x under R_vi's row, C_x's top plate on met4 from R_x's far end, its bottom plate on
+# met2 from the pass drain's column; the cascode bias capacitor below, its top plate on met4 up to
+# gcas's track left of the rows, its bottom plate on met2 from the vdd column. C_x is turned so that
+# the strap to its top plate does not cross the bottom plate's contact strip, which the generator
+# brings up to met4.
 set y_rx [expr {$y_res - 3.5}]
 select cell xrx
 lassign [select bbox] x1 y1 x2 y2

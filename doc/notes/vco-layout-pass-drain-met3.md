@@ -1,0 +1,12 @@
+# VCO layout: pass drain tracks moved to met3
+
+Seen: with the pass device's drain track in each array row moved from met2 to met3 (stacked via1 and
+via2 at each of the 134 stubs), the extracted pass drain rose from 186.4 to 193.6 fF, and the
+V-to-I's phase margin over the five corners moved from 32.1 to 51.3 deg to 32.5 to 50.6 deg
+(`signoff run signoff/vco.toml`, scratch).
+
+Cause: most of the pass drain's wiring is the 134 stubs and the drain contacts beside the vdd source
+contacts and the pgate strip, over the vdd nwell, not coupling between neighbouring met2 tracks.
+The wider met3 track and the stacked via pads added more than the track's layer change saved.
+
+Fix: none. The met2 track of least width is kept, and the change is not in the layout.
