@@ -1,8 +1,8 @@
 # VCO layout: the new V-to-I's phase margin on the extracted netlist
 
 Seen: with the V-to-I redrawn for the native-input folded-cascode OTA (DRC clean, LVS matched
-against the cell), the stability row on the extracted netlist gives 31.3 to 50.0 deg over the five
-corners, worst at ff_cold with vctrl at 1.10 V (`signoff run signoff/vco.toml`, layout of the
+against the cell), the stability row on the extracted netlist gives a worst of 31.3 to 40.3 deg at
+the five corners (all ten values 31.3 to 50.0 deg), lowest at ff_cold with vctrl at 1.10 V (`signoff run signoff/vco.toml`, layout of the
 commit that moved R_vi to 0.69 um). The same deck on the schematic without wire loads gives 88.1 and
 77.8 deg at tt and 71.7 and 74.8 deg at ff_hot (scratch runs of signoff's stability decks). The row
 needs 60 deg.

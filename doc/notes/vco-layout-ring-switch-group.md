@@ -6,7 +6,10 @@ pitch under the switches), the extracted wiring on each ring node is 14.9 to 16.
 to 16.7 fF in the first layout. The VCO alone at tt, 1.8 V, 27 C, code 32, vctrl at vmid (scratch
 deck of tools/macro.py's VCO-alone circuit, 50 ps cap, bypass off) runs at 58.9 MHz on the extracted
 netlist against 109.3 MHz on the schematic without wire loads (58.97 and 109.30 MHz at a 25 ps cap).
-The ring's source nodes sp and sn carry 11.0 to 15.3 fF each.
+The ring's source nodes sp and sn carry 11.0 to 15.3 fF each. In a scratch copy of the macro's
+configuration that simulates this layout (and the pump's) extracted, the trim search at tt stopped
+at code 63 at 78.8 MHz (0.1 ns cap, bypass on), and `signoff sim` of the acquire bench at tt gave 35
+and 33 errors at -3000 and +3000 ppm (residual -24.1 and -24.2 % at 160 UI).
 
 Cause: a ring node's track along the row got shorter, but the node still needs a column through both
 rows, from the pmos gate channel above the pmos row to the nmos gate channel below the nmos row. That
