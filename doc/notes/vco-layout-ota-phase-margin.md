@@ -20,8 +20,8 @@ tt, with each group's wiring capacitors (Cw) removed:
 
 At ff_cold the five nets' wiring takes the margin from 92.2 / 77.6 deg to 36.8 / 31.3 deg. The pass
 drain's wiring is the 134 interleaved pass fingers' drain stubs and tracks over the array's nwell (71
-fF of it to vdd, 30 fF to pgate). About 25 to 35 fF of each fold node is the nwell of its cascode,
-whose bulk is its source and so needs a well of its own. The zero-cancellation network (R_x, C_x)
+fF of it to vdd, 30 fF to pgate). Of the fold nodes, 15 fF (fa) and 33 fF (fb2) are to vss, which
+includes the nwell of each folded cascode: its bulk is its source, so it needs a well of its own. The zero-cancellation network (R_x, C_x)
 was tuned on the schematic's pass drain, which carries none of this.
 
 Fix, open: the layout alone cannot recover 30 deg. The V-to-I has to be compensated for the pass
