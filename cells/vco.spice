@@ -36,7 +36,7 @@ xccb gcas vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds gcas against th
 * v-to-i pass device and R_vi
 xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
 xpcas rvi_top gcas pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74  $ cascode, lvt and wide: hides the pass drain from R_vi and stays saturated with 0.2 V at vctrl 1.10 V and 1.62 V
-xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.5 l=67  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.5 halves its capacitance on the feedback node
+xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.69 l=95.3  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.69 is the kit's least characterised width above 0.5 um, and l=95.3 keeps 45.4 kOhm with that width's sheet and end resistance
 
 * pump units
 xpicpt icp_ref_m pgate vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=2 nf=27 ad=2.03 as=2.03 pd=8.62 ps=8.62  $ 27 legs of two stacked fingers carry 13.5 fingers' current, I_vi/10; stacking quadruples the area for 1.1 % sigma
@@ -148,19 +148,4 @@ xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 p
 xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
 xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
-
-* estimated wire loads
-cw_pgate pgate vss 20f  $ 100 um of met1 across the pass device, dac and pump units
-cw_fb ota_fb vss 2f  $ 10 um of met1, R_vi to the OTA input
-cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
-cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
-cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages
-cw_ring1 ring1 vss 1f  $ 5 um of met1
-cw_ring2 ring2 vss 1f  $ 5 um of met1
-cw_ring3 ring3 vss 1f  $ 5 um of met1
-cw_ring4 ring4 vss 1f  $ 5 um of met1
-cw_icp icp_ref vss 10f  $ 50 um of met1 to the charge pump
-cw_icpup icp_up vss 10f  $ 50 um of met1 to the charge pump
-cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
-cw_clkb clkb vss 4f  $ 20 um of met1
 .ends vco
