@@ -148,4 +148,25 @@ xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 p
 xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
 xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
+* estimated wire loads
+* The array nets take the drawn first layout's extracted wiring (layout/vco.tcl), which the
+* interleaved unit arrays set; the ring nets keep the compact tile's estimate, since the drawn ring
+* (15 fF a node) is to be redrawn.
+cw_pgate pgate vss 513f  $ pass gate across seven rows of 56 unit fingers, as extracted
+cw_pdrain pdrain vss 186f  $ the 134 interleaved pass fingers' drain stubs and tracks, as extracted
+cw_fa fa vss 43f  $ fold node with its cascode's own nwell, as extracted
+cw_fb2 fb2 vss 52f  $ as cw_fa
+cw_rvitop rvi_top vss 12f  $ R_vi under the rows from a column at the cascode, as extracted
+cw_fb ota_fb vss 3f  $ as extracted
+cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
+cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
+cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages
+cw_ring1 ring1 vss 1f  $ 5 um of met1
+cw_ring2 ring2 vss 1f  $ 5 um of met1
+cw_ring3 ring3 vss 1f  $ 5 um of met1
+cw_ring4 ring4 vss 1f  $ 5 um of met1
+cw_icp icp_ref vss 58f  $ icp_ref's stack rows and its track to the pump, as extracted
+cw_icpup icp_up vss 58f  $ as cw_icp
+cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
+cw_clkb clkb vss 4f  $ 20 um of met1
 .ends vco

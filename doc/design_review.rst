@@ -210,4 +210,4 @@ result is in doc/.
      - minor
      - V-to-I redrawn: a native-input folded-cascode OTA driving the pass gate, with a 13 kOhm and 200 fF branch that cancels the pass device's right-half-plane zero (doc/notes/vco-vi-pass-zero.md).
      - stability deck, ugf_mhz.
-     - answered on the schematic: unity gain 53.9 MHz (ss_hot) to 124.6 MHz over the five corners at the ends of the control range, phase margin at least 67.6 deg (`signoff sim` stability); the macro locks at tt at 6 UI (`signoff sim` acquire, commit 1d8561c)
+     - open: on the schematic with its first estimated wire loads, unity gain 53.9 MHz (ss_hot) to 124.6 MHz and phase margin at least 67.6 deg (`signoff sim` stability, commit 6802466), lock at tt at 6 UI (`signoff sim` acquire, commit 1d8561c); with the drawn arrays' extracted wiring as the wire loads (pass gate 513 fF, pass drain 186 fF), 32.7 to 50.3 deg and 32 to 61 MHz, and 31.3 to 50.0 deg on the drawn VCO's extracted netlist (pending vitaclock:spec:stability, layout_vco)
