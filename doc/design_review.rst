@@ -72,7 +72,7 @@ result is in doc/.
      - minor
      - Receiver and samplers sized to sigma 4 mV, systematic 6 mV.
      - offset rows, 30 samples; a 300-sample record.
-     - answered with 30 samples in CI (data -7.98 to 8.22 mV, edge -8.61 to 8.75 mV); the 300-sample record is open (pending offset_300)
+     - answered: 300 samples at tt, mean +- 3 sigma within -8.98 to 9.41 mV (data) and -9.41 to 9.31 mV (edge), sigma 3.06 and 3.12 mV (doc/records/offset_300.md, ``make offset_300``); the offset deck's step is capped at 0.2 ns since a 1 ns step made single wrong decisions at a crossed corner (doc/notes/offset-deck-step.md)
    * - R10
      - The searches set the CI time.
      - major
@@ -190,9 +190,9 @@ result is in doc/.
    * - D4
      - In CI the macro starts at the least step's edge when the search is converged and the macro is not.
      - major
-     - acquire and wake search at the macro's 0.2 ns cap; the trim rows keep the converged search.
+     - acquire and wake search at the macro's own cap, now 0.1 ns (at 0.2 ns the data sampler misread a 250 mV eye at ff_cold, doc/notes/ff-cold-step-cap.md); the trim rows keep the converged search.
      - acquire at every corner; a converged acquisition at tt.
-     - answered in the benches (acquire and wake search at 0.2 ns); the converged acquisition at tt is open (pending converged_step)
+     - answered in the benches (acquire and wake search at 0.1 ns); at ff_cold the acquisition at 0.1 ns and at 0.05 ns agreed (0 errors, lock at 15 UI, scratch runs); the converged acquisition at tt is open (pending converged_step)
    * - D5
      - The CI table counted half the work.
      - minor

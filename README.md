@@ -126,46 +126,49 @@ stability deck places the Tian probe between them, so the cell holds no ideal so
 
 ## Results
 
-All figures are schematic (transistor netlists with junction areas and estimated wire loads, no
-layout), from the benches in `benches/` through `signoff`. Runs named CI are the whole `signoff run`
-of `.ci/run` on a clean clone of commit 71a1a98 (8 cores, empty HOME, with `make crossed` sharing
-the machine for its last 45 minutes). In that run the trim bench at tt and ff_hot passed its
-30-minute limit, and their figures come from `signoff sim` trim of commit c480126, named sim below.
-The table gives each row at its worst corner; the CI table is the full record.
+Figures are schematic (transistor netlists with junction areas and estimated wire loads) except
+the charge pump's, which the macro benches simulate from its extracted layout (capacitance), from the
+benches in `benches/` through `signoff`. The VCO's wire loads on its unit arrays' nets are those
+extracted from its first drawn layout. CI is the whole `signoff run` of `.ci/run` on a clean clone
+of commit 859eac1 (8 cores, empty HOME). The table gives each row at its worst corner.
 
 | row (limit) | worst figure | at | margin | source | run |
 |---|---|---|---|---|---|
-| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 15 UI at both rates | tt | met | schematic | CI |
-| acquire (0 errors, every corner) | 31 errors (-3000 ppm; residual -16.2 % at 160 UI) | ss_cold | not met; 11 and 7 errors at ff_cold with the frequency right (residual -0.32 and +0.19 %); met at tt, ss_hot (lock at 15 to 18 UI) and ff_hot (54 to 56 UI) | schematic | CI |
-| power (1.2 mW) | 0.393 mW, locked on data | tt, +3000 ppm | 0.81 mW | schematic | CI |
-| trim_residue (+-1.5 %) | +0.32 % (code 12); +0.10 % at tt (code 32), -0.14 % at ss_hot (code 59) | ff_hot process, 1.8 V, 27 C | 1.18 points | schematic | sim (tt, ff_hot), CI (ss_hot) |
-| trim_drift (+-5 %) | -17.5 % (code 59) | ss_hot process, 1.62 V, -40 C | not met; -10.1 % at tt (1.62 V, -40 C), -9.9 % at ff_hot (1.98 V, 85 C) | schematic | CI (ss_hot), sim (tt, ff_hot) |
-| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 24 errors (first burst not locked) | ss_cold | not met; 7 errors at ff_cold (nominal phase, 5 at the worst); 0 errors at tt, ss_hot and ff_hot at both phases, wake at 13 to 16 UI | schematic | CI |
-| offset_data (+-25 mV, mean +- 3 sigma) | -7.98 to 8.22 mV, 30 samples | tt | 16.8 mV | schematic | CI |
-| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | 16.3 mV | schematic | CI |
-| sleep (5 uA at 85 C) | 0.796 uA, worst of five ring phases | ss_hot | 4.2 uA | schematic | CI |
-| stability (60 deg) | 66.0 deg (V-to-I; unity gain 4.6 to 32.7 MHz over the corners) | tt | 6.0 deg | schematic | CI |
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 8 and 9 UI | tt | met | schematic, extracted pump | CI |
+| acquire (0 errors, every corner) | 32 errors (+3000 ppm; residual -19.4 % at 160 UI) | ss_cold | not met; met at tt (lock at 8 to 9 UI), ss_hot (10 UI), ff_cold (7 UI) and ff_hot (29 to 40 UI) | schematic, extracted pump | CI |
+| power (1.2 mW) | 0.502 mW, locked on data | tt, +3000 ppm | 0.70 mW | schematic, extracted pump | CI |
+| trim_residue (+-1.5 %) | +0.45 % (code 32); +0.28 % at ss_hot (code 60), -0.00 % at ff_hot (code 11) | tt, 1.8 V, 27 C | 1.05 points | schematic | CI |
+| trim_drift (+-5 %) | -17.2 % (code 60) | ss_hot process, 1.62 V, -40 C | not met; -9.9 % at tt, -10.0 % at ff_hot | schematic | CI |
+| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 21 errors (first burst not locked); at ss_hot and ff_hot the bench ended without a figure | ss_cold | not met; 0 errors at tt (wake at 8 to 9 UI) and ff_cold (4 UI); at ss_hot and ff_hot the wake found no common phase on the bit grid, where the V-to-I's margin is least | schematic, extracted pump | CI |
+| offset_data (+-25 mV, mean +- 3 sigma) | -8.04 to 8.36 mV, 30 samples | tt | -8.04 to 8.36 mV, 30 samplesM | schematic | CI |
+| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | -8.61 to 8.75 mV, 30 samplesM | schematic | CI |
+| sleep (5 uA at 85 C) | 1.54 uA, worst of five ring phases | 1.54 uA, worst of five ring phasesAT | 1.54 uA, worst of five ring phasesM | schematic, extracted pump | CI |
+| stability (60 deg) | 32.7 deg (V-to-I) | 32.7 deg (V-to-I)AT | not met; the pump follower holds 82.5 deg or more | schematic (array wire loads as drawn), extracted pump | CI |
+| cp stability (60 deg, signoff/cp.toml) | 77.3 deg, the follower | ff_hot | 17.3 deg | extracted | CI |
 | model_lock, jitter rows, logic and flow rows | not built | | | | |
 
-Figures of the blocks from the records (each table names its run): the first-cut ring's ratio
+Before the VCO's array nets took their drawn wiring, the stability row read 67.6 deg worst (ss_hot)
+with the V-to-I's unity gain at 53.9 MHz or more (`signoff sim` stability, commit 6802466). On the
+drawn VCO's own extracted netlist the V-to-I holds 31.3 to 50.0 deg, and the extracted ring runs at
+58.9 MHz at tt, code 32, against 109.3 MHz on the schematic without wire loads, so the drawn VCO is
+not signed off yet (signoff/pending, layout_vco).
+
+Figures of the blocks from the records (each names its run): the first-cut ring's ratio
 f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temperature against its
-1.8 V, 27 C value (doc/ring-ratio.md); the trim DAC is monotonic in 30 of 30 mismatch samples with a
-worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn match within 6.8 %,
-8.0 % and 5.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot (doc/records/cp_match.md); I_dn
-follows I_up within 5 % 6 to 11 ns after rx_on with the VCO running, but 159 to 260 ns after an
-enable from power-down (doc/records/cp_start.md). At the crossed corners (doc/crossed-corners.md)
-the acquisition misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold, and the data
-sampler shows 12 mV of offset with no mismatch there (listed in signoff/pending).
+1.8 V, 27 C value (doc/ring-ratio.md); attempt 2 at a ramp cell held -2.0, -3.1 and -2.3 % but
+missed the acquisition at tt (doc/notes/ring-attempt-2.md); the trim DAC is monotonic in 30 of 30
+mismatch samples with a worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn
+match within 6.8 %, 8.0 % and 5.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot
+(doc/records/cp_match.md); I_vi settles to 1 % 40.7 to 55.8 ns after vco_on and I_dn follows I_up
+within 5 % 4.9 to 9.4 ns after rx_on with the VCO running (doc/records/cp_start.md); the offset over
+300 mismatch samples at tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV;
+doc/records/offset_300.md). At the crossed corners (doc/crossed-corners.md) the acquisition misses
+at ss, 1.62 V, -40 C with low passives as it does at ss_cold.
 
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
 
-CI time on 8 cores: 3,612 s for the run of commit 71a1a98, which ended in SIGNOFF FAIL only because
-the trim bench passed its time limit at two corners; the limit is now 60 minutes and the search's
-VCO deck drives the DAC lines from bench buffers (tools/macro.py). The clean-clone run of that
-commit, c480126, ended in SIGNOFF OPEN with exit 0 in 2,838 s (100 unit tests passed; `make crossed`
-ran two simulations beside it for its first 35 minutes), with every figure above as in the run of
-71a1a98 and the trim figures as in the sim runs. The 30-minute aim is not met.
+CI time on 8 cores: 3,869 s for the run of commit 859eac1 (SIGNOFF OPEN, exit 0; signoff/cp.toml SIGNOFF PASS; 109 unit tests passed). The 30-minute aim is not met.
 
 ## Integration
 
