@@ -78,7 +78,7 @@ result is in doc/.
      - major
      - Search on the VCO alone in one ngspice process, from a short window a code; KLU; whole-macro transients at a 0.2 ns cap, the wake's power-down at 20 ns.
      - CI wall time with each landing.
-     - open: the clean-clone CI run of commit c480126 took 2,838 s on 8 cores (SIGNOFF OPEN), every run searching for itself; the 30-minute aim is not met, and a 2-core machine would take over two hours
+     - open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
    * - R minor 1
      - Hold droop at the cap-low corner.
      - minor
@@ -120,7 +120,7 @@ result is in doc/.
      - major
      - The store is gone; every run searches for itself from a short window a code.
      - CI wall time; tests/test_search.py.
-     - answered: open: the clean-clone CI run of commit c480126 took 2,838 s on 8 cores (SIGNOFF OPEN), every run searching for itself; the 30-minute aim is not met, and a 2-core machine would take over two hours
+     - answered: open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
    * - C4
      - The loop walks on an enabled idle line (22 mV/us at tt in the first cut).
      - major
@@ -198,7 +198,7 @@ result is in doc/.
      - minor
      - Re-budgeted; wake runs start first.
      - CI wall time.
-     - open: the clean-clone CI run of commit c480126 took 2,838 s on 8 cores (SIGNOFF OPEN), every run searching for itself; the 30-minute aim is not met, and a 2-core machine would take over two hours
+     - open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
    * - D6
      - The down current starts about 0.2 us after rx_on once its mirror is sized for match.
      - minor
