@@ -5,29 +5,7 @@ snap internal
 load cp -force
 box values 0 0 0 0
 
-proc um {v} { return [format "%.3fum" $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# via1 pad with both metals around it
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# li1 to met1 on a tap strip
-proc mcon {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc vwire {x y1 y2 {w 0.16}} {
-    rect metal1 [expr {$x - $w / 2}] [expr {min($y1, $y2)}] [expr {$x + $w / 2}] [expr {max($y1, $y2)}]
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # One row of devices: the nmos on the left over a ptap strip, the pmos on the right in one nwell
 # over an ntap strip. Source and drain go up on met1 to their net's met2 track in the channel above
