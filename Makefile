@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit layout signoff crossed idle_walk clean dac_mismatch cp_match cp_start offset_300
+.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet clean dac_mismatch cp_match cp_start offset_300
 
 all: test
 
@@ -86,6 +86,11 @@ offset_300:
 # nominal and 10 mismatch samples, two at a time; writes doc/idle-walk.md.
 idle_walk:
 	$(PYTHON) benches/idle_walk.py
+
+# Recorded run, not part of the sign-off: the re-preset by rst_n after 3 us of enabled idle at tt,
+# nominal and one mismatch sample; writes doc/records/idle_represet.md.
+idle_represet:
+	$(PYTHON) benches/idle_represet.py
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
 .subckt cp vdd vss up upb dn dnb rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl fol_out fol_fb
 
 * down mirror
-xmn_ref icp_ref nref_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 9 um2 for the match; W/L 1/4 keeps its Vgs, the up reference stack's drain, low enough for that stack at 1.62 V
-xmn_dn dn_src nref_g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matched to xmn_ref; both drawn as two 0.75 um fingers, interleaved ABBA between dummies
+xmn_ref1 icp_ref nref_g vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ two 0.75/6 fingers a side, 9 um2 for the match; W/L 1/4 keeps its Vgs, the up reference stack's drain, low enough for that stack at 1.62 V
+xmn_ref2 icp_ref nref_g vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ second finger of the reference, drawn as a device of its own (ABBA)
+xmn_dn1 dn_src nref_g vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ matched to xmn_ref1, interleaved ABBA between dummies
+xmn_dn2 dn_src nref_g vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=6 ad=0.2175 as=0.2175 pd=2.08 ps=2.08  $ matched to xmn_ref2
 xmn_refsw icp_ref vco_on nref_g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ diode switch, no dc current: minimum
 xmp_refsw icp_ref vco_onb nref_g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ PMOS half: the diode sits near 1 V at ss, 1.62 V, where the NMOS half barely conducts
 xmn_refoff nref_g vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ gate to vss while off: minimum

@@ -127,7 +127,7 @@ def cp_deck(corner, seed):
     for v in VCTRL:
         lines += ["alter vctrl dc = %.3f" % v, "op",
                   "let iup = @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id]",
-                  "let idn = @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id]",
+                  "let idn = @m.xcp.xmn_dn1.msky130_fd_pr__nfet_01v8[id] + @m.xcp.xmn_dn2.msky130_fd_pr__nfet_01v8[id]",
                   "echo \"match %.3f $&iup $&idn\"" % v]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -150,12 +150,12 @@ def start_deck(corner, together):
              "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vi_fb vi_fb vco"
              % " ".join(["hi"] * 9 + ["lo"] * 8),
              "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp_fol cp_fol cp",
-             ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
+             ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn1.msky130_fd_pr__nfet_01v8[id] @m.xcp.xmn_dn2.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
              ".save @r.xvco.xrvi.rbody[i] v(vco_on)",
              ".control", "set num_threads=1",
              "tran 0.1n %g 0 0.1n" % T_START_STOP,
              "let iup = @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id]",
-             "let idn = @m.xcp.xmn_dn.msky130_fd_pr__nfet_01v8[id]",
+             "let idn = @m.xcp.xmn_dn1.msky130_fd_pr__nfet_01v8[id] + @m.xcp.xmn_dn2.msky130_fd_pr__nfet_01v8[id]",
              "wrdata start.txt iup idn v(rx_on)",
              "let ivi = @r.xvco.xrvi.rbody[i]",
              "wrdata vi.txt ivi v(vco_on)",
