@@ -148,9 +148,9 @@ result is in doc/.
    * - C8
      - Pump match under mismatch and corners is unknown.
      - major
-     - I_up and the reference of the down mirror from adjacent stacked units on the pass gate (27 legs of two fingers each); the down mirror W=1.5 L=6 runs whenever the VCO runs.
+     - I_up and the reference of the down mirror from adjacent stacked units on the pass gate (27 legs of two fingers each); the down mirror, 1.5/6 um a side drawn as two 0.75 um fingers interleaved ABBA, runs whenever the VCO runs.
      - ``make cp_match``.
-     - answered: worst |mean| + 3 sigma 6.76 % at tt, 7.96 % at ss_cold, 5.82 % at ff_hot against 10 % (doc/records/cp_match.md)
+     - answered: worst |mean| + 3 sigma 7.68 % at tt, 8.93 % at ss_cold, 6.78 % at ff_hot against 10 %, with the mirror's fingers in the cell as drawn (doc/records/cp_match.md, commit 8d60e7a's cells); on single 1.5 um devices it had been 6.76, 7.96 and 5.82 %
    * - C9
      - The cells open with port headers and ruled lines.
      - minor

@@ -450,7 +450,10 @@ def cp_match():
            "iota is sunk by a 10 uA bench source. I_up is the drain current of the VCO's up stack, I_dn that",
            "of the pump's down source, from an operating point at each vctrl. The kit's mismatch section of",
            "each corner's process with seeds %d to %d. The error is (I_up - I_dn) over their mean;" % (SEEDS[0], SEEDS[-1]),
-           "the budget is |mean| + 3 sigma within %d %% at every vctrl." % round(MATCH_BUDGET * 100), "",
+           "the budget is |mean| + 3 sigma within %d %% at every vctrl." % round(MATCH_BUDGET * 100),
+           "The down mirror is in the cell as drawn, two 0.75/6 um fingers a side, each a device of its",
+           "own with its own mismatch draw (LVS of the drawn pump matches the cell); extraction adds",
+           "capacitance only, which does not move these operating points.", "",
            "| corner | vctrl V | I_up mean uA | mean error % | sigma % | abs(mean) + 3 sigma % |",
            "|---|---|---|---|---|---|"]
     ok = True

@@ -158,8 +158,8 @@ f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temp
 1.8 V, 27 C value (doc/ring-ratio.md); attempt 2 at a ramp cell held -2.0, -3.1 and -2.3 % but
 missed the acquisition at tt (doc/notes/ring-attempt-2.md); the trim DAC is monotonic in 30 of 30
 mismatch samples with a worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn
-match within 6.8 %, 8.0 % and 5.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot
-(doc/records/cp_match.md); I_vi settles to 1 % 40.7 to 55.8 ns after vco_on and I_dn follows I_up
+match within 7.7 %, 8.9 % and 6.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot with the down
+mirror's fingers as drawn (doc/records/cp_match.md); I_vi settles to 1 % 40.7 to 55.8 ns after vco_on and I_dn follows I_up
 within 5 % 4.9 to 9.4 ns after rx_on with the VCO running (doc/records/cp_start.md); the offset over
 300 mismatch samples at tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV;
 doc/records/offset_300.md). At the crossed corners (doc/crossed-corners.md) the acquisition misses
