@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet clean dac_mismatch cp_match cp_start offset_300
+.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step clean dac_mismatch cp_match cp_start offset_300
 
 all: test
 
@@ -91,6 +91,11 @@ idle_walk:
 # nominal and one mismatch sample; writes doc/records/idle_represet.md.
 idle_represet:
 	$(PYTHON) benches/idle_represet.py
+
+# Recorded run, not part of the sign-off: the acquisition at tt at the macro's step setting and at
+# the converged one, side by side; writes doc/records/converged_step.md.
+converged_step:
+	$(PYTHON) benches/converged_step.py
 
 clean:
 	rm -rf build

@@ -32,17 +32,16 @@ T0 = 60e-9                # preamble start; rst_n low until 20 ns
 WINDOW = (160, 240)
 
 
-def main():
-    wd = macro.env("SIGNOFF_DIR")
-    vdd = float(macro.env("SIGNOFF_VDD"))
-    ppm = float(macro.env("SIGNOFF_RATE_PPM", "0"))
-    sim, code, _ = macro.searched_session(wd, macro.MACRO)
-
+def acquisition(sim, wd, code, vdd, ppm, step=macro.MACRO):
+    """The macro from the field condition on the burst at the searched code; returns its figures.
+    A step setting other than the macro's own (a record's) sets its cap and device bypass."""
     tb = pattern.bit_period(ppm)
     bits = pattern.burst(PREAMBLE, DATA_BYTES, SEED)
     lines = macro.field_deck("vitaclock acquisition from the field condition", bits, T0, tb, code,
                              ["rclk", "dout", "i(vdd)"])
-    macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb)
+    if step != macro.MACRO:
+        lines.insert(-1, ".options bypass=%d" % step[1])
+    macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb, maxstep=step[0])
 
     rises, rx = macro.retimed_bits(sim, vdd, tb)
     errs, lat, lock = errors.judge(bits, rises, rx, T0, tb, WINDOW[0], WINDOW[1])
@@ -51,12 +50,22 @@ def main():
     idd = -sim.vector("i(vdd)")
     sel = (t >= T0 + 180 * tb) & (t < T0 + 240 * tb)
     i_mean = np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    print("latency_ui = %d" % lat)
-    print("code = %d" % code)
-    print("errors = %d" % errs)
-    print("lock_ui = %d" % lock)
-    print("residual_pct = %.3f" % ((f_rclk * tb - 1.0) * 100))
-    print("power_mw = %.4f" % (vdd * i_mean * 1e3))
+    return dict(latency_ui=lat, code=code, errors=errs, lock_ui=lock,
+                residual_pct=(f_rclk * tb - 1.0) * 100, power_mw=vdd * i_mean * 1e3)
+
+
+def main():
+    wd = macro.env("SIGNOFF_DIR")
+    vdd = float(macro.env("SIGNOFF_VDD"))
+    ppm = float(macro.env("SIGNOFF_RATE_PPM", "0"))
+    sim, code, _ = macro.searched_session(wd, macro.MACRO)
+    r = acquisition(sim, wd, code, vdd, ppm)
+    print("latency_ui = %d" % r["latency_ui"])
+    print("code = %d" % r["code"])
+    print("errors = %d" % r["errors"])
+    print("lock_ui = %d" % r["lock_ui"])
+    print("residual_pct = %.3f" % r["residual_pct"])
+    print("power_mw = %.4f" % r["power_mw"])
 
 
 if __name__ == "__main__":
