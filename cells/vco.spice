@@ -120,11 +120,11 @@ xps4 sp4 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 
 xpi4 ring4 ring3 sp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
 xni4 ring4 ring3 sn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
 xns4 sn4 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 4, 1:1 copy of nref
-xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
-xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
-xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
-xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
-xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.45  $ 5.8 fF MIM: most of the node's charge, so f follows I_osc/C
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
 
 * clamps
 xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring0 to vss: its stage fights it, so it restarts with a full rising edge
@@ -150,23 +150,22 @@ xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.5
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
 * estimated wire loads
 * The array nets take the drawn first layout's extracted wiring (layout/vco.tcl), which the
-* interleaved unit arrays set; the ring nets keep the compact tile's estimate, since the drawn ring
-* (15 fF a node) is to be redrawn.
+* interleaved unit arrays set; the ring, bias and clock nets take the drawn ring tile's.
 cw_pgate pgate vss 513f  $ pass gate across seven rows of 56 unit fingers, as extracted
 cw_pdrain pdrain vss 186f  $ the 134 interleaved pass fingers' drain stubs and tracks, as extracted
 cw_fa fa vss 43f  $ fold node with its cascode's own nwell, as extracted
 cw_fb2 fb2 vss 52f  $ as cw_fa
 cw_rvitop rvi_top vss 12f  $ R_vi under the rows from a column at the cascode, as extracted
 cw_fb ota_fb vss 3f  $ as extracted
-cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
-cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring
-cw_ring0 ring0 vss 1f  $ 5 um of met1 between stages
-cw_ring1 ring1 vss 1f  $ 5 um of met1
-cw_ring2 ring2 vss 1f  $ 5 um of met1
-cw_ring3 ring3 vss 1f  $ 5 um of met1
-cw_ring4 ring4 vss 1f  $ 5 um of met1
+cw_oscn osc_n vss 59.7f  $ the dac switches' track along the rows to the ring tile, and the tile's rail, as extracted
+cw_oscp osc_p vss 26.4f  $ the starves' gate rail and its track to the power-down switch, as extracted
+cw_ring0 ring0 vss 4.3f  $ ring tile, as extracted
+cw_ring1 ring1 vss 4.4f  $ as cw_ring0
+cw_ring2 ring2 vss 5.3f  $ with its run to the clock buffer, as extracted
+cw_ring3 ring3 vss 4.7f  $ as cw_ring0
+cw_ring4 ring4 vss 4.2f  $ as cw_ring0
 cw_icp icp_ref vss 58f  $ icp_ref's stack rows and its track to the pump, as extracted
 cw_icpup icp_up vss 58f  $ as cw_icp
-cw_clk clk vss 4f  $ 20 um of met1 to the macro's clock net
-cw_clkb clkb vss 4f  $ 20 um of met1
+cw_clk clk vss 2.6f  $ the drivers' track in the ring tile, as extracted
+cw_clkb clkb vss 2.4f  $ as cw_clk
 .ends vco

@@ -355,65 +355,321 @@ set power_down {
     {xnoffosc osc_n vco_onb vss vss nfet_01v8 0.42 0.15 1}
 }
 
-# ring bias
-set ring_bias {
-    {xnref osc_n osc_n vss vss nfet_01v8 4 1 4}
-    {xnpref osc_p osc_n vss vss nfet_01v8 4 1 4}
-    {xpref osc_p osc_p vdd vdd pfet_01v8_lvt 8 1 4}
-}
+# ring tile
 
-# clamps
-set clamps {
-    {xnclamp0 ring0 clamp vss vss nfet_01v8 0.42 0.15 1}
-    {xpclamp1 ring1 clampb vdd vdd pfet_01v8 0.42 0.15 1}
-    {xnclamp2 ring2 clamp vss vss nfet_01v8 0.42 0.15 1}
-    {xpclamp3 ring3 clampb vdd vdd pfet_01v8 0.42 0.15 1}
-    {xnclamp4 ring4 clamp vss vss nfet_01v8 0.42 0.15 1}
-}
-
-# clock buffers
-set clock_buffers {
-    {xnbuf1 buf1 ring2 vss vss nfet_01v8 0.42 0.15 1}
-    {xpbuf1 buf1 ring2 vdd vdd pfet_01v8 2 0.15 1}
-    {xnbuf2 buf2 buf1 vss vss nfet_01v8 0.42 0.15 1}
-    {xpbuf2 buf2 buf1 vdd vdd pfet_01v8 1 0.15 1}
-    {xntgn buf1d vdd buf1 vss nfet_01v8 0.42 0.15 1}
-    {xptgn buf1d vss buf1 vdd pfet_01v8 0.42 0.15 1}
-    {xnkeepa buf1d buf2 vss vss nfet_01v8 0.42 0.15 1}
-    {xpkeepa buf1d buf2 vdd vdd pfet_01v8 0.42 0.15 1}
-    {xnkeepb buf2 buf1d vss vss nfet_01v8 0.42 0.15 1}
-    {xpkeepb buf2 buf1d vdd vdd pfet_01v8 0.42 0.15 1}
-    {xnclk clk buf2 vss vss nfet_01v8 2 0.15 2}
-    {xpclk clk buf2 vdd vdd pfet_01v8 2.4 0.15 2}
-    {xnclkb clkb buf1d vss vss nfet_01v8 2 0.15 2}
-    {xpclkb clkb buf1d vdd vdd pfet_01v8 2.4 0.15 2}
-}
-
-# ring: the five cells' switches side by side in the order 0 4 1 3 2, each with the clamp on its
-# output and any clock buffer on its input, so that no ring node spans more than two cells of a few
-# um; the starved pairs follow as a group of their own. The ring nodes' tracks are then made equally
-# long.
+# The ring, its bias diodes, clamps, capacitors and clock buffers are drawn as a tile of their own
+# right of the rows, which it meets by osc_n, osc_p, vdd and vss alone. The five stage cells are
+# identical and stand in a row in the order 0 4 1 3 2, so that no ring net spans more than two cells
+# of 4 um. A cell, bottom up: ptap (vss), nmos starve (two stacked devices of two fingers, gates
+# joined between them and on the osc_n rail above), clamp rail, nmos switch and nmos clamp, three
+# met2 tracks for the ring nets, pmos switch and pmos clamp, clampb rail, pmos starve (gates on the
+# osc_p rail below it), ntap (vdd). The starves' sources and drains run on met2 columns through both
+# devices, the drain column straight on to its switch. Each node's capacitor lies over its cell's
+# nmos starve, its top plate strapped on met4 up to the node's track; 4 um is the least pitch at
+# which the capacitors keep capm.11 from their neighbours' plates. Every node's track and strap are
+# grown to one length, so the five nodes carry equal wiring. The reference diodes are cells of the
+# same starve devices at the left end, matched to the starves; the clock buffers follow stage 2 at
+# the right end.
 set ring_order {0 4 1 3 2}
-set equal_nets {ring0 ring1 ring2 ring3 ring4}
-set ring_switches {}
-set ring_starve {}
-foreach k $ring_order {
-    set in ring[expr {($k + 4) % 5}]
-    lappend ring_switches \
-        [list xpi$k ring$k $in sp$k vdd pfet_01v8 2 0.15 1] \
-        [list xni$k ring$k $in sn$k vss nfet_01v8 1 0.15 1] \
-        [lsearch -inline -index 1 $clamps ring$k] \
-        {*}[lsearch -all -inline -index 2 $clock_buffers $in] \
-        {join}
-    lappend ring_starve \
-        [list xps$k sp$k osc_p vdd vdd pfet_01v8_lvt 8 1 4] \
-        [list xns$k sn$k osc_n vss vss nfet_01v8 4 1 4]
+set ring_pitch 4.0
+set ring_cap_w 1
+set ring_cap_l 1.5
+array set ring_height {
+    vss 0 starve_n 1.4 starve_n2 3.6 n 5.95 a 7.15 b 7.75 c 8.35 p 10.1 starve_p 13.55 starve_p2 16.85
+    vdd 18.95
 }
-foreach net $equal_nets {
-    set clock_buffers [lsearch -all -inline -not -index 2 $clock_buffers $net]
+set ring_height(osc_n) [expr {$ring_height(starve_n2) + 0.775}]
+set ring_height(clamp) [expr {$ring_height(n) - 1.23}]
+set ring_height(clampb) [expr {$ring_height(p) + 1.77}]
+set ring_height(osc_p) [expr {$ring_height(starve_p) - 1.32}]
+# ring nets that are a stage's input and output are never on neighbouring tracks where they overlap
+array set ring_track {ring0 a ring1 a ring2 c ring3 b ring4 c buf1 b buf2 a buf1d c clk b clkb b}
+
+# each device is a generated kit cell centred on (x, y), gate contacts at both ends
+set ring_cells {}
+proc ring_device {model w l nf x y} {
+    global ring_cells
+    set key "$model $w $l $nf"
+    if {![dict exists $ring_cells $key]} {
+        box values 0 0 0 0
+        set name ring_gen[dict size $ring_cells]
+        magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf m 1 guard 0 topc 1 botc 1
+        dict set ring_cells $key [instance list celldef $name]
+        select cell $name
+        delete
+        select clear
+    }
+    box values 0 0 0 0
+    getcell [dict get $ring_cells $key] child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
 }
 
-set groups {dac_switches vi ota slew cascode_bias power_down ring_bias ring_switches ring_starve clock_buffers}
+proc ring_via {net x} {
+    global ringy ring_track ring_x
+    via1 $x $ringy($ring_track($net))
+    lappend ring_x($net) $x
+}
+
+# a starve or reference device of four fingers (W/4 by 1 um) as two stacked devices of two, at near
+# (next to the switches) and far (next to the rail): sources on met2 columns to the rail, the drain
+# on a met2 column from the far device to the near one
+proc ring_starve {model w xc near far} {
+    global ringy
+    ring_device $model $w 1 2 $xc $near
+    ring_device $model $w 1 2 $xc $far
+    set pad [expr {$w > 1 ? 1.205 : 0.66}]
+    set y1 [expr {min($near, $far) + $pad}]
+    set y2 [expr {max($near, $far) - $pad}]
+    rect metal1 [expr {$xc - 1.125}] $y1 [expr {$xc + 1.125}] $y2
+    set rail [expr {$far > $near ? $ringy(vdd) : $ringy(vss)}]
+    foreach x [list [expr {$xc - 1.29}] [expr {$xc + 1.29}]] {
+        via1 $x $near
+        via1 $x $far
+        vwire $x $near $rail 0.14 metal2
+        via1 $x $rail
+    }
+    via1 $xc $near
+    via1 $xc $far
+    vwire $xc $near $far 0.14 metal2
+}
+
+proc ring_drain_to_gate {xc y dx rail} {
+    set x [expr {$xc + $dx}]
+    rect metal2 [expr {min($xc, $x) - 0.07}] [expr {$y - 0.07}] [expr {max($xc, $x) + 0.07}] [expr {$y + 0.07}]
+    vwire $x [expr {$y + ($rail > $y ? -0.07 : 0.07)}] $rail 0.14 metal2
+    via1 $x $rail
+}
+
+# a pmos over an nmos at x (L = 0.15): gates joined at x, drains on a met1 column at x + drain, the
+# outer gate contacts grown to the least metal area; sources either jogged out to met1 columns to
+# the rails, or left on their strips
+proc ring_pair {x pmodel wp nmodel wn {sources rails} {drain 0.5}} {
+    global ringy
+    ring_device $pmodel $wp 0.15 1 $x $ringy(p)
+    ring_device $nmodel $wn 0.15 1 $x $ringy(n)
+    set ptop [expr {$ringy(p) + $wp / 2.0}]
+    set pbot [expr {$ringy(p) - $wp / 2.0}]
+    set ntop [expr {$ringy(n) + $wn / 2.0}]
+    set nbot [expr {$ringy(n) - $wn / 2.0}]
+    set xd [expr {$x + $drain}]
+    rect metal1 [expr {$x - 0.07}] [expr {$ntop + 0.16}] [expr {$x + 0.07}] [expr {$pbot - 0.16}]
+    rect metal1 [expr {$x + 0.105}] $pbot [expr {$xd + 0.07}] [expr {$pbot + 0.15}]
+    rect metal1 [expr {$x + 0.105}] [expr {$ntop - 0.15}] [expr {$xd + 0.07}] $ntop
+    rect metal1 [expr {$xd - 0.07}] [expr {$ntop - 0.15}] [expr {$xd + 0.07}] [expr {$pbot + 0.15}]
+    rect metal1 [expr {$x - 0.145}] [expr {$ptop + 0.16}] [expr {$x + 0.145}] [expr {$ptop + 0.48}]
+    rect metal1 [expr {$x - 0.145}] [expr {$nbot - 0.48}] [expr {$x + 0.145}] [expr {$nbot - 0.16}]
+    if {$sources eq "rails"} {
+        rect metal1 [expr {$x - 0.67}] [expr {$ptop - 0.15}] [expr {$x - 0.105}] $ptop
+        rect metal1 [expr {$x - 0.67}] [expr {$ptop - 0.15}] [expr {$x - 0.53}] $ringy(vdd)
+        rect metal1 [expr {$x - 0.67}] $nbot [expr {$x - 0.105}] [expr {$nbot + 0.15}]
+        rect metal1 [expr {$x - 0.67}] $ringy(vss) [expr {$x - 0.53}] [expr {$nbot + 0.15}]
+    }
+}
+
+proc ring_inverter {x wp wn in out} {
+    ring_pair $x pfet_01v8 $wp nfet_01v8 $wn
+    ring_via $in $x
+    ring_via $out [expr {$x + 0.5}]
+}
+
+# one stage cell at xc: switches at xc + 0.22 (their sources on the starves' drain columns), their
+# drains 0.85 um from the gate column to keep the stage's input off its output, the clamp 1.49 um
+# right of the switches on the stage's output
+proc ring_stage {k xc} {
+    global ringy
+    set out ring$k
+    set in ring[expr {($k + 4) % 5}]
+    ring_starve nfet_01v8 1 $xc $ringy(starve_n2) $ringy(starve_n)
+    ring_starve pfet_01v8_lvt 2 $xc $ringy(starve_p) $ringy(starve_p2)
+    set x [expr {$xc + 0.22}]
+    ring_pair $x pfet_01v8 2 nfet_01v8 1 none 0.85
+    via1 $xc [expr {$ringy(p) + 0.6}]
+    vwire $xc [expr {$ringy(p) + 0.6}] $ringy(starve_p) 0.14 metal2
+    via1 $xc [expr {$ringy(n) - 0.3}]
+    vwire $xc $ringy(starve_n2) [expr {$ringy(n) - 0.3}] 0.14 metal2
+    ring_via $in $x
+    ring_via $out [expr {$x + 0.85}]
+
+    # clamp: drain on the switches' drain, gate to its rail, source on met2 to its supply
+    set xk [expr {$x + 1.49}]
+    if {$k % 2 == 0} {
+        set row n
+        set rail vss
+        ring_device nfet_01v8 0.42 0.15 1 $xk $ringy(n)
+        rect metal1 [expr {$xk - 0.145}] $ringy(clamp) [expr {$xk + 0.145}] [expr {$ringy(n) - 0.37}]
+        rect metal1 [expr {$xk - 0.145}] [expr {$ringy(n) + 0.37}] [expr {$xk + 0.145}] [expr {$ringy(n) + 0.69}]
+    } else {
+        set row p
+        set rail vdd
+        ring_device pfet_01v8 0.42 0.15 1 $xk $ringy(p)
+        rect metal1 [expr {$xk - 0.145}] [expr {$ringy(p) + 0.37}] [expr {$xk + 0.145}] $ringy(clampb)
+        rect metal1 [expr {$xk - 0.145}] [expr {$ringy(p) - 0.69}] [expr {$xk + 0.145}] [expr {$ringy(p) - 0.37}]
+    }
+    rect metal1 [expr {$x + 0.105}] [expr {$ringy($row) - 0.07}] [expr {$xk - 0.105}] [expr {$ringy($row) + 0.07}]
+    via1 [expr {$xk + 0.22}] $ringy($row)
+    vwire [expr {$xk + 0.22}] $ringy($row) $ringy($rail) 0.14 metal2
+    via1 [expr {$xk + 0.22}] $ringy($rail)
+    return $xk
+}
+
+# the node's capacitor over the nmos starves, its top plate as high as the via stack on the node's
+# track at xt allows (1.34 um from the stack's met3), strapped on met4 to it; its bottom plate on
+# met2 down to the vss rail on the next cell's source column; returns the strap's length
+proc ring_capacitor {net xt xc} {
+    global ringy ring_track ring_x ring_cap_w ring_cap_l ring_cap_cell
+    set ty $ringy($ring_track($net))
+    via2 $xt $ty
+    lappend ring_x($net) $xt
+    rect metal3 [expr {$xt - 0.2}] [expr {$ty - 0.92}] [expr {$xt + 0.2}] [expr {$ty + 0.2}]
+    rect via3 [expr {$xt - 0.16}] [expr {$ty - 0.86}] [expr {$xt + 0.16}] [expr {$ty - 0.54}]
+    set top [expr {$ringy(a) - 2.28}]
+    set cy [expr {$top - $ring_cap_l / 2.0}]
+    set strap [expr {$top - 0.595}]
+    rect metal4 [expr {$xt - 0.2}] $strap [expr {$xt + 0.2}] [expr {$ty - 0.5}]
+    set cx [expr {$xt + 0.73}]
+    if {![info exists ring_cap_cell]} {
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ring_cap w $ring_cap_w l $ring_cap_l lmin 1.0 wmin 1.0
+        set ring_cap_cell [instance list celldef ring_cap]
+        select cell ring_cap
+        delete
+        select clear
+    }
+    box values 0 0 0 0
+    getcell $ring_cap_cell child 0 0 parent [expr {round($cx * 200)}] [expr {round($cy * 200)}]
+    set bx [expr {$xc + 2.71}]
+    set by [expr {$ringy(starve_n2) + 0.6}]
+    via2 $bx $by
+    vwire $bx $by $ringy(vss) 0.14 metal2
+    via1 $bx $ringy(vss)
+    return [expr {$ty - 0.5 - $strap}]
+}
+
+# the tile with its vss rail at y0 and the first reference cell at x0
+proc ring_tile {x0 y0} {
+    global ring_height ringy ring_order ring_pitch ring_x ring_label ring_columns ring_track
+    foreach {name h} [array get ring_height] { set ringy($name) [expr {$y0 + $h}] }
+
+    # reference diodes: xpref over xnpref, xnref left of them; each drain column jogs aside to its
+    # gate rail
+    set xc [expr {$x0 + $ring_pitch}]
+    ring_starve pfet_01v8_lvt 2 $xc $ringy(starve_p) $ringy(starve_p2)
+    ring_drain_to_gate $xc $ringy(starve_p) 0.645 $ringy(osc_p)
+    ring_starve nfet_01v8 1 $xc $ringy(starve_n2) $ringy(starve_n)
+    ring_drain_to_gate $xc $ringy(starve_n2) -0.645 $ringy(osc_p)
+    ring_starve nfet_01v8 1 $x0 $ringy(starve_n2) $ringy(starve_n)
+    ring_drain_to_gate $x0 $ringy(starve_n2) 0.645 $ringy(osc_n)
+
+    # stages
+    set clamps {}
+    set clampbs {}
+    for {set j 0} {$j < 5} {incr j} {
+        set k [lindex $ring_order $j]
+        set xc [expr {$x0 + ($j + 2) * $ring_pitch}]
+        set xk [ring_stage $k $xc]
+        if {$k % 2 == 0} { lappend clamps $xk } else { lappend clampbs $xk }
+        set strap($k) [ring_capacitor ring$k [expr {$xc + 1.57}] $xc]
+    }
+    set x_stages_end [expr {$xc + 1.125}]
+
+    # each node's track and strap grown to the longest, away from the other net of its stage that it
+    # would run beside (ring2 into its run to the buffer)
+    set longest 0
+    foreach k {0 1 2 3 4} {
+        set xs [lsort -real $ring_x(ring$k)]
+        set length($k) [expr {[lindex $xs end] - [lindex $xs 0] + $strap($k)}]
+        set longest [expr {max($longest, $length($k))}]
+    }
+    puts "ring wiring before growing: [lmap k {0 1 2 3 4} { format "ring%d %.2f" $k $length($k) }]"
+    foreach k {0 1 2 3 4} side {-1 1 1 1 -1} {
+        set xs [lsort -real $ring_x(ring$k)]
+        set end [expr {$side < 0 ? [lindex $xs 0] : [lindex $xs end]}]
+        lappend ring_x(ring$k) [expr {$end + $side * ($longest - $length($k))}]
+    }
+
+    # clock buffers: ring2 to buf1 to buf2 and, through the always-on pass gate, to buf1d; the
+    # keepers between buf2 and buf1d; two fingers each for the clk and clkb drivers
+    set x [expr {$xc + 3.4}]
+    ring_inverter $x 2 0.42 ring2 buf1
+    set x [expr {$x + 1.6}]
+    ring_inverter $x 1 0.42 buf1 buf2
+    set xt [expr {$x + 1.8}]
+    set xp [expr {$xt + 1.9}]
+    ring_device nfet_01v8 0.42 0.15 1 $xt $ringy(n)
+    ring_device pfet_01v8 0.42 0.15 1 $xp $ringy(p)
+    set nbot [expr {$ringy(n) - 0.21}]
+    set ntop [expr {$ringy(n) + 0.21}]
+    set pbot [expr {$ringy(p) - 0.21}]
+    set ptop [expr {$ringy(p) + 0.21}]
+    foreach side {-1 1} net {buf1 buf1d} {
+        set cx [expr {$xt + $side * 0.6}]
+        rect metal1 [expr {$xt + $side * 0.105}] $nbot [expr {$xt + $side * 0.67}] [expr {$nbot + 0.15}]
+        vwire $cx $nbot $ringy($ring_track($net)) 0.14
+        ring_via $net $cx
+        set cx [expr {$xp + $side * 0.6}]
+        rect metal1 [expr {$xp + $side * 0.105}] [expr {$ptop - 0.15}] [expr {$xp + $side * 0.67}] $ptop
+        vwire $cx $ptop $ringy($ring_track($net)) 0.14
+        ring_via $net $cx
+    }
+    vwire $xt [expr {$ntop + 0.16}] $ringy(vdd) 0.14
+    rect metal1 [expr {$xt - 0.145}] [expr {$nbot - 0.48}] [expr {$xt + 0.145}] [expr {$nbot - 0.16}]
+    vwire $xp $ringy(vss) [expr {$pbot - 0.16}] 0.14
+    rect metal1 [expr {$xp - 0.145}] [expr {$ptop + 0.16}] [expr {$xp + 0.145}] [expr {$ptop + 0.48}]
+    set x [expr {$xt + 3.5}]
+    foreach {wp wn in out} {0.42 0.42 buf2 buf1d 0.42 0.42 buf1d buf2 1.2 1 buf2 clk 1.2 1 buf2 clk
+            1.2 1 buf1d clkb 1.2 1 buf1d clkb} {
+        ring_inverter $x $wp $wn $in $out
+        set x [expr {$x + 1.6}]
+    }
+    set x1 [expr {$x0 - 2.2}]
+    set x2 [expr {$x - 1.6 + 1.2}]
+
+    # tracks; nets sharing a height stay 0.5 um apart, and all stay clear of xnpref's drain column,
+    # which rises through their heights
+    foreach net [array names ring_x] {
+        set xs [lsort -real $ring_x($net)]
+        set span($net) [list [lindex $xs 0] [lindex $xs end]]
+        track $ringy($ring_track($net)) {*}$xs
+    }
+    set x_column [expr {$x0 + $ring_pitch - 0.645}]
+    foreach net [array names span] {
+        lassign $span($net) a1 a2
+        if {$a1 < $x_column + 0.5 && $x_column < $a2 + 0.5} { error "ring track $net crosses xnpref's drain column" }
+    }
+    foreach a [array names span] {
+        foreach b [array names span] {
+            if {$a ne $b && $ring_track($a) eq $ring_track($b)} {
+                lassign $span($a) a1 a2
+                lassign $span($b) b1 b2
+                if {$a1 < $b2 + 0.5 && $b1 < $a2 + 0.5} { error "ring tracks $a and $b overlap" }
+            }
+        }
+    }
+
+    # rails: gates of the starves and reference diodes, clamp gates, supplies
+    set left [dict create {*}$ring_columns]
+    rect metal1 [dict get $left osc_n] [expr {$ringy(osc_n) - 0.115}] $x_stages_end [expr {$ringy(osc_n) + 0.115}]
+    rect metal1 [dict get $left osc_p] [expr {$ringy(osc_p) - 0.115}] $x_stages_end [expr {$ringy(osc_p) + 0.115}]
+    set clamps [lsort -real $clamps]
+    set clampbs [lsort -real $clampbs]
+    rect metal1 [expr {[lindex $clamps 0] - 0.3}] [expr {$ringy(clamp) - 0.07}] \
+        [expr {[lindex $clamps end] + 0.3}] [expr {$ringy(clamp) + 0.07}]
+    rect metal1 [expr {[lindex $clampbs 0] - 0.3}] [expr {$ringy(clampb) - 0.07}] \
+        [expr {[lindex $clampbs end] + 0.3}] [expr {$ringy(clampb) + 0.07}]
+    set ring_label(clamp) [list [lindex $clamps 0] $ringy(clamp) metal1]
+    set ring_label(clampb) [list [lindex $clampbs 0] $ringy(clampb) metal1]
+    set ring_label(clk) [list [lindex [lsort -real $ring_x(clk)] 0] $ringy(b) metal2]
+    set ring_label(clkb) [list [lindex [lsort -real $ring_x(clkb)] 0] $ringy(b) metal2]
+    tap p $x1 $x2 $ringy(vss)
+    rect metal1 [dict get $left vss] [expr {$ringy(vss) - 0.17}] $x2 [expr {$ringy(vss) + 0.17}]
+    rect viali [expr {$x1 + 0.2}] [expr {$ringy(vss) - 0.085}] [expr {$x2 - 0.2}] [expr {$ringy(vss) + 0.085}]
+    tap n $x1 $x2 $ringy(vdd)
+    rect metal1 [dict get $left vdd] [expr {$ringy(vdd) - 0.2}] $x2 [expr {$ringy(vdd) + 0.2}]
+    rect viali [expr {$x1 + 0.2}] [expr {$ringy(vdd) - 0.085}] [expr {$x2 - 0.2}] [expr {$ringy(vdd) + 0.085}]
+    rect nwell [expr {$x1 - 0.3}] [expr {$ringy(p) - 1.6}] [expr {$x2 + 0.3}] [expr {$ringy(vdd) + 0.55}]
+    puts "ring tile: [format %.2f [expr {$x2 - $x1}]] um wide, [format %.2f [expr {$ringy(vdd) - $ringy(vss) + 0.8}]] um high, at [format %.2f $x1] [format %.2f [expr {$ringy(vss) - 0.25}]]"
+}
+
+set groups {dac_switches vi ota slew cascode_bias power_down}
 
 # first pass: x of every finger and column, the channels each net uses
 proc extent {l} { return [expr {max($l / 2.0 - 0.02, 0.145) + 0.6}] }
@@ -553,16 +809,11 @@ foreach net $array_nets {
 }
 set x_riser [expr {$x_rows_end + 1.5}]
 pin vss b $x_riser
-# ring capacitors each under its node's column, at least 5 um apart
-set order {}
-for {set k 0} {$k < 5} {incr k} { lappend order [list $k $last_column(ring$k)] }
-set cx ""
-foreach item [lsort -real -index 1 $order] {
-    lassign $item k at
-    set cx [expr {$cx eq "" ? $at + 1.53 : max($at + 1.53, $cx + 5.0)}]
-    set cap_x($k) $cx
-    pin ring$k b [expr {$cx - 0.73}]
-    pin vss b [expr {$cx + 1.0}]
+# the ring tile right of the rows, osc_n, osc_p, vdd and vss taken up to it on met1 columns
+set ring_columns {}
+foreach net {vdd osc_p osc_n vss} dx {3.0 3.6 4.2 4.8} {
+    lappend ring_columns $net [expr {$x_rows_end + $dx}]
+    pin $net m [expr {$x_rows_end + $dx}]
 }
 
 # left block, under the arrays' columns: C_x with its bottom plate on the pass drain's column, R_x
@@ -582,26 +833,9 @@ set x_gcas [expr {($x_pgate + $column(pdrain)) / 2}]
 pin na b $x_na
 pin gcas m $x_gcas
 
-# the ring nodes' tracks made equally long in all, the shorter ones grown in the shared channel
-set longest 0
-foreach net $equal_nets {
-    set length($net) 0
-    foreach c {t m b} {
-        if {![info exists reach($net,$c)]} continue
-        set xs [lsort -real $reach($net,$c)]
-        set length($net) [expr {$length($net) + [lindex $xs end] - [lindex $xs 0]}]
-    }
-    set longest [expr {max($longest, $length($net))}]
-}
-puts "ring wiring before equalising: [lmap net $equal_nets { format "%s %.1f" $net $length($net) }]"
-foreach net $equal_nets {
-    set xs [lsort -real $reach($net,m)]
-    pin $net m [expr {[lindex $xs end] + $longest - $length($net)}]
-}
-
 # tracks: nets whose spans do not overlap share a height (left-edge packing); two nets of the
-# V-to-I loop or the ring are not put on neighbouring heights where their spans overlap
-set loop_nets {fa fb2 na tail nb iota gcas pgate pdrain rvi_top ota_fb ring0 ring1 ring2 ring3 ring4}
+# V-to-I loop are not put on neighbouring heights where their spans overlap
+set loop_nets {fa fb2 na tail nb iota gcas pgate pdrain rvi_top ota_fb}
 proc pack {c} {
     global reach loop_nets
     set spans {}
@@ -791,37 +1025,12 @@ vwire $x_gcas $y_gcas_via $ym(gcas) 0.36 metal3
 via2 $x_gcas $ym(gcas)
 lappend spread(gcas,m) $x_gcas
 
-# ring capacitors under their nodes' columns, top plate on met4 up to the node's track, bottom plate
-# on met3 to the vss track
-set cap_y [expr {$y_bottom - 3.0}]
-box values 0 0 0 0
-set before [cellname list children vco]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcr0 w 2 l 1.45 lmin 1.0 wmin 1.0
-foreach c [cellname list children vco] {
-    if {$c ni $before} { set cap_cell $c }
-}
-for {set k 0} {$k < 5} {incr k} {
-    if {$k > 0} {
-        box values 0 0 0 0
-        select cell [getcell $cap_cell]
-    } else {
-        select cell xcr0
-    }
-    set cx $cap_x($k)
-    move to [expr {round(($cx - 1.93) * 200)}] [expr {round(($cap_y - 0.925) * 200)}]
-    select clear
-    set net ring$k
-    set tx [expr {$cx - 0.73}]
-    set ty $yb($net)
-    via2 $tx $ty
-    rect metal3 [expr {$tx - 0.2}] [expr {$ty - 0.92}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]
-    rect via3 [expr {$tx - 0.16}] [expr {$ty - 0.86}] [expr {$tx + 0.16}] [expr {$ty - 0.54}]
-    rect metal4 [expr {$tx - 0.2}] $cap_y [expr {$tx + 0.2}] [expr {$ty - 0.5}]
-    lappend spread($net,b) $tx
-    set bx [expr {$cx + 1.0}]
-    via2 $bx $yb(vss)
-    rect metal3 [expr {$bx - 0.2}] [expr {$cap_y + 0.5}] [expr {$bx + 0.2}] [expr {$yb(vss) + 0.2}]
-    lappend spread(vss,b) $bx
+# ring tile
+ring_tile [expr {$x_rows_end + 8.0}] [expr {$top_m + 1.2}]
+foreach {net x} $ring_columns {
+    via1 $x $ym($net)
+    lappend spread($net,m) $x
+    vwire $x $ym($net) $ringy($net)
 }
 
 # columns
@@ -888,7 +1097,9 @@ set ports {vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 
     seg14 seg15 vco_on vco_onb clamp clampb iota icp_ref icp_up clk clkb rvi_top ota_fb}
 set i 0
 foreach net $ports {
-    if {[info exists column($net)]} {
+    if {[info exists ring_label($net)]} {
+        lassign $ring_label($net) lx ly layer
+    } elseif {[info exists column($net)]} {
         set lx $column($net)
         set ly [lindex [lsort -real $column_y($net)] end]
         set layer metal1

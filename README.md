@@ -149,9 +149,9 @@ of commit 859eac1 (8 cores, empty HOME). The table gives each row at its worst c
 
 Before the VCO's array nets took their drawn wiring, the stability row read 67.6 deg worst (ss_hot)
 with the V-to-I's unity gain at 53.9 MHz or more (`signoff sim` stability, commit 6802466). On the
-drawn VCO's own extracted netlist the V-to-I holds 31.3 to 50.0 deg, and the extracted ring runs at
-58.9 MHz at tt, code 32, against 109.3 MHz on the schematic without wire loads, so the drawn VCO is
-not signed off yet (signoff/pending, layout_vco).
+drawn VCO's own extracted netlist the V-to-I holds 31.3 to 50.0 deg (commit e9fc454), so the drawn
+VCO is not signed off yet (signoff/pending, layout_vco). The ring, redrawn as a compact tile, runs at
+100.5 MHz extracted against 96.5 MHz on the schematic at tt, code 32 (doc/notes/vco-layout-ring-load.md).
 
 Figures of the blocks from the records (each names its run): the first-cut ring's ratio
 f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temperature against its

@@ -8,4 +8,6 @@ Cause: capm.11 wants more room to foreign met3 than the plain met3 spacing, and 
 a 0.7 um gap from the via stack's met3 pad to C_x's top plate did not leave it.
 
 Fix: the ring capacitors are at least 5 um apart and the via stack sits 1.5 um beyond C_x's
-generated outline. Both pass Magic and KLayout DRC.
+generated outline. Both pass Magic and KLayout DRC. In the ring tile the capacitors are 1 um wide and
+4 um apart, which leaves 1.34 um from each plate to the next one's, and each node's via stack stands
+1.36 um above its capacitor.

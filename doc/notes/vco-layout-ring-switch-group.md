@@ -17,7 +17,7 @@ column crosses the shared channel, whose 24 track heights are set by the DAC's d
 other end of the rows, and the node's tracks there lie beside the sp and sn tracks. Neither depends
 on how far apart the cells sit.
 
-Fix, open: the ring needs a tile of its own outside the rows, with each switch pair's pmos and nmos
-gates joined across a gap of a few um that holds only the five ring tracks, the capacitor over its own
-node and the starved pairs beside it. Shrinking the ring capacitors cannot make up the difference,
-since the wiring is nearly three times their 5.8 fF.
+Fix: the ring is drawn as a tile of its own outside the rows (doc/notes/vco-layout-ring-load.md):
+the ring nets run on three tracks between each stage's pmos and nmos switches, the capacitor lies over
+its own cell's nmos starve and the starves stand over and under their switches. The ring capacitors
+are 1 by 1.5 um, sized for the tile's 4.2 to 5.3 fF of wiring a node.
