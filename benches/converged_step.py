@@ -48,7 +48,7 @@ def run_setting(name):
     return result
 
 
-def write_table(results, path):
+def write_table(results, path, commit):
     rows = []
     for r in results:
         label = "%s (cap %s, bypass %s)" % (r["name"], r["step"][0], "on" if r["step"][1] else "off")
@@ -60,11 +60,11 @@ def write_table(results, path):
                 r["power_mw"], r["minutes"]))
     text = ["# Acquisition at the converged step",
             "",
-            "Written by `make converged_step` (benches/converged_step.py); schematic, tt, 1.8 V, 27 C, "
-            "%+d ppm, no mismatch. Each setting searches its own trim code on the VCO alone and then "
+            "Written by `make converged_step` (benches/converged_step.py) from the cells of %s; "
+            "schematic, tt, 1.8 V, 27 C, %+d ppm, no mismatch. Each setting searches its own trim code on the VCO alone and then "
             "runs the acquire bench's acquisition (benches/acquire.py) at that setting: errors over bits "
             "%d to %d, lock as the first bit from which every bit to %d is right, residual as the mean "
-            "frequency error of rclk over bits 150 to 170." % (RATE_PPM, acquire.WINDOW[0],
+            "frequency error of rclk over bits 150 to 170." % (commit, RATE_PPM, acquire.WINDOW[0],
                                                              acquire.WINDOW[1], acquire.WINDOW[1]),
             "",
             "| setting | code | f at the code (MHz) | errors | lock (UI) | residual (%) | power (mW) | "
@@ -86,9 +86,10 @@ def write_table(results, path):
 
 
 def main():
+    commit = records.cells_commit()
     with multiprocessing.get_context("spawn").Pool(2, maxtasksperchild=1) as pool:
         results = pool.map(run_setting, list(SETTINGS), chunksize=1)
-    if not write_table(results, RESULT):
+    if not write_table(results, RESULT, commit):
         sys.exit(1)
 
 

@@ -88,6 +88,16 @@ def netlist(cells, kit_cells=()):
     return "\n".join(out) + "\n"
 
 
+def cells_commit():
+    """The commit whose cells a record simulates, as its text names it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True)
+    if head.returncode:
+        raise RecordError("no commit to name: %s" % head.stderr.strip())
+    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells"], cwd=ROOT).returncode
+    return "commit %s%s" % (head.stdout.strip(), " with uncommitted changes to cells/" if dirty else "")
+
+
 def code_sources(prefix="vt"):
     return ["%s%d trim%d 0 0" % (prefix, b, b) for b in range(6)]
 
