@@ -30,6 +30,7 @@ SECOND = (160, 10)        # as the acquire bench's burst
 IDLE_S = 3e-6
 PULSE_S = 20e-9
 FIRST_WINDOW = (80, 130)
+TAIL_UI = 16              # the first burst's edges are judged to this far into the idle (latency)
 WINDOW = (160, 240)
 HELD = "xdut.xlf.ctop"
 RESULT = os.path.join(ROOT, "doc", "records", "idle_represet.md")
@@ -67,7 +68,8 @@ def run_sample(seed):
         macro.run_macro(sim, os.path.join(wd, "represet.sp"), lines, t2 + (len(second) + 2) * tb)
 
         rises, rx = macro.retimed_bits(sim, 1.8, tb)
-        first_errs, _, _ = errors.judge(first, rises[rises < t_idle], rx[rises < t_idle], T0, tb, *FIRST_WINDOW)
+        early = rises < t_idle + TAIL_UI * tb
+        first_errs, _, _ = errors.judge(first, rises[early], rx[early], T0, tb, *FIRST_WINDOW)
         rises, rx = macro.retimed_bits(sim, 1.8, tb, after=t2)
         errs, _, lock = errors.judge(second, rises, rx, t2, tb, *WINDOW)
         t = sim.vector("time")
