@@ -5,17 +5,17 @@
 xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota, reference of the fold sources and xpnb
 xpnb nb iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ 1:1 copy of iota, 10 uA into the NMOS bias diode; the full 10 uA charges nb in a few ns at enable
 xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ NMOS bias diode; L=0.5 keeps the gate load on nb small for the start
-xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=6 ad=1.015 as=1.353 pd=1.74 ps=4.653  $ tail 35 uA (3.5:1), 17.5 uA a side: pair gm sets a unity-gain frequency above 50 MHz at ss_hot
+xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=6 ad=1.16 as=1.5467 pd=1.74 ps=4.9867  $ tail 40 uA (4:1), 20 uA a side: leaves the folded branch about 3.5 uA, whose mirror node's impedance weights the zero network
 xninfb fa ota_fb tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ native pair: Vgs 0.1-0.26 V leaves the tail 0.3 V at vctrl 0.55 V and needs no headroom above vctrl 1.10 V at 1.62 V; 5 fF on the feedback node
 xninref fb2 vctrl tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ matched to xninfb; offset moves I_vi, the trim absorbs it
-xpsrca fa iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ fold source 23 uA (2.4:1 of iota in W/L): 5 uA left for the folded branch; L=0.5 keeps iota's load small for the start
+xpsrca fa iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ fold source 23 uA (2.4:1 of iota in W/L): about 3.5 uA left for the folded branch; L=0.5 keeps iota's load small for the start
 xpsrcb fb2 iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ matched to xpsrca
 xpfca na gcas fa fa sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ folded cascode, lvt: 1/gm near 20 kOhm on fa keeps the fold pole near 1 GHz
 xpfcb pgate gcas fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ output cascode into the pass gate, matched to xpfca
-xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, 5 uA; small so its pole stays near 1 GHz
+xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, about 3.5 uA; small so its pole stays high
 xnmb pgate na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ 1:1 output mirror: sinks the folded branch's current from the pass gate
-xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=18.5  $ 13 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz)
-xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck)
+xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=12  $ about 8.5 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz) and the drawn pass drain's lag
+xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck with the drawn loads)
 
 * pass-gate slew
 xprep rp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=1.16 as=1.305 pd=4.64 ps=6.22  $ 16 pass-device fingers as a replica: 1.4 uA at vctrl 0.55 V, so rp stays high in operation; 32 fingers cost 3 MHz of unity-gain frequency
@@ -28,14 +28,14 @@ xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the pass gate up when fa collapses (I_vi far too high); off in operation
 
 * cascode bias
-xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ lvt diode at 10 uA, denser than the cascodes: their sources sit 0.2-0.35 V under vdd, the pass device's Vsd at vctrl 1.10 V and 1.62 V
+xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.8 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36  $ lvt diode at 10 uA: the pass device keeps about 0.25 V of Vsd and the pass cascode the rest at vctrl 1.10 V and 1.62 V (1.68 um left the cascode in triode at ss_hot)
 xpcben cbs vco_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode in power-down, where gcas is held at vss
 xncb gcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ 10 uA (1:1 of nb)
 xccb gcas vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds gcas against the cascodes' Cgs, which otherwise rings with the pass cascode near 40 MHz
 
 * v-to-i pass device and R_vi
-xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching
-xpcas rvi_top gcas pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74  $ cascode, lvt and wide: hides the pass drain from R_vi and stays saturated with 0.2 V at vctrl 1.10 V and 1.62 V
+xpvi pdrain pgate vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=2 nf=134 ad=9.715 as=9.86 pd=38.86 ps=40.44  $ pass device, 134 fingers of 0.5/2 (I_vi/134 a finger), the unit of every array on pgate; L=2 for the dac's matching; drawn in two rows of its own with shared drains
+xpcas rvi_top gcas pdrain pdrain sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=1.74 ps=10.32  $ cascode, lvt, wide and short: hides the pass drain from R_vi; its gm over the pass drain's capacitance is a pole of the loop
 xrvi rvi_top vss vss sky130_fd_pr__res_high_po w=0.69 l=95.3  $ R_vi 45.4 kOhm: I_vi = vctrl/R_vi, 17.6 uA at 0.80 V; w=0.69 is the kit's least characterised width above 0.5 um, and l=95.3 keeps 45.4 kOhm with that width's sheet and end resistance
 
 * pump units
@@ -149,14 +149,16 @@ xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.6
 xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
 * estimated wire loads
-* The array nets take the drawn first layout's extracted wiring (layout/vco.tcl), which the
-* interleaved unit arrays set; the ring nets keep the compact tile's estimate, since the drawn ring
-* (15 fF a node) is to be redrawn.
-cw_pgate pgate vss 513f  $ pass gate across seven rows of 56 unit fingers, as extracted
-cw_pdrain pdrain vss 186f  $ the 134 interleaved pass fingers' drain stubs and tracks, as extracted
+* The array nets take the drawn layout's extracted wiring (layout/vco.tcl); the ring nets keep the
+* compact tile's estimate, since the drawn ring (15 fF a node) is to be redrawn.
+cw_pgate pgate vss 486f  $ pass gate across the arrays' rows and the pass device's two, as extracted
+cw_pdrain pdrain vss 71f  $ the pass device's 68 shared drain strips, their tracks and C_x's bottom plate, as extracted
+cw_pdrainpg pdrain pgate 13f  $ drain strips beside the pass device's gates, as extracted
+cw_pdrainx pdrain nx 14f  $ C_x's plate edges, as extracted
+cw_pdrainr pdrain rvi_top 11f  $ across the cascode's fingers, as extracted
 cw_fa fa vss 43f  $ fold node with its cascode's own nwell, as extracted
 cw_fb2 fb2 vss 52f  $ as cw_fa
-cw_rvitop rvi_top vss 12f  $ R_vi under the rows from a column at the cascode, as extracted
+cw_rvitop rvi_top vss 6.5f  $ R_vi under the rows from a column at the cascode, as extracted
 cw_fb ota_fb vss 3f  $ as extracted
 cw_oscn osc_n vss 6f  $ 30 um of met1 along the ring
 cw_oscp osc_p vss 6f  $ 30 um of met1 along the ring

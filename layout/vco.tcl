@@ -43,17 +43,40 @@ set unit_half_h [expr {($y2 - $y1) / 2}]
 delete
 select clear
 
+# pass device: two rows under the dac of 67 fingers of the unit's 0.5/2 that share their diffusion,
+# with a unit dummy at each end. Its drain is a pole of the V-to-I loop: shared strips halve its
+# stubs, and a row of its own keeps other nets' tracks off it.
+set pass_rows 2
+set pass_fingers 67
+set pass_pitch 2.29
+
+# the generator's diffusion sits 0.095 um above its box's centre when only the bottom gate contacts
+# are drawn
+box values 0 0 0 0
+set before [cellname list children vco]
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 pass0 w 0.5 l 2 nf $pass_fingers m 1 guard 0 topc 0 botc 1
+foreach c [cellname list children vco] {
+    if {$c ni $before} { set pass_cell $c }
+}
+select cell pass0
+lassign [select bbox] x1 y1 x2 y2
+set pass_half_w [expr {($x2 - $x1) / 2}]
+set pass_half_h [expr {($y2 - $y1) / 2}]
+set pass_dy 19
+delete
+select clear
+
 # dac: drain net and fingers; segments and binary bits take point-symmetric pairs of slots nearest
-# the centre, the base and the pass device share the rest evenly
-set dac_rows 5
-set dac_columns 50
+# the centre, the base takes the rest
+set dac_rows 4
+set dac_columns 29
 set dac_end_dummies 3
 set dac_centre {
     seg1_d 4 seg2_d 4 seg3_d 4 seg4_d 4 seg5_d 4 seg6_d 4 seg7_d 4 seg8_d 4
     seg9_d 4 seg10_d 4 seg11_d 4 seg12_d 4 seg13_d 4 seg14_d 4 seg15_d 4
     bin1_d 2 bin0_d 1
 }
-set dac_fill {dacbase 53 pdrain 134}
+set dac_fill {dacbase 53}
 
 # pump: legs of two stacked fingers (vdd to the middle node, middle node to the output), icp_ref and
 # icp_up alternating along each row
@@ -136,6 +159,13 @@ if {[llength $loose]} { error "dac: loose slots $loose" }
 # finger rows, bottom up: each finger {left gate right}
 set dummy {vdd vdd vdd}
 set array_rows {}
+for {set r 0} {$r < $pass_rows} {incr r} {
+    set row [list $dummy]
+    for {set c 0} {$c < $pass_fingers} {incr c} {
+        lappend row [expr {$c % 2 ? {pdrain pgate vdd} : {vdd pgate pdrain}}]
+    }
+    lappend array_rows [concat $row [list $dummy]]
+}
 for {set r 0} {$r < $dac_rows} {incr r} {
     set row [lrepeat $dac_end_dummies $dummy]
     for {set c 0} {$c < $dac_columns} {incr c} {
@@ -192,8 +222,10 @@ set pump_row 0
 set y 0.0
 set row_y {}
 set active {}
+set array_rows_done {}
+set pass_at {}
 foreach row $array_rows {
-    # tracks: the pass device's drain first, where its 134 stubs are shortest, with a free track
+    # tracks: the pass device's drain first, where its stubs are shortest, with a free track
     # beside it (its capacitance is a pole of the V-to-I loop), the other drain nets, then vdd; the
     # pump outputs apart, their order mirrored in the second row so that both see the same wiring
     set nets {}
@@ -214,7 +246,28 @@ foreach row $array_rows {
     set nets [lsearch -all -inline -not $nets {}]
 
     set x [expr {$x_array + $unit_pitch / 2}]
+    set x_dummies {}
+    if {[llength $array_rows_done] < $pass_rows} {
+        # shared row: dummy, the multi-finger device, dummy; strip k is on vdd for even k
+        set x_pass [expr {$x + $unit_half_w / 200.0 + 0.3 + $pass_half_w / 200.0}]
+        lappend pass_at [list $x_pass $y]
+        set strip0 [expr {$x_pass - $pass_fingers * $pass_pitch / 2}]
+        for {set k 0} {$k <= $pass_fingers} {incr k} {
+            set sx [expr {$strip0 + $k * $pass_pitch}]
+            set net [expr {$k % 2 ? "pdrain" : "vdd"}]
+            vwire $sx [expr {$y + 0.15}] $ty($net)
+            via1 $sx $ty($net)
+            lappend span($net,$y) $sx
+            if {$k < $pass_fingers} { lappend active [expr {$sx + $pass_pitch / 2}] }
+        }
+        set x_dummies [list $x [expr {$x_pass + $pass_half_w / 200.0 + 0.3 + $unit_half_w / 200.0}]]
+        set row [list [lindex $row 0] [lindex $row end]]
+    }
     foreach f $row {
+        if {[llength $x_dummies]} {
+            set x [lindex $x_dummies 0]
+            set x_dummies [lrange $x_dummies 1 end]
+        }
         box values 0 0 0 0
         set use [getcell $unit_cell]
         select cell $use
@@ -255,6 +308,7 @@ foreach row $array_rows {
     }
     set y_top [expr {$ty([lindex $nets end]) + 0.15}]
     set y [expr {$y_top + 0.4 + 1.45}]
+    lappend array_rows_done $row
 }
 set y_array_bottom -1.45
 set y_array_top $y_top
@@ -293,7 +347,7 @@ unset ty
 # after the dac switches: the pass drain's tracks stay short, and the dac's drain tracks end before
 # the ota
 set vi {
-    {xpcas rvi_top gcas pdrain pdrain pfet_01v8_lvt 16 0.5 4}
+    {xpcas rvi_top gcas pdrain pdrain pfet_01v8_lvt 24 0.35 6}
     {resistor xrvi rvi_top vss}
 }
 
@@ -305,7 +359,7 @@ set ota {
     {xpfca na gcas fa fa pfet_01v8_lvt 4 0.5 2}
     {xpfcb pgate gcas fb2 fb2 pfet_01v8_lvt 4 0.5 2}
     {xnnb nb nb vss vss nfet_01v8 2 0.5 2}
-    {xntail tail nb vss vss nfet_01v8 7 0.5 6}
+    {xntail tail nb vss vss nfet_01v8 8 0.5 6}
     {xdnat vss vss vss vss nfet_03v3_nvt 4 0.6 1}
     {mesh abba {xninfb fa ota_fb tail vss nfet_03v3_nvt 8 0.6 2} {xninref fb2 vctrl tail vss nfet_03v3_nvt 8 0.6 2}}
     {xdnat vss vss vss vss nfet_03v3_nvt 4 0.6 1}
@@ -327,7 +381,7 @@ set slew {
 # cascode bias (its capacitor is drawn at the left, under the arrays' columns)
 set cascode_bias {
     {xpcben cbs vco_onb vdd vdd pfet_01v8 1 0.15 1}
-    {xpcb gcas gcas cbs vdd pfet_01v8_lvt 1.68 0.8 1}
+    {xpcb gcas gcas cbs vdd pfet_01v8_lvt 4.2 0.8 2}
     {xncb gcas nb vss vss nfet_01v8 2 0.5 2}
 }
 
@@ -569,14 +623,15 @@ foreach item [lsort -real -index 1 $order] {
 # from C_x's top plate to na's track, and the cascode bias capacitor below on the vdd column. The kit's
 # generator allows only its fixed widths of high-po poly; wmax is raised to draw R_x's 0.5 um.
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 18.5 wmin 0.35 wmax 0.5 nx 1 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 12 wmin 0.35 wmax 0.5 nx 1 guard 0
 select cell xrx
 rotate 90
 lassign [select bbox] x1 y1 x2 y2
 set rx_length [expr {($x2 - $x1) * 0.005}]
 select clear
+set cx_side 12
 set x_cx [expr {$column(pdrain) + 0.6}]
-set x_nx [expr {$x_cx + 13.6}]
+set x_nx [expr {$x_cx + $cx_side + 3.6}]
 set x_na [expr {$x_nx - 2.1 + $rx_length + 0.6}]
 set x_gcas [expr {($x_pgate + $column(pdrain)) / 2}]
 pin na b $x_na
@@ -760,19 +815,19 @@ via2 $x_na $yb(na)
 lappend spread(na,b) $x_na
 
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcx w 10 l 10
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcx w $cx_side l $cx_side
 select cell xcx
 rotate 180
-move to [expr {round($x_cx * 200)}] [expr {round(($y_cx - 5.2) * 200)}]
+move to [expr {round($x_cx * 200)}] [expr {round(($y_cx - $cx_side / 2.0 - 0.2) * 200)}]
 select clear
-rect metal4 [expr {$x_cx + 6.66}] [expr {$y_cx - 0.2}] [expr {$x_nx + 0.2}] [expr {$y_cx + 0.2}]
+rect metal4 [expr {$x_cx + $cx_side / 2.0 + 1.66}] [expr {$y_cx - 0.2}] [expr {$x_nx + 0.2}] [expr {$y_cx + 0.2}]
 set y_pd [expr {$y_cx - 3.0}]
 vwire $column(pdrain) $ym(pdrain) $y_pd
 via1 $column(pdrain) $y_pd
 rect metal2 [expr {$column(pdrain) - 0.15}] [expr {$y_pd - 0.15}] [expr {$x_cx + 0.93}] [expr {$y_pd + 0.15}]
 via2 [expr {$x_cx + 0.93}] $y_pd
 
-set y_ccb [expr {$y_cx - 9.4}]
+set y_ccb [expr {$y_cx - $cx_side / 2.0 - 4.4}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccb w 5 l 5
 select cell xccb
@@ -882,6 +937,16 @@ foreach w $wells {
 }
 tap p [expr {$x_array + 0.2}] [expr {$x_rows_end - 0.2}] $tap_n
 
+
+# the pass device's rows, placed after every other generated device: placed earlier, the next
+# generated cell's instance went missing in Magic 8.3.629
+foreach at $pass_at {
+    lassign $at x_pass y
+    box values 0 0 0 0
+    select cell [getcell $pass_cell]
+    move to [expr {round($x_pass * 200) - $pass_half_w}] [expr {round($y * 200) - $pass_half_h - $pass_dy}]
+    select clear
+}
 
 # ports, labelled on a track of theirs (the pump outputs on their columns)
 set ports {vdd vss vctrl bin0 bin1 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13
