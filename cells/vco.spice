@@ -25,7 +25,7 @@ xpbst st rp bse vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 xnstd st st vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ diode of the boost mirror
 xnstpd st nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 2.5 uA: pulls st down once xpbst turns off; the diode alone holds st for tens of ns
 xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4:1 sink on the pass gate through its dead swing; stronger boosts overshoot I_vi and settle later
-xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls the pass gate up when fa collapses (I_vi far too high); off in operation
+xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pulls the pass gate up when fa collapses (I_vi far too high), against the output mirror while C_x discharges through it; off in operation
 
 * cascode bias
 xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.8 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36  $ lvt diode at 10 uA: the pass device keeps about 0.25 V of Vsd and the pass cascode the rest at vctrl 1.10 V and 1.62 V (1.68 um left the cascode in triode at ss_hot)

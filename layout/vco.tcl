@@ -368,7 +368,7 @@ set ota {
 
 # pass-gate slew
 set slew {
-    {xpbup pgate fa vdd vdd pfet_01v8 1 0.5 1}
+    {xpbup pgate fa vdd vdd pfet_01v8 3 0.5 1}
     {xpbsten bse vco_onb vdd vdd pfet_01v8 1 0.15 1}
     {xpbst st rp bse vdd pfet_01v8 0.42 0.5 1}
     {xprep rp pgate vdd vdd pfet_01v8 8 2 16}

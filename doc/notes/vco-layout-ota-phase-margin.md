@@ -24,8 +24,29 @@ fF of it to vdd, 30 fF to pgate). Of the fold nodes, 15 fF (fa) and 33 fF (fb2) 
 includes the nwell of each folded cascode: its bulk is its source, so it needs a well of its own. The zero-cancellation network (R_x, C_x)
 was tuned on the schematic's pass drain, which carries none of this.
 
-Fix, open: the layout alone cannot recover 30 deg. The V-to-I has to be compensated for the pass
-drain and fold nodes as drawn (the cell's estimated wire loads on pdrain, fa and fb2 would have to
-carry about 190, 45 and 50 fF). As a pointer only, a scratch retune of the extracted netlist with
-C_x at 14 by 14 um and R_x at 12 um gave 72.1 / 56.7 deg at tt, 63.0 / 47.6 deg at ff_cold and
-78.3 / 53.0 deg at ss_hot: better, and still short at vctrl 1.10 V.
+Fix: the pass device is drawn as two rows of its own under the DAC, each a generated device of 67
+fingers of the unit's 0.5/2 um that share their diffusion, with a unit dummy at each end. The DAC
+array is 4 by 29 unit slots without it. The pass drain's extracted wiring falls from 186 to 109 fF
+(71 fF to ground, 13 fF to the pass gate, 14 fF to C_x's top plate, 11 fF to rvi_top); per drain
+strip it stays about 1.4 fF, so the shared strips only halve it. The compensation is retuned for it:
+the cascode bias diode 4.2 um in two fingers (vco-vi-cascode-triode.md), the pass cascode 24/0.35
+um, the tail 40 uA, R_x 12 um (about 8.5 kOhm) and C_x 12 by 12 um. The cell's wire loads carry the
+new extraction, couplings included (vco-vi-lumped-pass-drain-load.md).
+
+Phase margin at vctrl 0.55 / 1.10 V and unity-gain frequency:
+
+| corner | schematic, drawn loads | UGF MHz | extracted VCO | UGF MHz |
+|---|---|---|---|---|
+| tt | 93.4 / 82.1 deg | 73.0 / 71.9 | 89.8 / 72.6 deg | 50.9 / 63.6 |
+| ss_cold | 62.5 / 66.7 deg | 117.0 / 105.8 | 62.8 / 62.5 deg | 94.3 / 86.7 |
+| ss_hot | 90.8 / 74.1 deg | 27.1 / 33.4 | 88.1 / 69.6 deg | 28.7 / 33.8 |
+| ff_cold | 75.9 / 66.9 deg | 117.5 / 123.2 | 75.8 / 61.4 deg | 90.5 / 103.0 |
+| ff_hot | 63.8 / 70.1 deg | 29.0 / 42.4 | 63.7 / 67.3 deg | 29.6 / 43.8 |
+
+The schematic column is the macro's stability deck (`signoff sim signoff/vitaclock.toml stability`);
+the extracted column is the V-to-I stability deck on the extracted VCO in a scratch configuration of
+kind analog (DRC and LVS clean, `signoff run`). The least margins, at ss_cold and ff_cold, are 1.4
+to 2.5 deg above the row. In scratch runs the worst margin fell 4 to 7 deg for 6 % more or less
+tail current, which sets the output mirror's current and with it the weight of the zero network.
+The unity-gain frequency at ss_hot and ff_hot stays under the 50 MHz of the latency budget, and the
+V-to-I's start is longer than before (vco-vi-start-drawn-loads.md).

@@ -10,16 +10,16 @@ that |I_dn - I_up| exceeds 5 % of I_up; the budget is 50 ns.
 
 | corner | start | I_up at the end uA | I_dn at the end uA | settling ns | I_dn/I_up at 50 ns |
 |---|---|---|---|---|---|
-| tt | rx_on | 1.770 | 1.773 | 6.8 | 1.001 |
-| tt | enable | 1.770 | 1.773 | 59.6 | 0.900 |
-| ss_cold | rx_on | 1.445 | 1.444 | 7.8 | 1.002 |
-| ss_cold | enable | 1.445 | 1.431 | 139.6 | 0.176 |
-| ff_hot | rx_on | 2.176 | 2.184 | 6.2 | 1.003 |
-| ff_hot | enable | 2.176 | 2.184 | 50.9 | 0.934 |
-| ss_hot | rx_on | 1.401 | 1.401 | 9.4 | 0.999 |
-| ss_hot | enable | 1.401 | 1.401 | 78.0 | 0.675 |
-| ff_cold | rx_on | 2.248 | 2.255 | 4.9 | 1.003 |
-| ff_cold | enable | 2.248 | 2.255 | 45.8 | 0.989 |
+| tt | rx_on | 1.771 | 1.774 | 8.0 | 1.003 |
+| tt | enable | 1.771 | 1.774 | 114.0 | 0.801 |
+| ss_cold | rx_on | 1.437 | 1.436 | 9.4 | 0.999 |
+| ss_cold | enable | 1.437 | 1.400 | 373.3 | 0.080 |
+| ff_hot | rx_on | 2.192 | 2.200 | 7.4 | 1.008 |
+| ff_hot | enable | 2.192 | 2.200 | 100.8 | 1.853 |
+| ss_hot | rx_on | 1.395 | 1.395 | 11.3 | 0.981 |
+| ss_hot | enable | 1.395 | 1.395 | 152.0 | 0.209 |
+| ff_cold | rx_on | 2.259 | 2.266 | 5.7 | 1.002 |
+| ff_cold | enable | 2.259 | 2.266 | 91.6 | 1.324 |
 
 ## V-to-I start
 
@@ -29,10 +29,10 @@ of the last 10 % of the record) by more than 1 %; the budget is 50 ns.
 
 | corner | I_vi at the end uA | I_vi peak uA | settling ns |
 |---|---|---|---|
-| tt | 17.586 | 30.855 | 49.2 |
-| ss_cold | 14.585 | 18.271 | 54.5 |
-| ff_hot | 21.539 | 40.853 | 50.6 |
-| ss_hot | 13.733 | 18.399 | 55.8 |
-| ff_cold | 22.838 | 43.508 | 40.7 |
+| tt | 17.600 | 36.082 | 129.5 |
+| ss_cold | 14.510 | 28.945 | 143.5 |
+| ff_hot | 21.718 | 43.925 | 106.2 |
+| ss_hot | 13.663 | 26.391 | 138.9 |
+| ff_cold | 23.007 | 48.272 | 93.3 |
 
 Result: pump start NOT MET, V-to-I start NOT MET.
