@@ -5,14 +5,14 @@
 xpiota iota iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ diode for the 10 uA sunk from iota, reference of the fold sources and xpnb
 xpnb nb iota vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ 1:1 copy of iota, 10 uA into the NMOS bias diode; the full 10 uA charges nb in a few ns at enable
 xnnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ NMOS bias diode; L=0.5 keeps the gate load on nb small for the start
-xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=6 ad=1.16 as=1.5467 pd=1.74 ps=4.9867  $ tail 40 uA (4:1), 20 uA a side: leaves the folded branch about 3.5 uA, whose mirror node's impedance weights the zero network
+xntail tail nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=6 ad=1.16 as=1.5467 pd=1.74 ps=4.9867  $ tail 40 uA (4:1), 20 uA a side: leaves the folded branch about 6 uA, whose mirror node's impedance weights the zero network
 xninfb fa ota_fb tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ native pair: Vgs 0.1-0.26 V leaves the tail 0.3 V at vctrl 0.55 V and needs no headroom above vctrl 1.10 V at 1.62 V; 5 fF on the feedback node
 xninref fb2 vctrl tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16  $ matched to xninfb; offset moves I_vi, the trim absorbs it
-xpsrca fa iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ fold source 23 uA (2.4:1 of iota in W/L): about 3.5 uA left for the folded branch; L=0.5 keeps iota's load small for the start
+xpsrca fa iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ fold source 2.4:1 of iota in W/L, about 27 uA at tt: 4.5 to 7 uA left for the folded branch; L=0.5 keeps iota's load small for the start
 xpsrcb fb2 iota vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=1.16 ps=6.54  $ matched to xpsrca
 xpfca na gcas fa fa sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ folded cascode, lvt: 1/gm near 20 kOhm on fa keeps the fold pole near 1 GHz
 xpfcb pgate gcas fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ output cascode into the pass gate, matched to xpfca
-xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, about 3.5 uA; small so its pole stays high
+xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, about 6 uA; small so its pole stays high
 xnmb pgate na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ 1:1 output mirror: sinks the folded branch's current from the pass gate
 xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=12  $ about 8.5 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz) and the drawn pass drain's lag
 xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck with the drawn loads)
@@ -28,7 +28,7 @@ xnboost pgate st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 xpbup pgate fa vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ pulls the pass gate up when fa collapses (I_vi far too high), against the output mirror while C_x discharges through it; off in operation
 
 * cascode bias
-xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.8 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36  $ lvt diode at 10 uA: the pass device keeps about 0.25 V of Vsd and the pass cascode the rest at vctrl 1.10 V and 1.62 V (1.68 um left the cascode in triode at ss_hot)
+xpcb gcas gcas cbs vdd sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.8 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36  $ lvt diode at 10 uA: leaves the pass cascode 0.19 V against its 0.15 V Vdsat at vctrl 1.10 V and ss_hot (1.68 um left it in triode)
 xpcben cbs vco_onb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ opens the diode in power-down, where gcas is held at vss
 xncb gcas nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ 10 uA (1:1 of nb)
 xccb gcas vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds gcas against the cascodes' Cgs, which otherwise rings with the pass cascode near 40 MHz

@@ -9,4 +9,5 @@ one cascode Vsg above gcas, so the pass device kept 0.35 V of the 0.52 V between
 left the cascode too little.
 
 Fix: the bias diode xpcb from 1.68 to 4.2 um (two fingers), and the cascode 24/0.35 um in place of
-16/0.5 um. At ss_hot and 1.10 V the deck now gives 74.1 deg.
+16/0.5 um. At ss_hot and 1.10 V the cascode now has 0.19 V against a saturation voltage of 0.15 V
+(gds 53 uS against gm 217 uS, scratch operating point, schematic), and the deck gives 74.1 deg.
