@@ -148,27 +148,4 @@ xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 p
 xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
 xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
 xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
-* estimated wire loads
-* The array nets take the drawn layout's extracted wiring (layout/vco.tcl); the ring, bias and clock
-* nets take the drawn ring tile's.
-cw_pgate pgate vss 486f  $ pass gate across the arrays' rows and the pass device's two, as extracted
-cw_pdrain pdrain vss 71f  $ the pass device's 68 shared drain strips, their tracks and C_x's bottom plate, as extracted
-cw_pdrainpg pdrain pgate 13f  $ drain strips beside the pass device's gates, as extracted
-cw_pdrainx pdrain nx 14f  $ C_x's plate edges, as extracted
-cw_pdrainr pdrain rvi_top 11f  $ across the cascode's fingers, as extracted
-cw_fa fa vss 43f  $ fold node with its cascode's own nwell, as extracted
-cw_fb2 fb2 vss 52f  $ as cw_fa
-cw_rvitop rvi_top vss 6.5f  $ R_vi under the rows from a column at the cascode, as extracted
-cw_fb ota_fb vss 3f  $ as extracted
-cw_oscn osc_n vss 59.7f  $ the dac switches' track along the rows to the ring tile, and the tile's rail, as extracted
-cw_oscp osc_p vss 26.4f  $ the starves' gate rail and its track to the power-down switch, as extracted
-cw_ring0 ring0 vss 4.3f  $ ring tile, as extracted
-cw_ring1 ring1 vss 4.4f  $ as cw_ring0
-cw_ring2 ring2 vss 5.3f  $ with its run to the clock buffer, as extracted
-cw_ring3 ring3 vss 4.7f  $ as cw_ring0
-cw_ring4 ring4 vss 4.2f  $ as cw_ring0
-cw_icp icp_ref vss 58f  $ icp_ref's stack rows and its track to the pump, as extracted
-cw_icpup icp_up vss 58f  $ as cw_icp
-cw_clk clk vss 2.6f  $ the drivers' track in the ring tile, as extracted
-cw_clkb clkb vss 2.4f  $ as cw_clk
 .ends vco
