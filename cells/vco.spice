@@ -122,10 +122,10 @@ xndischarge0 ring0 ring4_out ring0_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
 xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
 xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter: an edge of about 100 ps into the next cell, which a 50 ps step resolves
+xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
 xpen0 ring0_up ring4_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; half this size leaves the node short of the rail
+xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
 xpsnap0 ring0_dn ring0_out ring0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
 xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
@@ -138,10 +138,10 @@ xndischarge1 ring1 ring0_out ring1_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
 xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
 xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter: an edge of about 100 ps into the next cell, which a 50 ps step resolves
+xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
 xpen1 ring1_up ring0_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; half this size leaves the node short of the rail
+xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
 xpsnap1 ring1_dn ring1_out ring1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
 xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
@@ -154,10 +154,10 @@ xndischarge2 ring2 ring1_out ring2_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
 xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
 xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter: an edge of about 100 ps into the next cell, which a 50 ps step resolves
+xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
 xpen2 ring2_up ring1_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; half this size leaves the node short of the rail
+xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
 xpsnap2 ring2_dn ring2_out ring2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
 xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
@@ -170,10 +170,10 @@ xndischarge3 ring3 ring2_out ring3_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
 xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
 xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter: an edge of about 100 ps into the next cell, which a 50 ps step resolves
+xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
 xpen3 ring3_up ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; half this size leaves the node short of the rail
+xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
 xpsnap3 ring3_dn ring3_out ring3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
 xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
@@ -186,10 +186,10 @@ xndischarge4 ring4 ring3_out ring4_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.
 xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
 xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
 xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter: an edge of about 100 ps into the next cell, which a 50 ps step resolves
+xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
 xpen4 ring4_up ring3_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; half this size leaves the node short of the rail
+xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
 xpsnap4 ring4_dn ring4_out ring4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
 xnen4 ring4_dn ring3_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
 
