@@ -104,9 +104,9 @@ xpcref osc_p vcp pref_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 * The cascode gates take the bias cell's current, not I_osc: fed from osc_n they moved with every
 * trim step through their own slow diodes, and the ring's period wandered at the macro's step.
 xpvcn vcn iota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ half of the iota diode: 5 uA into the vcn diode whatever the trim code
-xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at 5 uA about 0.4 V over a cascode's: the copies' drain voltage
+xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at 5 uA about 0.35 V over a cascode's at tt: the copies' drain voltage
 xnvcp vcp nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the nb diode: 2.5 uA out of the vcp diode
-xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vsg at 2.5 uA about 0.15 V over a cascode's
+xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vsg at 2.5 uA about 0.2 V over a cascode's at tt
 xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds vcn against the cells' kicks through the cascode gates
 xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, as xcvcn
 xnoffvcn vcn vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: vcn to vss
