@@ -56,6 +56,10 @@ Period wander, from scratch runs of the ring bench's deck at tt, 1.8 V, 27 C, co
 | first cut | 0.1 ns, on | 100.57 | 3.0 | 10.5 | 0.029 |
 | attempt 3 | 50 ps, off | 103.79 | 2.4 | | 0.002 |
 
+At the corners the same deck at 0.1 ns with bypass on gave 1,199 ps at ss, 1.62 V, -40 C (first cut
+9.2 ps) and 171 ps at ff, 1.98 V, 85 C (first cut 17.5 ps), with I_osc moving 3.4 % a period at ff
+(ring-macro-step-corners.md).
+
 The attempt-2 row is its ring placed in the present VCO. At the macro's step the attempt-3 cell
 reads 1.1 % fast against its converged 103.73 MHz.
 
@@ -91,11 +95,15 @@ the final ones only in comments):
 
 The search at the macro's step found code 26 at 99.81 MHz. The acquisition at tt was started once
 the tt rows and the convergence at 50 ps were in, before the ss and ff rows. With the ratio out of
-its 2 % at every process, the acquisition at ss_cold and the trim run at ss_hot were not run.
+its 2 % at every process and the period wandering at the macro's step at ss, 1.62 V, -40 C, the
+acquisition at ss_cold and the trim run at ss_hot were not run.
 The sleep, wake and stability benches were not run on this cell.
 
 ## Open items
 
+- At the macro's step the period wanders at ss, 1.62 V, -40 C (1,199 ps) and ff, 1.98 V, 85 C
+  (171 ps), where the first cut holds 9 to 18 ps (ring-macro-step-corners.md). The acquisition at
+  tt passed, but the cell is not expected to acquire at ss_cold as it stands.
 - The ratio is out of its 2 %: tt +2.90 %, ss -4.36 %, ff +2.10 %. Two terms remain. At 1.62 V
   the ring is faster hot than cold (3.1 % at tt, 7.9 % at ss), the small trip inverter's delay at
   low overdrive. At -40 C and 85 C the ring is slower at 1.98 V than at 1.62 V, what is left of the

@@ -14,5 +14,6 @@ late and I_osc drifted from period to period. Which device's bypass carries the 
 isolated.
 Fix: the cascode gates take the bias cell's current (5 uA from a half copy of the iota diode into
 the vcn diode, 2.5 uA from a quarter copy of nb out of the vcp diode), so that nothing in the trim
-loop depends on them. The same deck then gave 8.5 ps (37 ps peak to peak) and 0.05 % on I_osc.
+loop depends on them. The same deck then gave 8.5 ps (37 ps peak to peak) and 0.05 % on I_osc at
+tt. At ss, -40 C and ff, 85 C the wander remains (ring-macro-step-corners.md).
 Output inverters at L = 0.3 um, for slower edges, made it 21.9 ps, so they stay at 0.15 um.
