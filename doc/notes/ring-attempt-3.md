@@ -58,7 +58,7 @@ Period wander, from scratch runs of the ring bench's deck at tt, 1.8 V, 27 C, co
 
 At the corners the same deck at 0.1 ns with bypass on gave 1,199 ps at ss, 1.62 V, -40 C (first cut
 9.2 ps) and 171 ps at ff, 1.98 V, 85 C (first cut 17.5 ps), with I_osc moving 3.4 % a period at ff
-(ring-macro-step-corners.md).
+(ring-macro-step-corners.md). With bypass off at 0.1 ns they were 4.5 and 24.3 ps.
 
 The attempt-2 row is its ring placed in the present VCO. At the macro's step the attempt-3 cell
 reads 1.1 % fast against its converged 103.73 MHz.
@@ -97,7 +97,8 @@ The search at the macro's step found code 26 at 99.81 MHz. The acquisition at tt
 the tt rows and the convergence at 50 ps were in, before the ss and ff rows. With the ratio out of
 its 2 % at every process and the period wandering at the macro's step at ss, 1.62 V, -40 C, the
 acquisition at ss_cold and the trim run at ss_hot were not run.
-The sleep, wake and stability benches were not run on this cell.
+The sleep bench at tt (`signoff sim` sleep, schematic, cells of commit dcb07a7) gave 0.537 uA
+against 5 uA. The wake and stability benches were not run on this cell.
 
 ## Open items
 

@@ -16,6 +16,9 @@ the first cut gave 17.5 ps (I_osc 0.042 %), and none of these changes to the att
 the period's standard deviation under 150 ps there: 50 fF of MIM on osc_n (152 ps), the NMOS copies
 on a gate node of their own fed through a PMOS copy (161 ps), and ideal 5 uA and 2.5 uA sources in
 place of the feeds from iota and nb (190 ps, a scratch check of the path through the bias cell).
+With bypass off at the same 0.1 ns cap the attempt-3 cell gave 4.5 ps at ss, 1.62 V, -40 C and
+24.3 ps at ff, 1.98 V, 85 C, with I_osc within 0.007 % a period, so device bypass carries the
+wander.
 Cause: not settled. At ff, 85 C osc_n moves from period to period as it did in attempt 2
 (ring-cascode-bias-wander.md), though the cascode gates no longer hang on it, and neither the
 NMOS copies' gates nor the feeds from the bias cell carry it alone. At ss, -40 C the reference
