@@ -56,12 +56,11 @@ Period wander, from scratch runs of the ring bench's deck at tt, 1.8 V, 27 C, co
 | first cut | 0.1 ns, on | 100.57 | 3.0 | 10.5 | 0.029 |
 | attempt 3 | 50 ps, off | 103.79 | 2.4 | | 0.002 |
 
-At the corners the same deck at 0.1 ns with bypass on gave 1,199 ps at ss, 1.62 V, -40 C (first cut
-9.2 ps) and 171 ps at ff, 1.98 V, 85 C (first cut 17.5 ps), with I_osc moving 3.4 % a period at ff
-(ring-macro-step-corners.md). With bypass off at 0.1 ns they were 4.5 and 24.3 ps.
-
 The attempt-2 row is its ring placed in the present VCO. At the macro's step the attempt-3 cell
-reads 1.1 % fast against its converged 103.73 MHz.
+reads 1.1 % fast against its converged 103.73 MHz. At the corners the same deck at 0.1 ns with
+bypass on gave 1,199 ps at ss, 1.62 V, -40 C (first cut 9.2 ps) and 171 ps at ff, 1.98 V, 85 C
+(first cut 17.5 ps), with I_osc moving 3.4 % a period at ff (ring-macro-step-corners.md). With
+bypass off at 0.1 ns they were 4.5 and 24.3 ps.
 
 Bias nodes, from a scratch AC deck (schematic, the VCO alone at code 32 with the ring clamped, a 1 A
 AC current into the node): the low-frequency conductance and the -3 dB pole give the node's
@@ -94,7 +93,8 @@ the final ones only in comments):
 | +3000 | 26 | 0 | 8 | -0.485 | 0.5583 |
 
 The search at the macro's step found code 26 at 99.81 MHz. The acquisition at tt was started once
-the tt rows and the convergence at 50 ps were in, before the ss and ff rows. With the ratio out of
+scratch runs at tt had shown the convergence at 50 ps and the period at the macro's step, before
+the ring table and the corner runs. With the ratio out of
 its 2 % at every process and the period wandering at the macro's step at ss, 1.62 V, -40 C, the
 acquisition at ss_cold and the trim run at ss_hot were not run.
 The sleep bench at tt (`signoff sim` sleep, schematic, cells of commit dcb07a7) gave 0.537 uA
@@ -106,16 +106,15 @@ against 5 uA. The wake and stability benches were not run on this cell.
   (171 ps), where the first cut holds 9 to 18 ps (ring-macro-step-corners.md). The acquisition at
   tt passed, but the cell is not expected to acquire at ss_cold as it stands.
 - The ratio is out of its 2 %: tt +2.90 %, ss -4.36 %, ff +2.10 %. Two terms remain. At 1.62 V
-  the ring is faster hot than cold (3.1 % at tt, 7.9 % at ss), the small trip inverter's delay at
-  low overdrive. At -40 C and 85 C the ring is slower at 1.98 V than at 1.62 V, what is left of the
-  gate-charge term. A larger trip inverter trades the first against the second
+  the ring is faster hot than cold (3.1 % at tt, 7.9 % at ss). At -40 C and 85 C the ring is slower
+  at 1.98 V than at 1.62 V, what is left of the gate-charge term. A larger trip inverter trades the
+  first against the second
   (ring-trip-size-tradeoff.md, ring-trip-gate-charge.md). A trip inverter between the two sizes
   (1.8/0.35 and 0.9/0.15 um, 5.2 fF MIM) gave -2.74 % at ss, 1.62 V, -40 C, +4.18 % at 1.62 V, 85 C
   and -3.92 % at 1.98 V, -40 C (benches/ring.py deck, scratch runs, schematic, 20 ps cap), so the
   spread of about 7 % between cold and hot at ss, 1.62 V does not come from the trip inverter's size
-  alone. The snap devices' floating enable nodes
-  take charge from the ramp once a threshold is passed (ring-snap-half.md), a term of the
-  thresholds that was not separated.
+  alone. The snap devices' floating enable nodes take charge from the ramp once a threshold is
+  passed (ring-snap-half.md), a term of the thresholds that was not separated.
 - osc_p settles in 1.25 to 1.86 ns, over the 1 ns aim, as in attempt 2: the PMOS copies' 1 um
   fingers on a diode of under 0.08 mS.
 - vcn and vcp start slowly at wake (time constants 8 to 13 ns, and vcp's slew from vdd). The wake
