@@ -120,7 +120,7 @@ xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.43
 xncas0 ring0_nc vcn ring0_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
 xndischarge0 ring0 ring4_out ring0_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
 xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
-xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
+xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; small because its gate charge over a swing goes as vdd - Vt, not vdd
 xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
 xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
@@ -136,7 +136,7 @@ xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.43
 xncas1 ring1_nc vcn ring1_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
 xndischarge1 ring1 ring0_out ring1_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
 xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
-xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
+xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; small because its gate charge over a swing goes as vdd - Vt, not vdd
 xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
 xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
@@ -152,7 +152,7 @@ xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.43
 xncas2 ring2_nc vcn ring2_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
 xndischarge2 ring2 ring1_out ring2_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
 xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
-xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
+xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; small because its gate charge over a swing goes as vdd - Vt, not vdd
 xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
 xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
@@ -168,7 +168,7 @@ xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.43
 xncas3 ring3_nc vcn ring3_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
 xndischarge3 ring3 ring2_out ring3_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
 xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
-xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
+xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; small because its gate charge over a swing goes as vdd - Vt, not vdd
 xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
 xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
@@ -184,7 +184,7 @@ xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.43
 xncas4 ring4_nc vcn ring4_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
 xndischarge4 ring4 ring3_out ring4_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
 xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1.55  $ 6.2 fF MIM: about 100 MHz at tt with the small trip inverter
-xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
+xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; small because its gate charge over a swing goes as vdd - Vt, not vdd
 xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
 xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
 xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
