@@ -30,7 +30,7 @@ clamp holds every ramp node at a rail, so the trip inverters draw no crowbar cur
 
 Ring figures are from `make ring` (benches/ring.py, doc/ring-ratio.md of the same commit), schematic,
 VCO alone at code 32 with vctrl at vmid, 20 ps cap with bypass off, on the cells of commit 3956369,
-whose cells differ from the final ones only in two comments.
+whose cells differ from the final ones only in comments.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ scratch runs at tt had shown the convergence at 50 ps and the period at the macr
 the ring table and the corner runs. With the ratio out of
 its 2 % at every process and the period wandering at the macro's step at ss, 1.62 V, -40 C, the
 acquisition at ss_cold and the trim run at ss_hot were not run.
-The sleep bench at tt (`signoff sim` sleep, schematic, cells of commit dcb07a7) gave 0.537 uA
+The sleep bench at tt (`signoff sim` sleep, schematic, cells of commit d95ceeb, final but for comments) gave 0.537 uA
 against 5 uA. The wake and stability benches were not run on this cell.
 
 ## Open items
