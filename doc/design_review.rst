@@ -106,9 +106,9 @@ result is in doc/.
    * - C1
      - The ring's period follows the switch thresholds: f*vdd/I_osc falls 9 % (tt, 1.62 V, -40 C) and 27 % (ss, 1.62 V, -40 C).
      - major
-     - Attempt 1: a steered-ramp delay cell (ramps at 1.25 I_osc, dump switches, lvt trip inverter, gated snap) held the ratio within -4.0 to +3.8 % at tt, ss and ff, but its bias nodes added most of a bit of loop latency and the main function failed at tt, so the first-cut ring is back (doc/notes/ring-bias-latency.md). Attempt 2: the same ramp cell with short cascoded starve copies, osc_n settling in 0.6 ns, held the ratio within -2.0, -3.1 and -2.3 % worst at tt, ss and ff, but the acquisition at tt missed (1 error, lock at 176 UI) and the frequency did not converge at the trim search's step (0.39 % on halving 50 ps), so it was taken out as well (doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-2-acquisition.md). A third attempt is open.
+     - Attempt 1: a steered-ramp delay cell (ramps at 1.25 I_osc, dump switches, lvt trip inverter, gated snap) held the ratio within -4.0 to +3.8 % at tt, ss and ff, but its bias nodes added most of a bit of loop latency and the main function failed at tt, so the first-cut ring is back (doc/notes/ring-bias-latency.md). Attempt 2: the same ramp cell with short cascoded starve copies, osc_n settling in 0.6 ns, held the ratio within -2.0, -3.1 and -2.3 % worst at tt, ss and ff, but the acquisition at tt missed (1 error, lock at 176 UI) and the frequency did not converge at the trim search's step (0.39 % on halving 50 ps), so it was taken out as well (doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-2-acquisition.md). Attempt 3: the same ramp cell with its cascode gates on the bias cell's current, a smaller trip inverter and smaller output inverters; it acquired at tt (0 errors, lock at 8 UI, `signoff sim` acquire, commit 80b9131) but held the ratio only within +2.90, -4.36 and +2.10 % at tt, ss and ff (``make ring`` of commit 3956369) and its period wanders at the macro's step at ss, 1.62 V, -40 C and ff, 1.98 V, 85 C, so the first-cut ring stays (doc/notes/ring-attempt-3.md).
      - ``make ring`` (doc/ring-ratio.md); trim bench, drift_pct.
-     - open (pending trim_drift, ring_ratio)
+     - not met after three recorded attempts; best trim_drift -5.78 % (attempt 1, ss_hot); the first cut in the macro stands (pending trim_drift, ring_ratio)
    * - C2
      - The DAC's range is short of the ss process (code 63, residue -1.78 %).
      - major
@@ -174,7 +174,7 @@ result is in doc/.
      - major
      - See C1; no such cell is used.
      - ``make ring``.
-     - open (see C1)
+     - not met after three recorded attempts (see C1)
    * - D2
      - Units small enough for a fast start are too poorly matched.
      - major
@@ -186,13 +186,13 @@ result is in doc/.
      - major
      - Both loops leave their cells through two ports each (vco: rvi_top and ota_fb; cp: fol_out and fol_fb), joined by a net in the top. The macro's stability deck probes both with the pump on the VCO's units; the block decks (benches/vi_stability.sp, benches/cp_stability.sp) probe each on its block for signoff/vco.toml and signoff/cp.toml.
      - stability rows of vitaclock.toml, vco.toml and cp.toml.
-     - answered: worst 67.6 deg (V-to-I, ss_hot) and 75.4 deg (follower, ff_hot) over the five corners (`signoff sim` stability, schematic VCO, extracted pump, commit 6802466); the pump's row passes on its extracted netlist; the VCO's row on its extracted netlist is open with its layout (pending layout_vco)
+     - answered: worst 67.6 deg (V-to-I, ss_hot) and 75.4 deg (follower, ff_hot) over the five corners (`signoff sim` stability, schematic VCO, extracted pump, commit 6802466); both block rows pass on their extracted netlists: the follower 77.3 deg (``signoff run signoff/cp.toml``) and the V-to-I 61.0 deg worst at ff_cold (``signoff run signoff/vco.toml``, commit 782550a's cells and layout)
    * - D4
      - In CI the macro starts at the least step's edge when the search is converged and the macro is not.
      - major
      - acquire and wake search at the macro's own cap, now 0.1 ns (at 0.2 ns the data sampler misread a 250 mV eye at ff_cold, doc/notes/ff-cold-step-cap.md); the trim rows keep the converged search.
      - acquire at every corner; a converged acquisition at tt.
-     - answered in the benches (acquire and wake search at 0.1 ns); at ff_cold the acquisition at 0.1 ns and at 0.05 ns agreed (0 errors, lock at 15 UI, scratch runs); the converged acquisition at tt is open (pending converged_step)
+     - answered in the benches (acquire and wake search at 0.1 ns); at ff_cold the acquisition at 0.1 ns and at 0.05 ns agreed (0 errors, lock at 15 UI, scratch runs); at tt the acquisition at the converged setting (50 ps, bypass off) and at the macro's (0.1 ns, bypass on) found the same code (35) and both made 0 errors, lock at 5 and 8 UI (doc/records/converged_step.md, ``make converged_step``, cells of commit 1833de0)
    * - D5
      - The CI table counted half the work.
      - minor
@@ -208,6 +208,6 @@ result is in doc/.
    * - D7
      - The latency budget stopped at the pump pulse.
      - minor
-     - V-to-I redrawn: a native-input folded-cascode OTA driving the pass gate, with a 13 kOhm and 200 fF branch that cancels the pass device's right-half-plane zero (doc/notes/vco-vi-pass-zero.md).
+     - V-to-I redrawn: a native-input folded-cascode OTA driving the pass gate, with an R_x and C_x branch (8.5 kOhm, 290 fF) that cancels the pass device's right-half-plane zero and the drawn pass drain's lag (doc/notes/vco-vi-pass-zero.md, doc/notes/vco-layout-ota-phase-margin.md).
      - stability deck, ugf_mhz.
-     - open: on the schematic with its first estimated wire loads, unity gain 53.9 MHz (ss_hot) to 124.6 MHz and phase margin at least 67.6 deg (`signoff sim` stability, commit 6802466), lock at tt at 6 UI (`signoff sim` acquire, commit 1d8561c); with the drawn arrays' extracted wiring as the wire loads (pass gate 513 fF, pass drain 186 fF), 32.7 to 50.3 deg and 32 to 61 MHz, and 31.3 to 50.0 deg on the drawn VCO's extracted netlist (pending vitaclock:spec:stability, layout_vco)
+     - stability met; unity gain under the 50 MHz aim at the hot corners: with the drawn arrays' wiring (pass gate 513 fF, pass drain 186 fF) the first compensation held only 31.3 to 50.0 deg, so the pass device was redrawn in two rows of its own with shared drains (pass drain 109 fF of wiring), the cascode widened to 24/0.35 and its bias diode to 4.2 um, the tail raised to 40 uA and the zero branch set to 8.5 kOhm and 290 fF (doc/notes/vco-layout-ota-phase-margin.md); on the extracted VCO 61.0 deg worst (ff_cold) over the five corners (``signoff run signoff/vco.toml``), unity gain 28.7 to 103.0 MHz (27 to 44 MHz at ss_hot and ff_hot)
