@@ -25,7 +25,7 @@ unit:
 # Drawn blocks, one GDS a block from its Magic script.
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/cp.gds build/layout/vco.gds
+LAYOUTS := build/layout/cp.gds build/layout/vco.gds build/layout/vco.merged.spice
 
 layout: $(LAYOUTS)
 
@@ -40,6 +40,15 @@ build/layout/vco.gds: layout/vco.tcl
 	VCO_GDS=$@ $(MAGIC) layout/vco.tcl < /dev/null > build/layout/vco.log 2>&1 || { cat build/layout/vco.log; exit 1; }
 	grep "^vco:\|^magic drc" build/layout/vco.log
 	test -s $@
+
+# The macro benches simulate the VCO from Magic's extraction with its parallel fingers merged into
+# one instance each (m). Magic writes the unit arrays' fingers as 576 devices where the cell has 126,
+# and the trim search of an acquire run at tt took 9 minutes on that netlist against about 2.5 on
+# the schematic; merged, the block's stability row reads the same 61.04 deg. signoff/vco.toml signs
+# off Magic's own netlist.
+build/layout/vco.merged.spice: build/layout/vco.gds tools/merge_fingers.py
+	signoff extract signoff/vco.toml vco
+	$(PYTHON) -m tools.merge_fingers build/extracted/vco.spice $@
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
