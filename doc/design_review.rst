@@ -96,7 +96,7 @@ result is in doc/.
      - major
      - Integration contract: en falls within 16 UI of a burst's last bit; after a longer enabled idle, rst_n is pulsed as the next burst begins (README, Integration). A signal detect that stops the pump is later work.
      - wake bench idles exactly 16 UI with en high; ``make idle_walk``.
-     - answered for the contract of 16 UI (wake bench, 0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition); the re-preset bench after a longer idle is open (pending review2_idle_represet)
+     - answered for the contract of 16 UI (wake bench, 0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition); the re-preset by rst_n after 3 us of enabled idle made 0 errors at tt, nominal and one mismatch sample (doc/records/idle_represet.md), but the idle walked C_lf only 1.6 to 2.7 mV there, so a recovery from a walked-off state is not shown (pending review2_idle_represet)
    * - second review, case 2
      - The wake stalls when the data sampler starts on the preamble's crossings with offset.
      - major
