@@ -54,3 +54,20 @@ about 25 to 40 minutes each and the planted fault 4 s.
 
 After the fix, the clean-clone CI run of commit c480126 ended in SIGNOFF OPEN in 2,838 s, with
 `make crossed` running two simulations beside it for its first 35 minutes.
+
+## Third: the drawn VCO's extraction
+
+Seen: with the VCO's extracted netlist in the macro benches, one `signoff sim` acquire run at tt
+took 34 minutes (trim search 9 minutes, from 05:43 to 06:17 with about eight other simulations on
+the machine), where the schematic's took about 17 (doc/records/converged_step.md, macro setting).
+Cause: Magic writes each finger of the VCO's unit arrays as a device of its own, 576 MOS lines where
+the cell has 126, and the device models take the time: the VCO-alone windows of the search ran
+three times slower.
+Fix: `make layout` merges the extraction's parallel fingers into one instance each with m
+(tools/merge_fingers.py; fingers on the same nets with the same size and diffusion areas), and
+signoff/vitaclock.toml gives that netlist as the VCO's extracted view, which signoff matches
+against the schematic. The block's stability row reads the same 61.04 deg on both netlists
+(`signoff run` of signoff/vco.toml and of a scratch copy with the merged netlist). The same acquire
+run at tt then took 20 minutes (search 3 minutes) under a similar load, with the same code (30),
+0 errors and lock at 11 UI at both rates (`signoff sim` acquire, commit 877f3fa's cells with the
+merge applied by hand).
