@@ -69,5 +69,5 @@ signoff/vitaclock.toml gives that netlist as the VCO's extracted view, which sig
 against the schematic. The block's stability row reads the same 61.04 deg on both netlists
 (`signoff run` of signoff/vco.toml and of a scratch copy with the merged netlist). The same acquire
 run at tt then took 20 minutes (search 3 minutes) under a similar load, with the same code (30),
-0 errors and lock at 11 UI at both rates (`signoff sim` acquire, commit 877f3fa's cells with the
-merge applied by hand).
+0 errors and lock at 11 to 12 UI at both rates (`signoff sim` acquire, cells and layout as in
+commit d0ddb7d for both runs).
