@@ -11,7 +11,6 @@ run side by side, each in its own process; the table is written to doc/records/c
 import multiprocessing
 import os
 import sys
-import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -28,23 +27,22 @@ RESULT = os.path.join(ROOT, "doc", "records", "converged_step.md")
 
 def run_setting(name):
     step = SETTINGS[name]
-    wd = os.path.join(ROOT, "build", "converged_step", name)
-    os.makedirs(wd, exist_ok=True)
-    os.environ.update(SIGNOFF_HEADER=os.path.join(wd, "header.spice"),
-                      SIGNOFF_NETLIST=os.path.join(wd, "cells.spice"), SIGNOFF_DIR=wd)
-    started = time.time()
-    try:
-        with open(os.environ["SIGNOFF_HEADER"], "w") as f:
+
+    def write_inputs(header, netlist):
+        with open(header, "w") as f:
             f.write(records.header("tt", 1, mismatch=False))
-        with open(os.environ["SIGNOFF_NETLIST"], "w") as f:
+        with open(netlist, "w") as f:
             f.write(records.netlist(CELLS))
-        sim, code, f_code = macro.searched_session(wd, step, log=lambda s: None)
+
+    def body(wd, log):
+        sim, code, f_code = macro.searched_session(wd, step, log=log)
         result = acquire.acquisition(sim, wd, code, 1.8, RATE_PPM, step=step)
         result["f_code_mhz"] = f_code / 1e6
-    except (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError,
-            records.RecordError) as e:
-        result = dict(failed=str(e))
-    result.update(name=name, step=step, minutes=(time.time() - started) / 60)
+        return result
+
+    result = records.sample(name, os.path.join(ROOT, "build", "converged_step", name), write_inputs, body,
+                            (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError))
+    result["step"] = step
     return result
 
 

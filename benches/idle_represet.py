@@ -12,7 +12,6 @@ the idle-walk record (seed 10). The table is written to doc/records/idle_represe
 import multiprocessing
 import os
 import sys
-import time
 
 import numpy
 
@@ -34,22 +33,20 @@ TAIL_UI = 16              # the first burst's edges are judged to this far into 
 WINDOW = (160, 240)
 HELD = "xdut.xlf.ctop"
 RESULT = os.path.join(ROOT, "doc", "records", "idle_represet.md")
+EXPECTED = (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError)
 
 
 def run_sample(seed):
     name = "seed%02d" % seed if seed else "nominal"
-    wd = os.path.join(ROOT, "build", "idle_represet", name)
-    os.makedirs(wd, exist_ok=True)
-    os.environ.update(SIGNOFF_HEADER=os.path.join(wd, "header.spice"),
-                      SIGNOFF_NETLIST=os.path.join(wd, "cells.spice"), SIGNOFF_DIR=wd)
-    with open(os.environ["SIGNOFF_HEADER"], "w") as f:
-        f.write(records.header("tt", seed or 1, mismatch=bool(seed)))
-    with open(os.environ["SIGNOFF_NETLIST"], "w") as f:
-        f.write(records.netlist(CELLS))
-    started = time.time()
-    log = open(os.path.join(wd, "run.log"), "w")
-    try:
-        sim, code, _ = macro.searched_session(wd, macro.MACRO, log=lambda s: log.write(s + "\n"))
+
+    def write_inputs(header, netlist):
+        with open(header, "w") as f:
+            f.write(records.header("tt", seed or 1, mismatch=bool(seed)))
+        with open(netlist, "w") as f:
+            f.write(records.netlist(CELLS))
+
+    def body(wd, log):
+        sim, code, _ = macro.searched_session(wd, macro.MACRO, log=log)
         tb = pattern.bit_period(0)
         first = pattern.burst(FIRST[0], FIRST[1], seed=1)
         second = pattern.burst(SECOND[0], SECOND[1], seed=2)
@@ -74,19 +71,11 @@ def run_sample(seed):
         errs, _, lock = errors.judge(second, rises, rx, t2, tb, *WINDOW)
         t = sim.vector("time")
         v = sim.vector(HELD)
-        result = dict(name=name, code=code, first_errors=first_errs,
-                      held_start=float(numpy.interp(t_idle, t, v)), held_end=float(numpy.interp(t2, t, v)),
-                      errors=errs, lock=lock)
-    except (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError,
-            records.RecordError) as e:
-        result = dict(name=name, failed=str(e))
-    except Exception as e:
-        # recorded as a failed sample so that the other sample's result is still written
-        result = dict(name=name, failed="%s: %s" % (type(e).__name__, e))
-    result["minutes"] = (time.time() - started) / 60
-    log.write("%r\n" % result)
-    log.close()
-    return result
+        return dict(code=code, first_errors=first_errs, held_start=float(numpy.interp(t_idle, t, v)),
+                    held_end=float(numpy.interp(t2, t, v)), errors=errs, lock=lock)
+
+    return records.sample(name, os.path.join(ROOT, "build", "idle_represet", name), write_inputs, body,
+                          EXPECTED)
 
 
 def write_table(results, path, commit):

@@ -11,14 +11,13 @@ import multiprocessing
 import os
 import re
 import sys
-import time
 
 import numpy
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from tools import edges, errors, macro, ngshared, pattern, search, walk  # noqa: E402
+from tools import edges, errors, macro, ngshared, pattern, records, search, walk  # noqa: E402
 
 SEEDS = list(range(1, 11))
 CELLS = ["bias", "rx", "sampler", "bbpd", "cp", "lf", "vco", "ctrl"]
@@ -62,16 +61,13 @@ def write_netlist(path):
 
 def run_sample(seed):
     name = "s%02d" % seed if seed else "nominal"
-    wd = os.path.join(ROOT, "build", "idle_walk", name)
-    os.makedirs(wd, exist_ok=True)
-    os.environ.update(SIGNOFF_HEADER=os.path.join(wd, "header.spice"),
-                      SIGNOFF_NETLIST=os.path.join(wd, "cells.spice"), SIGNOFF_DIR=wd)
-    write_header(os.environ["SIGNOFF_HEADER"], seed)
-    write_netlist(os.environ["SIGNOFF_NETLIST"])
-    started = time.time()
-    log = open(os.path.join(wd, "run.log"), "w")
-    try:
-        sim, code, _ = macro.searched_session(wd, macro.MACRO, log=lambda s: log.write(s + "\n"))
+
+    def write_inputs(header, netlist):
+        write_header(header, seed)
+        write_netlist(netlist)
+
+    def body(wd, log):
+        sim, code, _ = macro.searched_session(wd, macro.MACRO, log=log)
         tb = pattern.bit_period(0)
         bits = pattern.burst(PREAMBLE, DATA_BYTES, seed=1)
         t_idle = T0 + len(bits) * tb
@@ -84,16 +80,10 @@ def run_sample(seed):
         v = sim.vector(HELD)
         rate = walk.rate(t, v, t_idle + FIT_FROM_S, t_idle + IDLE_S)
         held = float(numpy.interp(t_idle, t, v))
-        result = dict(name=name, code=code, errors=errs, held=held, rate=rate * 1e-3)
-    except (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError) as e:
-        result = dict(name=name, failed=str(e))
-    except Exception as e:
-        # recorded as a failed sample so that the other samples' results are still written
-        result = dict(name=name, failed="%s: %s" % (type(e).__name__, e))
-    result["minutes"] = (time.time() - started) / 60
-    log.write("%r\n" % result)
-    log.close()
-    return result
+        return dict(code=code, errors=errs, held=held, rate=rate * 1e-3)
+
+    return records.sample(name, os.path.join(ROOT, "build", "idle_walk", name), write_inputs, body,
+                          (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError))
 
 
 def main():

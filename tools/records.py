@@ -13,6 +13,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
@@ -96,6 +97,28 @@ def cells_commit():
         raise RecordError("no commit to name: %s" % head.stderr.strip())
     dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "cells"], cwd=ROOT).returncode
     return "commit %s%s" % (head.stdout.strip(), " with uncommitted changes to cells/" if dirty else "")
+
+
+def sample(name, wd, write_inputs, body, expected=()):
+    """One sample of a whole-macro record in its own folder: write_inputs(header, netlist) writes the
+    corner header and the cells that $SIGNOFF_HEADER and $SIGNOFF_NETLIST name, then body(wd, log)
+    simulates and returns the sample's figures. A failure of either is kept as the sample's result
+    (`failed`), so that the other samples' results are still written; `minutes` is added."""
+    os.makedirs(wd, exist_ok=True)
+    os.environ.update(SIGNOFF_HEADER=os.path.join(wd, "header.spice"),
+                      SIGNOFF_NETLIST=os.path.join(wd, "cells.spice"), SIGNOFF_DIR=wd)
+    started = time.time()
+    with open(os.path.join(wd, "run.log"), "w") as log:
+        try:
+            write_inputs(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+            result = body(wd, lambda text: log.write(text + "\n"))
+        except (RecordError,) + tuple(expected) as e:
+            result = dict(failed=str(e))
+        except Exception as e:
+            result = dict(failed="%s: %s" % (type(e).__name__, e))
+        result.update(name=name, minutes=(time.time() - started) / 60)
+        log.write("%r\n" % result)
+    return result
 
 
 def code_sources(prefix="vt"):
