@@ -7,6 +7,10 @@ cell has 126), and the macro's transients spend their time in the device models.
 same model, gate, bulk, width, length and the same two diffusion nets (either way round, with their
 areas and perimeters) carry the same current, so they become one line with m set to their count.
 Capacitors, resistors and the subcircuit lines are copied as they are.
+
+Note that a merged instance takes one mismatch draw, which the kit does not scale by m (its formula
+reads its own mult parameter), so the merged netlist is for nominal runs only; no row of the
+macro runs the VCO under mismatch.
 """
 import re
 import sys
