@@ -8,5 +8,6 @@ the pass gate until it fell. I_vi reached 1 % later than with the drain at vss.
 Cause: the charge stored on the pass drain flowed through the cascode into R_vi as soon as the
 cascode's gate came down, and the loop read it as pass current.
 
-Fix: none; the pass drain is not preset. It starts near vss through the cascode, whose gate is
-held at vss in power-down.
+Fix: the cascode gate is held at vdd in power-down instead of vss, so the stored charge cannot
+reach R_vi until the cascode gate comes down, and the pass drain is preset a diode below vdd
+rather than to vdd (vco-vi-start-drawn-loads.md).
