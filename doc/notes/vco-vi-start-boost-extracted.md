@@ -10,3 +10,6 @@ A smaller replica sink (xnsm L from 3 to 6 um) changed nothing.
 
 Fix: the boost sink xnboost is 1.5 um (3:1). At 2:1 the start was slower at ss_cold and ss_hot
 (124.6 and 109.6 ns, extracted).
+
+This fix belongs to the pass-drain preset on branch vistart (commit 716a2e8), which is not in the
+macro's cells (vco-vi-start-drawn-loads.md).

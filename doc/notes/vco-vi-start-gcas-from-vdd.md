@@ -14,3 +14,6 @@ it.
 Fix: xnstcb, keyed by the boost gate st, pulls the cascode gate down while the boost runs, and
 the boost sink is cut from 4:1 to 3:1 (vco-vi-start-boost-extracted.md). I_vi then reaches 1 %
 67.5 to 98.4 ns after vco_on (extracted).
+
+This fix belongs to the pass-drain preset on branch vistart (commit 716a2e8), which is not in the
+macro's cells (vco-vi-start-drawn-loads.md).

@@ -11,3 +11,6 @@ cascode's gate came down, and the loop read it as pass current.
 Fix: the cascode gate is held at vdd in power-down instead of vss, so the stored charge cannot
 reach R_vi until the cascode gate comes down, and the pass drain is preset a diode below vdd
 rather than to vdd (vco-vi-start-drawn-loads.md).
+
+This fix belongs to the pass-drain preset on branch vistart (commit 716a2e8), which is not in the
+macro's cells (vco-vi-start-drawn-loads.md).

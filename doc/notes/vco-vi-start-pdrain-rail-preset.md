@@ -11,3 +11,6 @@ current at zero gate voltage, and R_vi carries it to vss.
 Fix: the pass drain is preset through a PMOS diode (xppre), which leaves it a threshold below vdd,
 so the cascode is reverse biased. I_vi in power-down is then 1.0 nA at ff_hot and under 0.1 nA at
 the other corners (extracted VCO).
+
+This fix belongs to the pass-drain preset on branch vistart (commit 716a2e8), which is not in the
+macro's cells (vco-vi-start-drawn-loads.md).

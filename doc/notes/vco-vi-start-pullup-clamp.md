@@ -10,3 +10,6 @@ Cause: neither removes the charge that the pass device must first put on the pas
 no current and keeps driving the pass gate down.
 
 Fix: the pass drain is preset in power-down (vco-vi-start-drawn-loads.md).
+
+This fix belongs to the pass-drain preset on branch vistart (commit 716a2e8), which is not in the
+macro's cells (vco-vi-start-drawn-loads.md).
