@@ -127,49 +127,53 @@ stability deck places the Tian probe between them, so the cell holds no ideal so
 
 ## Results
 
-Figures are schematic (transistor netlists with junction areas and estimated wire loads) except
-the charge pump's, which the macro benches simulate from its extracted layout (capacitance), from the
-benches in `benches/` through `signoff`. The VCO's wire loads on its unit arrays' nets are those
-extracted from its first drawn layout. CI is the whole `signoff run` of `.ci/run` on a clean clone
-of commit 859eac1 (8 cores, empty HOME). The table gives each row at its worst corner.
+The charge pump and the VCO are simulated from their extracted layouts (capacitance), the other
+blocks from their schematics (transistor netlists with junction areas and estimated wire loads),
+in the benches of `benches/` through `signoff`. CI is the whole `signoff run` of `.ci/run` on a
+clean clone of commit 877f3fa (8 cores, empty HOME). The table gives each row at its worst corner.
 
 | row (limit) | worst figure | at | margin | source | run |
 |---|---|---|---|---|---|
-| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 8 and 9 UI | tt | met | schematic, extracted pump | CI |
-| acquire (0 errors, every corner) | 32 errors (+3000 ppm; residual -19.4 % at 160 UI) | ss_cold | not met; met at tt (lock at 8 to 9 UI), ss_hot (10 UI), ff_cold (7 UI) and ff_hot (29 to 40 UI) | schematic, extracted pump | CI |
-| power (1.2 mW) | 0.502 mW, locked on data | tt, +3000 ppm | 0.70 mW | schematic, extracted pump | CI |
-| trim_residue (+-1.5 %) | +0.45 % (code 32); +0.28 % at ss_hot (code 60), -0.00 % at ff_hot (code 11) | tt, 1.8 V, 27 C | 1.05 points | schematic | CI |
-| trim_drift (+-5 %) | -17.2 % (code 60) | ss_hot process, 1.62 V, -40 C | not met; -9.9 % at tt, -10.0 % at ff_hot | schematic | CI |
-| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 21 errors (first burst not locked); at ss_hot and ff_hot the bench ended without a figure | ss_cold | not met; 0 errors at tt (wake at 8 to 9 UI) and ff_cold (4 UI); at ss_hot and ff_hot the wake found no common phase on the bit grid, where the V-to-I's margin is least | schematic, extracted pump | CI |
-| offset_data (+-25 mV, mean +- 3 sigma) | -8.04 to 8.36 mV, 30 samples | tt | -8.04 to 8.36 mV, 30 samplesM | schematic | CI |
-| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | -8.61 to 8.75 mV, 30 samplesM | schematic | CI |
-| sleep (5 uA at 85 C) | 1.54 uA, worst of five ring phases | 1.54 uA, worst of five ring phasesAT | 1.54 uA, worst of five ring phasesM | schematic, extracted pump | CI |
-| stability (60 deg) | 32.7 deg (V-to-I) | 32.7 deg (V-to-I)AT | not met; the pump follower holds 82.5 deg or more | schematic (array wire loads as drawn), extracted pump | CI |
+| function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 11 UI | tt | met | extracted VCO and pump | CI |
+| acquire (0 errors, every corner) | 28 errors (-3000 ppm; residual -20.1 % at 160 UI) | ss_cold | not met; met at tt (lock at 11 UI), ss_hot (13 to 14 UI), ff_cold (6 to 11 UI) and ff_hot (25 to 35 UI) | extracted VCO and pump | CI |
+| power (1.2 mW) | 0.513 mW, locked on data | tt, +3000 ppm | 0.69 mW | extracted VCO and pump | CI |
+| trim_residue (+-1.5 %) | +0.48 % (code 32); -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) | tt, 1.8 V, 27 C | 1.02 points | extracted VCO | CI |
+| trim_drift (+-5 %) | -18.7 % (code 54) | ss_hot process, 1.62 V, -40 C | not met after three recorded attempts at the ring; -11.0 % at tt, -10.2 % at ff_hot | extracted VCO | CI |
+| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 25 errors (worst phase; 20 nominal); no figure at ss_hot | ss_cold | not met; 0 errors at tt (10 to 12 UI), ff_cold (7 to 10 UI) and ff_hot (5 to 9 UI); at ss_hot the first clock edges after enable hold no common phase, so the worst phase cannot be set | extracted VCO and pump | CI |
+| offset_data (+-25 mV, mean +- 3 sigma) | -8.04 to 8.36 mV, 30 samples | tt | 16.6 mV | schematic | CI |
+| offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | 16.3 mV | schematic | CI |
+| sleep (5 uA at 85 C) | 1.57 uA, worst of five ring phases | ff_hot | 3.43 uA | extracted VCO and pump | CI |
+| stability (60 deg) | 61.3 deg (V-to-I, vctrl 1.10 V) | ff_cold | 1.3 deg; the pump follower holds 81.8 deg or more | extracted VCO and pump | CI |
+| VCO stability (60 deg, signoff/vco.toml) | 61.0 deg, the V-to-I | ff_cold | 1.0 deg | extracted | CI |
 | cp stability (60 deg, signoff/cp.toml) | 77.3 deg, the follower | ff_hot | 17.3 deg | extracted | CI |
 | model_lock, jitter rows, logic and flow rows | not built | | | | |
 
-Before the VCO's array nets took their drawn wiring, the stability row read 67.6 deg worst (ss_hot)
-with the V-to-I's unity gain at 53.9 MHz or more (`signoff sim` stability, commit 6802466). On the
-drawn VCO's own extracted netlist the V-to-I holds 31.3 to 50.0 deg (commit e9fc454), so the drawn
-VCO is not signed off yet (signoff/pending, layout_vco). The ring, redrawn as a compact tile, runs at
-100.5 MHz extracted against 96.5 MHz on the schematic at tt, code 32 (doc/notes/vco-layout-ring-load.md).
+The V-to-I's unity gain is 28.6 MHz (ss_hot) to 90.0 MHz in the macro's stability deck, under the
+50 MHz aim at the hot corners (CI). The macro's VCO is Magic's extraction with its parallel fingers
+merged (`make layout`); signoff/vco.toml signs off Magic's own netlist, where the same row reads
+61.0 deg.
 
 Figures of the blocks from the records (each names its run): the first-cut ring's ratio
 f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temperature against its
-1.8 V, 27 C value (doc/ring-ratio.md); attempt 2 at a ramp cell held -2.0, -3.1 and -2.3 % but
-missed the acquisition at tt (doc/notes/ring-attempt-2.md); the trim DAC is monotonic in 30 of 30
+1.8 V, 27 C value, measured before the ring was drawn (doc/ring-ratio.md); attempts 2 and 3 at a
+ramp cell held -2.0, -3.1 and -2.3 % and +2.90, -4.36 and +2.10 % but did not hold in the macro
+(doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-3.md); the trim DAC is monotonic in 30 of 30
 mismatch samples with a worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn
 match within 7.7 %, 8.9 % and 6.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot with the down
-mirror's fingers as drawn (doc/records/cp_match.md); I_vi settles to 1 % 40.7 to 55.8 ns after vco_on and I_dn follows I_up
-within 5 % 4.9 to 9.4 ns after rx_on with the VCO running (doc/records/cp_start.md); the offset over
-300 mismatch samples at tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV;
-doc/records/offset_300.md). At the crossed corners (doc/crossed-corners.md) the acquisition misses
-at ss, 1.62 V, -40 C with low passives as it does at ss_cold.
+mirror's fingers as drawn (doc/records/cp_match.md); I_vi settles to 1 % 93.3 to 143.5 ns after
+vco_on on the cell with its drawn wiring estimated, and I_dn follows I_up within 5 % 5.7 to 11.3 ns
+after rx_on with the VCO running (doc/records/cp_start.md); the offset over 300 mismatch samples at
+tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV; doc/records/offset_300.md); at tt the
+acquisition at the converged step and at the macro's agree (same code, 0 errors, lock at 5 and 8 UI;
+doc/records/converged_step.md); a pulse of rst_n after 3 us of enabled idle leaves 0 errors
+(doc/records/idle_represet.md). At the crossed corners (doc/crossed-corners.md) the acquisition
+misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold.
 
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
 
-CI time on 8 cores: 3,869 s for the run of commit 859eac1 (SIGNOFF OPEN, exit 0; signoff/cp.toml SIGNOFF PASS; 109 unit tests passed). The 30-minute aim is not met.
+CI time on 8 cores: 4,766 s for the run of commit 877f3fa (SIGNOFF OPEN, exit 0; signoff/cp.toml and
+signoff/vco.toml SIGNOFF PASS; 114 unit tests passed). The 30-minute aim is not met.
 
 ## Integration
 
