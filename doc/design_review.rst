@@ -78,13 +78,13 @@ result is in doc/.
      - major
      - Search on the VCO alone in one ngspice process, from a short window a code; KLU; whole-macro transients at a 0.2 ns cap, the wake's power-down at 20 ns.
      - CI wall time with each landing.
-     - open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
+     - open: the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
    * - R minor 1
      - Hold droop at the cap-low corner.
      - minor
      - Hold switches sized for leakage (cells/lf.spice).
      - wake bench, held_move_mv.
-     - answered: the voltage on C_lf moved -0.07 to +0.31 mV over the 100 us power-down at the five corners (wake bench, CI of commit 71a1a98; budget 9 mV)
+     - answered: the voltage on C_lf moved -0.07 to +0.17 mV over the 100 us power-down at the four corners that reached it (wake bench, CI of commit 877f3fa; budget 9 mV)
    * - R minor 2
      - A same-edge hold race in the retimers.
      - minor
@@ -102,7 +102,7 @@ result is in doc/.
      - major
      - See C7.
      - wake bench at the worst phase.
-     - met at tt, ss_hot and ff_hot at the worst phase without a circuit change (0 errors, wake at 14 to 16 UI); 5 errors at ff_cold and 23 at ss_cold at the worst phase, as at the nominal one, where the acquisition itself misses (CI of commit 71a1a98); the up-pump while D equals Dp after enable is not built (pending review2_wake_dead_zone)
+     - 0 errors at the worst phase at tt, ff_cold and ff_hot without a circuit change (wake at 5 to 10 UI), 25 errors at ss_cold, where the acquisition itself misses, and no figure at ss_hot, where the first clock edges after enable hold no common phase and the worst phase cannot be set (CI of commit 877f3fa); the up-pump while D equals Dp after enable is not built (pending review2_wake_dead_zone)
    * - C1
      - The ring's period follows the switch thresholds: f*vdd/I_osc falls 9 % (tt, 1.62 V, -40 C) and 27 % (ss, 1.62 V, -40 C).
      - major
@@ -120,7 +120,7 @@ result is in doc/.
      - major
      - The store is gone; every run searches for itself from a short window a code.
      - CI wall time; tests/test_search.py.
-     - answered: open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
+     - answered: every run searches for itself; the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
    * - C4
      - The loop walks on an enabled idle line (22 mV/us at tt in the first cut).
      - major
@@ -132,7 +132,7 @@ result is in doc/.
      - major
      - A slew boost keyed by a 16-finger replica of the pass device pulls the pass gate through the 1 V it falls before the pass device conducts (doc/notes/vco-vi-start-boost.md).
      - start deck at every corner (``make cp_start``).
-     - open: 40.7 to 55.8 ns, met at tt (49.2) and ff_cold (40.7), not at ff_hot, ss_cold and ss_hot (doc/records/cp_start.md, commit 1d8561c; was 159 to 260 ns; pending vi_start)
+     - open: on the cell with its drawn wiring estimated, 93.3 to 143.5 ns (doc/records/cp_start.md, commit 1410bfe); on the drawn VCO's extracted netlist 103.5 to 172.7 ns; a preset of the pass drain in power-down gave 67.5 to 98.4 ns extracted and is not merged (branch vistart, doc/notes/vco-vi-start-drawn-loads.md; pending vi_start)
    * - C6
      - The pump's follower has no stability figure, and the stability bench loaded the pass gate with half the pump's units.
      - minor
@@ -144,7 +144,7 @@ result is in doc/.
      - major
      - The wake bench wakes at the nominal and the worst phase; no circuit change yet.
      - wake bench at the nominal and the worst phase.
-     - met at tt, ss_hot and ff_hot at the worst phase without a circuit change (0 errors, wake at 14 to 16 UI); 5 errors at ff_cold and 23 at ss_cold at the worst phase, as at the nominal one, where the acquisition itself misses (CI of commit 71a1a98)
+     - 0 errors at the worst phase at tt, ff_cold and ff_hot without a circuit change (wake at 5 to 10 UI), 25 errors at ss_cold, where the acquisition itself misses, and no figure at ss_hot, where the first clock edges after enable hold no common phase and the worst phase cannot be set (CI of commit 877f3fa)
    * - C8
      - Pump match under mismatch and corners is unknown.
      - major
@@ -198,7 +198,7 @@ result is in doc/.
      - minor
      - Re-budgeted; wake runs start first.
      - CI wall time.
-     - open: the clean-clone CI run of commit 859eac1 took 3,869 s on 8 cores (SIGNOFF OPEN), every run searching for itself, with the macro's step at 0.1 ns and the wake runs starting last; the 30-minute aim is not met (2,838 s for commit c480126)
+     - open: the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
    * - D6
      - The down current starts about 0.2 us after rx_on once its mirror is sized for match.
      - minor
