@@ -24,7 +24,7 @@ result is in doc/.
      - major
      - A seventh window at code+1 keeps the nearer code (tools/macro.py).
      - trim bench, residue_pct at tt, ss_hot and ff_hot; the logic bench's cases wait for the trim logic.
-     - answered by the search (tests/test_search.py, the nearer code chosen both ways) and by the trim rows: residue +0.10 % at tt (code 32), -0.14 % at ss_hot (code 59), +0.32 % at ff_hot (code 12) (CI of commit 71a1a98 at ss_hot, `signoff sim` trim of commit c480126 at tt and ff_hot)
+     - answered by the search (tests/test_search.py, the nearer code chosen both ways) and by the trim rows: residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 877f3fa, extracted VCO)
    * - R2
      - R_vi's temperature coefficient moves the frequency 3.3 % from 27 to 85 C.
      - major
@@ -36,19 +36,19 @@ result is in doc/.
      - major
      - Clamps pull every ring node to a rail before the bias is cut (cells/vco.spice, cells/ctrl.spice).
      - sleep bench at five ring phases, worst; wake bench restart.
-     - answered: 0.80 uA worst at ss_hot, 0.48 uA at ff_hot, 0.07 uA at tt, worst of five ring phases (CI of commit 71a1a98)
+     - answered: 1.57 uA worst at ff_hot, 0.87 uA at ss_hot, 0.37 uA at tt, worst of five ring phases (CI of commit 877f3fa, extracted VCO and pump)
    * - R4
      - The residual frequency error after phase lock shrinks slowly and the late swing closes the eye.
      - major
      - Detector latency 1.05 bits, integral slew 0.1 %/bit, preset of 16 VCO cycles (doc/notes/loop-latency.md).
      - acquire bench, residual_pct and lock_ui at every corner.
-     - answered at tt (lock at 15 UI, 0 errors at both rates, `signoff sim` acquire at tt, commit 71a1a98); the steered-ramp ring showed the cost of latency (doc/notes/ring-bias-latency.md); the other corners follow trim_drift (pending acquire)
+     - answered at tt (lock at 11 UI, 0 errors at both rates, CI of commit 877f3fa, extracted VCO and pump); the steered-ramp ring showed the cost of latency (doc/notes/ring-bias-latency.md); the other corners follow trim_drift (pending acquire)
    * - R5
      - With test=1 and en=0 the ring is off, the count is zero and the search returns code 63.
      - major
      - ctrl decodes vco_on = en or test and rx_on = en and not test.
      - trim bench drives the macro with en=0, test=1 and fails on a zero count (test_count).
-     - answered (19 rclk edges in 0.2 us at tt, CI of commit c3ca3aa)
+     - answered (20 rclk edges in 0.2 us at tt, 19 at ss_hot, 18 at ff_hot, test_count of the trim bench, CI of commit 877f3fa)
    * - R6
      - Plain XORs pump on an idle line where the two samplers disagree.
      - major
@@ -114,7 +114,7 @@ result is in doc/.
      - major
      - Trim DAC of 0.5/2 um units on the pass gate: 53 base units, two binary bits, 15 thermometer segments of four units decoded in ctrl; LSB 1.19 % of the mid-code current, range -36.9 % to +38.1 % about code 31 (doc/notes/vco-dac-range.md).
      - trim bench, residue_pct; ``make dac_mismatch``.
-     - answered for the range on the slow process (residue +0.10 % at tt (code 32), -0.14 % at ss_hot (code 59), +0.32 % at ff_hot (code 12) (CI of commit 71a1a98 at ss_hot, `signoff sim` trim of commit c480126 at tt and ff_hot)); 30 of 30 samples monotonic, worst-step sigma 0.197 LSB (doc/records/dac_mismatch.md); the -38 % end is 1.1 points short by arithmetic (pending dac_range)
+     - answered for the range on the slow process (residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 877f3fa, extracted VCO)); 30 of 30 samples monotonic, worst-step sigma 0.197 LSB (doc/records/dac_mismatch.md); the -38 % end is 1.1 points short by arithmetic (pending dac_range)
    * - C3
      - A stored search result is a cache: one bench's figure came from another bench's simulation.
      - major
