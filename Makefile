@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step clean dac_mismatch cp_match cp_start offset_300
+.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step acquire_mismatch clean dac_mismatch cp_match cp_start offset_300
 
 all: test
 
@@ -105,6 +105,11 @@ idle_represet:
 # the converged one, side by side; writes doc/records/converged_step.md.
 converged_step:
 	$(PYTHON) benches/converged_step.py
+
+# Recorded run, not part of the sign-off: the acquisition at tt over 10 mismatch samples with the
+# drawn blocks extracted; writes doc/records/acquire_mismatch.md.
+acquire_mismatch:
+	$(PYTHON) benches/acquire_mismatch.py 10
 
 clean:
 	rm -rf build
