@@ -166,7 +166,8 @@ after rx_on with the VCO running (doc/records/cp_start.md); the offset over 300 
 tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV; doc/records/offset_300.md); at tt the
 acquisition at the converged step and at the macro's agree (same code, 0 errors, lock at 5 and 8 UI;
 doc/records/converged_step.md); a pulse of rst_n after 3 us of enabled idle leaves 0 errors
-(doc/records/idle_represet.md). At the crossed corners (doc/crossed-corners.md) the acquisition
+(doc/records/idle_represet.md); the acquisition at tt over 10 mismatch samples, the VCO and the pump
+extracted, makes 0 errors in every sample with lock at 10 to 16 UI (doc/records/acquire_mismatch.md). At the crossed corners (doc/crossed-corners.md) the acquisition
 misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold.
 
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
@@ -216,6 +217,7 @@ or not:
 | `make offset_300` | the offset deck over 300 mismatch samples at tt (doc/records/offset_300.md) |
 | `make converged_step` | the acquisition at tt at the macro's step setting and at the converged one (doc/records/converged_step.md) |
 | `make idle_represet` | the re-preset by rst_n after 3 us of enabled idle at tt, nominal and one mismatch sample (doc/records/idle_represet.md) |
+| `make acquire_mismatch` | the acquisition at tt over 10 mismatch samples, the VCO and the pump extracted (doc/records/acquire_mismatch.md) |
 
 ## Repository
 
