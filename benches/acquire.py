@@ -34,14 +34,12 @@ WINDOW = (160, 240)
 
 def acquisition(sim, wd, code, vdd, ppm, step=macro.MACRO):
     """The macro from the field condition on the burst at the searched code; returns its figures.
-    A step setting other than the macro's own (a record's) sets its cap and device bypass."""
+    A record may give another step cap."""
     tb = pattern.bit_period(ppm)
     bits = pattern.burst(PREAMBLE, DATA_BYTES, SEED)
     lines = macro.field_deck("vitaclock acquisition from the field condition", bits, T0, tb, code,
                              ["rclk", "dout", "i(vdd)"])
-    if step != macro.MACRO:
-        lines.insert(-1, ".options bypass=%d" % step[1])
-    macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb, maxstep=step[0])
+    macro.run_macro(sim, os.path.join(wd, "acquire.sp"), lines, T0 + (len(bits) + 2) * tb, maxstep=step)
 
     rises, rx = macro.retimed_bits(sim, vdd, tb)
     errs, lat, lock = errors.judge(bits, rises, rx, T0, tb, WINDOW[0], WINDOW[1])

@@ -35,7 +35,7 @@ SETTLE_S = 60e-9
 WINDOW_S = 200e-9
 STEP = 20e-12
 # the trim search's step setting (tools/macro.py CONVERGED), whose halving the table shows as well
-TRIM_STEP = float(macro.CONVERGED[0].rstrip("p")) * 1e-12
+TRIM_STEP = float(macro.CONVERGED.rstrip("p")) * 1e-12
 SAVED = {
     "clk": "v(clk)",
     "clkb": "v(clkb)",

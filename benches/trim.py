@@ -62,7 +62,7 @@ def main():
     for v_end, t_end in ENDS:
         name = end_name(v_end, t_end)
         macro.load_vco_alone(sim, os.path.join(wd, name[len("drift_"):-len("_pct")] + ".sp"),
-                             v_end, t_end, code, macro.CONVERGED)
+                             v_end, t_end, code)
         drift[name] = error_pct(macro.window(sim, code, v_end, macro.CONVERGED))
     _, worst = search.largest_magnitude(drift)
 

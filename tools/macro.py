@@ -23,17 +23,18 @@ SETTLE_S = 100e-9
 PERIODS = 16
 F_MIN = 50e6
 
-# Step settings, (cap, device bypass). Both the cap and device bypass move the ring's simulated
-# frequency (doc/notes/step-cap-frequency.md). CONVERGED is the trim rows' setting: with bypass off,
-# halving its cap to HALVED moved the ring by 0.01 % at tt, where a tighter reltol at a 100 ps cap
-# did not help. MACRO is the whole-macro transients' own, which reads the ring slow, so the acquire
-# and wake benches search with it too. At 0.2 ns the data sampler misread a 250 mV eye at ff_cold
-# (doc/notes/ff-cold-step-cap.md), and at 0.3 ns the kit flops of the retiming chain missed a bit
-# at tt (doc/notes/step-cap-retiming.md).
-CONVERGED = ("50p", 0)
-HALVED = ("25p", 0)
-MAXSTEP_MACRO = "0.1n"
-MACRO = (MAXSTEP_MACRO, 1)
+# Step caps. Device bypass is off in every transient (header_lines), because it moved the ring's
+# simulated period by 0.4 to 1 % and made one delay cell's period wander. CONVERGED is the trim
+# rows' cap: halving it to HALVED moved the ring by 0.01 % at tt, where a tighter reltol at a 100 ps
+# cap did not help. MACRO is the whole-macro transients' own, and the acquire and wake benches search
+# with it too, so that any error of the cap is the same in the search and in the macro. At 0.2 ns
+# the data sampler misread a 250 mV eye at ff_cold (doc/notes/ff-cold-step-cap.md), and at 0.3 ns
+# the kit flops of the retiming chain missed a bit at tt (doc/notes/step-cap-retiming.md), both
+# with bypass on.
+CONVERGED = "50p"
+HALVED = "25p"
+MACRO = "0.1n"
+MAXSTEP_MACRO = MACRO
 # The wake bench's 100 us of power-down, where nothing but the held control voltage moves, runs as a
 # transient of its own at a 20 ns cap; where the circuit moves, the wake bench keeps the macro's cap
 # (doc/notes/wake-step-cap.md: at a 5 ns cap the ring ran at 74 MHz at tt).
@@ -82,6 +83,7 @@ def header_lines(vdd=None, temp=None, header=None):
     """Include lines: the run's corner header (or `header` in its place), then an own .temp and
     supply where given."""
     out = [".include %s" % (header or env("SIGNOFF_HEADER"))]
+    out.append(".options bypass=0")
     if temp is not None:
         out.append(".temp %g" % temp)
     if vdd is not None:
@@ -130,7 +132,6 @@ def macro_lines(line_p="dc 0", line_n="dc 0"):
         "xld rclk dout 0 0 vbench vbench ld_q sky130_fd_sc_hd__dfxtp_1",
         "cld_dout dout 0 20f",
         "cld_rclk rclk 0 20f",
-        ".options bypass=1",
     ]
 
 
@@ -160,15 +161,14 @@ def vco_alone_circuit(code, vco_supply="vdd"):
     return lines
 
 
-def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
+def vco_alone_deck(path, vdd, temp, code=32):
     """The trim search's circuit: the VCO alone at mid-range, as test mode runs it.
 
     bias, lf and vco as in the macro, with the charge pump (off, as in test mode) on icp_ref; the
     control pins that ctrl drives in TEST (vco_on, hold, preset on; rx_on off; clamp released after a
     clamped start) come from kit buffers on the bench supply; clk and clkb carry 40 fF each, the gate
     and wire load of the detector and sampler clock gates. The operating point starts with the ring
-    clamped and C_lf preset, so the ring starts with a full edge at mid-range. Device bypass as
-    given (the step setting's).
+    clamped and C_lf preset, so the ring starts with a full edge at mid-range.
     """
     hi_lo = [
         "vhi hi_src 0 {vdd}",
@@ -180,7 +180,7 @@ def vco_alone_deck(path, vdd, temp, code=32, bypass=1):
     lines += header_lines(vdd=vdd, temp=temp)
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", "iib 0 ibias 10u"] + hi_lo
     lines += vco_alone_circuit(code)
-    lines += [".options bypass=%d" % bypass, ".save clk", ".end"]
+    lines += [".save clk", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -192,11 +192,11 @@ def set_code(sim, code, vdd):
 
 def window(sim, code, vdd, step):
     """Frequency (Hz) at this code over PERIODS clock periods after SETTLE_S, from a fresh clamped
-    start, at the step setting's cap (the deck carries its bypass)."""
+    start, at the step cap `step`."""
     set_code(sim, code, vdd)
     sim.command("destroy all")
     stop = SETTLE_S + (PERIODS + 1) / F_MIN
-    sim.command("tran %s %g 0 %s" % (step[0], stop, step[0]))
+    sim.command("tran %s %g 0 %s" % (step, stop, step))
     t = sim.vector("time")
     v = sim.vector("clk")
     try:
@@ -206,10 +206,10 @@ def window(sim, code, vdd, step):
                                 % (code, F_MIN / 1e6, e))
 
 
-def load_vco_alone(sim, path, vdd, temp, code, step):
-    """Write the VCO-alone deck for a supply, temperature and step setting, and load it in place
-    of the session's last circuit."""
-    vco_alone_deck(path, vdd=vdd, temp=temp, code=code, bypass=step[1])
+def load_vco_alone(sim, path, vdd, temp, code):
+    """Write the VCO-alone deck for a supply and temperature, and load it in place of the
+    session's last circuit."""
+    vco_alone_deck(path, vdd=vdd, temp=temp, code=code)
     sim.command("remcirc")
     sim.command("source %s" % path)
 
@@ -220,7 +220,7 @@ def searched_session(wd, step, log=print):
     the frequency at the code (Hz)."""
     sim = ngshared.Session(os.path.join(wd, "ngspice.log"))
     deck = os.path.join(wd, "trim_search.sp")
-    vco_alone_deck(deck, vdd=1.8, temp=27, bypass=step[1])
+    vco_alone_deck(deck, vdd=1.8, temp=27)
     sim.command("source %s" % deck)
     freqs = {}
 
@@ -228,8 +228,7 @@ def searched_session(wd, step, log=print):
         freqs[code] = window(sim, code, 1.8, step)
         return search.gate_count(freqs[code])
     code, counts = search.binary_search(count_of, log=log)
-    log("search: code %d, count %d, %.4f MHz (cap %s, bypass %d)"
-        % (code, counts[code], freqs[code] / 1e6, step[0], step[1]))
+    log("search: code %d, count %d, %.4f MHz (cap %s)" % (code, counts[code], freqs[code] / 1e6, step))
     return sim, code, freqs[code]
 
 

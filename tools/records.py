@@ -73,7 +73,7 @@ def header(corner, seed, mismatch=True):
         body = body.replace("res_typical__cap_typical", "res_%s__cap_%s" % (passive, passive))
     if mismatch != ("MC_MM_SWITCH=1" in body):
         raise RecordError("the kit's section %s does not set mismatch as asked" % section)
-    return body + "\n.option seed=%d klu\n.temp %g\n.param vdd=%g\n" % (seed, temp, vdd)
+    return body + "\n.option seed=%d klu bypass=0\n.temp %g\n.param vdd=%g\n" % (seed, temp, vdd)
 
 
 def netlist(cells, kit_cells=()):
