@@ -156,3 +156,73 @@ def test_dac_switches_reject_out_of_range():
     for bad in (-1, 64):
         with pytest.raises(ValueError):
             macro.dac_switches(bad)
+
+
+# bracketed search against the logic's binary search
+
+def table_counts(table):
+    made = []
+
+    def count_of(code):
+        made.append(code)
+        return table[code]
+    return count_of, made
+
+
+def linear_table(f_mid_hz, lsb, mid=31):
+    return [search.gate_count(f_mid_hz * (1 + lsb * (c - mid))) for c in range(64)]
+
+
+@pytest.mark.parametrize("f_mid", [70e6, 82e6, 99.6e6, 100.2e6, 115e6, 131e6])
+def test_bracket_matches_binary_on_linear_dac(f_mid):
+    table = linear_table(f_mid, 0.0119)
+    binary, _ = search.binary_search(table_counts(table)[0], log=lambda s: None)
+    count_of, made = table_counts(table)
+    code, _ = search.bracket_search(count_of, log=lambda s: None)
+    assert code == binary
+    assert len(made) <= 5
+
+
+def test_bracket_matches_binary_on_random_monotonic_tables():
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        steps = rng.uniform(0.2, 6.0, 63) * rng.choice([1, 1, 1, 0.3])
+        start = rng.uniform(120, 330)
+        table = [int(x) for x in np.floor(start + np.concatenate([[0], np.cumsum(steps)]))]
+        binary, _ = search.binary_search(table_counts(table)[0], log=lambda s: None)
+        code, _ = search.bracket_search(table_counts(table)[0], log=lambda s: None)
+        assert code == binary
+
+
+def test_bracket_known_answer_and_rounding_both_ways():
+    # counts 3 apart: 255 at code 40, 258 at 41 keeps 40; 254 and 257 keeps 41
+    below = [215 + c for c in range(41)] + [258 + 3 * (c - 41) for c in range(41, 64)]
+    below[40] = 255
+    assert search.bracket_search(table_counts(below)[0], log=lambda s: None)[0] == 40
+    above = list(below)
+    above[40], above[41] = 254, 257
+    assert search.bracket_search(table_counts(above)[0], log=lambda s: None)[0] == 41
+
+
+def test_bracket_ends_of_the_range():
+    high = [100 + c for c in range(64)]                  # never reaches 256: code 63
+    assert search.bracket_search(table_counts(high)[0], log=lambda s: None)[0] == 63
+    low = [300 + c for c in range(64)]                   # above 256 everywhere
+    assert search.bracket_search(table_counts(low)[0], log=lambda s: None)[0] == \
+        search.binary_search(table_counts(low)[0], log=lambda s: None)[0]
+
+
+def test_bracket_fails_on_a_count_that_falls():
+    table = linear_table(100e6, 0.0119)                  # 259 at code 32, so 16 is the second step
+    table[16] = 300                                      # which reads high
+    with pytest.raises(search.SearchError):
+        search.bracket_search(table_counts(table)[0], log=lambda s: None)
+
+
+def test_bracket_fails_on_flat_or_garbled_counts():
+    with pytest.raises(search.SearchError):
+        search.bracket_search(lambda c: 256, log=lambda s: None)
+    with pytest.raises(search.SearchError):
+        search.bracket_search(lambda c: 250.5, log=lambda s: None)
+    with pytest.raises(search.SearchError):
+        search.bracket_search(lambda c: None, log=lambda s: None)

@@ -6,8 +6,9 @@ the line from a 50 ohm a leg source, +-50 mV a leg around 1.2 V with 1 ns edges;
 through kit buffers on a separate bench supply; dout and rclk loaded by a kit flop (dout on its D,
 rclk on its clock) and 20 fF each.
 
-The trim search runs the trim logic's algorithm (tools/search.py) on the VCO alone in one ngspice
-process. Every run searches for itself and keeps nothing for another run.
+The trim search finds the code of the trim logic's algorithm (tools/search.py, bracket_search) on
+the VCO alone in one ngspice process. Every run searches for itself and keeps nothing for another
+run.
 """
 import os
 
@@ -227,7 +228,7 @@ def searched_session(wd, step, log=print):
     def count_of(code):
         freqs[code] = window(sim, code, 1.8, step)
         return search.gate_count(freqs[code])
-    code, counts = search.binary_search(count_of, log=log)
+    code, counts = search.bracket_search(count_of, log=log)
     log("search: code %d, count %d, %.4f MHz (cap %s)" % (code, counts[code], freqs[code] / 1e6, step))
     return sim, code, freqs[code]
 

@@ -76,6 +76,51 @@ def binary_search(count_of, log=print):
     return code, counts
 
 
+def bracket_search(count_of, log=print):
+    """The code that binary_search returns, from fewer windows where the count rises with the code.
+
+    The first two windows are the logic's own first two steps (code 32, then 16 or 48). The code
+    where the count would reach TARGET is interpolated between them, and the search walks from
+    there to the code whose count is at most TARGET while the next code's is above it, then makes
+    the rounding window at code + 1 as the logic does. Near-linear DAC steps leave four windows in
+    all, against seven. Every count made is checked against the bracket, and one that does not rise
+    with the code raises SearchError. Where the count rises with the code (a monotonic DAC), the
+    result is the code that the logic's six steps and its rounding window keep.
+    """
+    counts = {}
+
+    def count(code):
+        if code not in counts:
+            n = count_of(code)
+            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+                raise SearchError("count at code %d is not a count: %r" % (code, n))
+            counts[code] = n
+            log("search: code %2d count %d" % (code, n))
+        return counts[code]
+
+    a = 32
+    b = 16 if count(a) > TARGET else 48
+    if count(b) == count(a):
+        raise SearchError("codes %d and %d give the same count %d" % (a, b, count(a)))
+    slope = (count(b) - count(a)) / (b - a)
+    code = min(63, max(0, int(math.floor(a + (TARGET + 0.5 - count(a)) / slope))))
+
+    # walk to the bracket count(code) <= TARGET < count(code + 1)
+    while code > 0 and count(code) > TARGET:
+        code -= 1
+    while code < 63 and count(code + 1) <= TARGET:
+        code += 1
+
+    # the logic's binary steps, each against a count made or implied by the bracket
+    for trial, n in counts.items():
+        if (n <= TARGET) != (trial <= code) and not (trial == 0 and code == 0):
+            raise SearchError("count %d at code %d does not rise with the code (bracket at code %d)"
+                              % (n, trial, code))
+    if code < 63 and abs(count(code + 1) - TARGET) < abs(TARGET - count(code)):
+        code += 1
+    return code, counts
+
+
 def largest_magnitude(values):
     """The (name, value) of largest magnitude from a mapping of names to numbers.
 
