@@ -13,7 +13,15 @@ vitaclock cp stability: loop gain of the pump's dummy follower, Tian's method
 
 vsup vdd vss {vdd}
 vgnd vss 0 0
-vctrl vctrl vss {vc}
+* vctrl through the loop filter as the macro's lf cell draws it (R_lf, C_lf, hold switch closed);
+* its level comes from vc through 1 GH, a short at dc and open above 0.1 Hz (6 Gohm at 1 Hz)
+vcsrc vc_src vss {vc}
+lfeed vc_src vctrl 1g
+xr_lf vctrl lfr vss sky130_fd_pr__res_high_po w=1 l=96.3
+xm_holdn lfr hi ctop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_holdp lfr lo ctop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_lf ctop vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105
+cw_vctrl vctrl vss 25f
 vhi hi vss {vdd}
 vlo lo vss 0
 
@@ -44,14 +52,14 @@ foreach vcv 0.55 1.10
   alterparam sv=1
   alterparam si=0
   reset
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let vx_v = v(fol_fb)
   let ix_v = i(vstb)
   set p_v = $curplot
   alterparam sv=0
   alterparam si=1
   reset
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let vx_i = v(fol_fb)
   let ix_i = i(vstb)
   let vx_vv = {$p_v}.vx_v

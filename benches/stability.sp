@@ -14,7 +14,11 @@ vitaclock stability: every feedback amplifier's loop in the macro, Tian's method
 
 vsup vdd vss {vdd}
 vgnd vss 0 0
-vctrl vctrl vss {vc}
+* vctrl through the loop filter as in the macro (hold closed, no preset); its level comes from vc
+* through 1 GH, a short at dc and open above 0.1 Hz (6 Gohm at 1 Hz)
+vcsrc vc_src vss {vc}
+lfeed vc_src vctrl 1g
+xlf vdd vss vctrl hi lo lo hi lf
 vhi hi vss {vdd}
 vlo lo vss 0
 iiota iota vss 10u
@@ -50,7 +54,7 @@ foreach k 1 2
       alterparam fv=1
     end
     reset
-    ac dec 40 1k 10g
+    ac dec 40 0.1 10g
     if $k = 1
       let vx_v = v(ota_fb)
       let ix_v = i(vstb_vi)
@@ -67,7 +71,7 @@ foreach k 1 2
       alterparam fi=1
     end
     reset
-    ac dec 40 1k 10g
+    ac dec 40 0.1 10g
     if $k = 1
       let vx_i = v(ota_fb)
       let ix_i = i(vstb_vi)

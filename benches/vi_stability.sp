@@ -11,11 +11,20 @@ vitaclock vco stability: loop gain of the VCO's V-to-I amplifier (OTA + PMOS pas
 * Prints pm_deg (worst phase margin of the four) and ugf_mhz (lowest unity-gain frequency).
 * Corner, temperature, vdd and the models come from the sign-off tool.
 
-.param sv=0 si=0 vc=0.55
+* ibias_scale moves the bias current for the record of the bias spread (make stability_mismatch)
+.param sv=0 si=0 vc=0.55 ibias_scale=1
 
 vsup vdd vss {vdd}
 vgnd vss 0 0
-vctrl vctrl vss {vc}
+* vctrl through the loop filter as the macro's lf cell draws it (R_lf, C_lf, hold switch closed);
+* its level comes from vc through 1 GH, a short at dc and open above 0.1 Hz (6 Gohm at 1 Hz)
+vcsrc vc_src vss {vc}
+lfeed vc_src vctrl 1g
+xr_lf vctrl lfr vss sky130_fd_pr__res_high_po w=1 l=96.3
+xm_holdn lfr dac_on ctop vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_holdp lfr dac_off ctop vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_lf ctop vss sky130_fd_pr__cap_mim_m3_1 w=105 l=105
+cw_vctrl vctrl vss 25f
 * trim code 31 as ctrl decodes it (bin0, bin1, seg1 to seg7 high), vco_on high, clamp high
 vdac_on dac_on vss {vdd}
 vdac_off dac_off vss 0
@@ -23,7 +32,7 @@ von vco_on vss {vdd}
 vonb vco_onb vss 0
 vcl clamp vss {vdd}
 vclb clampb vss 0
-iiota iota vss 10u
+iiota iota vss {10u*ibias_scale}
 xcpdiode icp_ref icp_ref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xupdiode icp_up icp_up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cclk clk vss 40f
@@ -47,14 +56,14 @@ foreach vcv 0.55 1.10
   alterparam sv=1
   alterparam si=0
   reset
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let vx_v = v(ota_fb)
   let ix_v = i(vstb)
   set p_v = $curplot
   alterparam sv=0
   alterparam si=1
   reset
-  ac dec 40 1k 10g
+  ac dec 40 0.1 10g
   let vx_i = v(ota_fb)
   let ix_i = i(vstb)
   let vx_vv = {$p_v}.vx_v

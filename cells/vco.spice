@@ -14,8 +14,8 @@ xpfca na gcas fa fa sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 p
 xpfcb pgate gcas fb2 fb2 sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16  $ output cascode into the pass gate, matched to xpfca
 xnma na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ output mirror diode, about 6 uA; small so its pole stays high
 xnmb pgate na vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2 ad=0.145 as=0.29 pd=0.58 ps=2.16  $ 1:1 output mirror: sinks the folded branch's current from the pass gate
-xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=12  $ about 8.5 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz) and the drawn pass drain's lag
-xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 290 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck with the drawn loads)
+xrx na nx vss sky130_fd_pr__res_high_po w=0.5 l=9  $ about 6.5 kOhm: cancels the pass device's right-half-plane zero (gm/Cdg, 130 to 300 MHz) and the drawn pass drain's lag
+xcx nx pdrain sky130_fd_pr__cap_mim_m3_1 w=13 l=13  $ 340 fF: keeps dc off the pass drain; with xrx it sets the injection near the crossover (tuned in the stability deck with the drawn loads and the loop filter on vctrl)
 
 * pass-gate slew
 xprep rp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=16 ad=1.16 as=1.305 pd=4.64 ps=6.22  $ 16 pass-device fingers as a replica: 1.4 uA at vctrl 0.55 V, so rp stays high in operation; 32 fingers cost 3 MHz of unity-gain frequency

@@ -874,13 +874,13 @@ foreach net {vdd osc_p osc_n vss} dx {3.0 3.6 4.2 4.8} {
 # from C_x's top plate to na's track, and the cascode bias capacitor below on the vdd column. The kit's
 # generator allows only its fixed widths of high-po poly; wmax is raised to draw R_x's 0.5 um.
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 12 wmin 0.35 wmax 0.5 nx 1 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrx w 0.5 l 9 wmin 0.35 wmax 0.5 nx 1 guard 0
 select cell xrx
 rotate 90
 lassign [select bbox] x1 y1 x2 y2
 set rx_length [expr {($x2 - $x1) * 0.005}]
 select clear
-set cx_side 12
+set cx_side 13
 set x_cx [expr {$column(pdrain) + 0.6}]
 set x_nx [expr {$x_cx + $cx_side + 3.6}]
 set x_na [expr {$x_nx - 2.1 + $rx_length + 0.6}]
