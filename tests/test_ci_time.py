@@ -1,0 +1,78 @@
+"""Run times read from signoff's output folders."""
+import os
+
+import pytest
+
+from tools import ci_time
+
+
+def run_folder(root, rel, start, seconds, cmd="cd . && python3 benches/x.py"):
+    path = os.path.join(root, rel)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path + ".log.cmd", "w") as f:
+        f.write(cmd)
+    with open(path + ".log", "w") as f:
+        f.write("done\n")
+    os.utime(path + ".log.cmd", (start, start))
+    os.utime(path + ".log", (start + seconds, start + seconds))
+
+
+@pytest.fixture
+def config(tmp_path):
+    folder = tmp_path / "vitaclock"
+    folder.mkdir()
+    (folder / "report.json").write_text("{}")
+    return str(folder)
+
+
+def test_known_sum_and_longest(config, capsys):
+    run_folder(config, "spec/acquire/tt_rate_ppm_3000/command", 1000, 600)
+    run_folder(config, "spec/acquire/tt_rate_ppm_-3000/command", 1000, 540)
+    run_folder(config, "spec/stability/tt/run", 5000, 30)
+    run_folder(config, "drc/magic_drc", 100, 12)
+    ci_time.main([config])
+    out = capsys.readouterr().out
+    assert "sum of run times: 19.7 min over 4 runs" in out
+    assert "longest run: 10.0 min (vitaclock/spec/acquire/tt_rate_ppm_3000/command)" in out
+    assert "vitaclock acquire" in out and "19.0" in out
+
+
+def test_longest_in_either_order(config, capsys):
+    run_folder(config, "spec/wake/tt/command", 0, 300)
+    run_folder(config, "spec/wake/ff_hot/command", 0, 900)
+    run_folder(config, "spec/wake/ss_hot/command", 0, 600)
+    ci_time.main([config])
+    assert "longest run: 15.0 min (vitaclock/spec/wake/ff_hot/command)" in capsys.readouterr().out
+
+
+def test_nested_fault_run_counted_once(config, capsys):
+    run_folder(config, "faults/ota/run", 0, 400, cmd="cd /x && signoff run signoff/v.toml --only =spec")
+    run_folder(config, "faults/ota/run/spec/stability/tt/run", 10, 20)
+    run_folder(config, "faults/ota/build", 0, 10)
+    ci_time.main([config])
+    out = capsys.readouterr().out
+    assert "sum of run times: 0.5 min over 2 runs" in out
+    assert "vitaclock fault ota" in out
+
+
+def test_missing_log_fails(config):
+    path = os.path.join(config, "spec", "trim", "tt")
+    os.makedirs(path)
+    open(os.path.join(path, "command.log.cmd"), "w").write("python3 benches/trim.py")
+    with pytest.raises(ci_time.TimeError):
+        ci_time.main([config])
+
+
+def test_no_report_or_no_runs_fails(tmp_path, config):
+    with pytest.raises(ci_time.TimeError):
+        ci_time.main([str(tmp_path / "absent")])
+    with pytest.raises(ci_time.TimeError):
+        ci_time.main([config])
+    with pytest.raises(ci_time.TimeError):
+        ci_time.main([])
+
+
+def test_log_older_than_command_fails(config):
+    run_folder(config, "spec/sleep/tt/run", 1000, -5)
+    with pytest.raises(ci_time.TimeError):
+        ci_time.main([config])
