@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step acquire_mismatch clean dac_mismatch cp_match cp_start offset_300 stability_mismatch
+.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet step_convergence acquire_mismatch clean dac_mismatch cp_match cp_start offset_300 stability_mismatch
 
 all: test
 
@@ -113,10 +113,10 @@ idle_walk:
 idle_represet:
 	$(PYTHON) benches/idle_represet.py
 
-# Recorded run, not part of the sign-off: the acquisition at tt at the macro's step setting and at
-# the converged one, side by side; writes doc/records/converged_step.md.
-converged_step:
-	$(PYTHON) benches/converged_step.py
+# Recorded run, not part of the sign-off: the macro's step cap against half of it at tt and ff_cold,
+# bypass off (the ring at the searched code, errors and lock time); writes doc/records/step_convergence.md.
+step_convergence: layout
+	$(PYTHON) benches/step_convergence.py
 
 # Recorded run, not part of the sign-off: the acquisition at tt over 10 mismatch samples with the
 # drawn blocks extracted; writes doc/records/acquire_mismatch.md.

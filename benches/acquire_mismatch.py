@@ -10,8 +10,6 @@ doc/records/acquire_mismatch.md.
 """
 import multiprocessing
 import os
-import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,23 +21,9 @@ from tools import edges, errors, macro, ngshared, records, search  # noqa: E402
 
 SEEDS = list(range(1, 11))
 SCHEMATIC = ["bias", "rx", "sampler", "bbpd", "lf", "ctrl"]
-DRAWN = {"vco": "signoff/vco.toml", "cp": "signoff/cp.toml"}
 RATE_PPM = 3000
 RESULT = os.path.join(ROOT, "doc", "records", "acquire_mismatch.md")
 EXPECTED = (ngshared.SimError, errors.RecordError, edges.WaveformError, search.SearchError)
-
-
-def extract():
-    """Magic's netlists of the drawn blocks, as signoff writes them; fails when one is not written."""
-    for cell, config in DRAWN.items():
-        subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, check=True, capture_output=True)
-    texts = []
-    for cell in DRAWN:
-        text = open(os.path.join(ROOT, "build", "extracted", "%s.spice" % cell)).read()
-        if not re.search(r"^\.subckt %s\b" % cell, text, re.M):
-            raise records.RecordError("the extraction of %s holds no subcircuit %s" % (cell, cell))
-        texts.append(text)
-    return "\n".join(texts)
 
 
 def run_sample(job):
@@ -99,7 +83,7 @@ def write_table(results, path, commit):
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 8
     commit = records.cells_commit()
-    drawn = extract()
+    drawn = records.drawn_netlist()
     with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
         results = pool.map(run_sample, [(s, drawn) for s in SEEDS], chunksize=1)
     if not write_table(results, RESULT, commit):

@@ -121,6 +121,35 @@ def sample(name, wd, write_inputs, body, expected=()):
     return result
 
 
+DRAWN = {"vco": "signoff/vco.toml", "cp": "signoff/cp.toml"}
+
+
+def drawn_netlist(merged_in=None):
+    """Magic's netlists of the drawn blocks as `signoff extract` writes them (every finger a device,
+    each with its own mismatch draw), or, with a folder for it, the VCO's fingers merged into that
+    folder as the macro benches take it (for nominal runs only). Fails when a netlist is not
+    written."""
+    texts = []
+    for cell, config in DRAWN.items():
+        path = os.path.join(ROOT, "build", "extracted", "%s.spice" % cell)
+        done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            raise RecordError("signoff extract %s failed: %s" % (cell, done.stderr.strip()[-400:]))
+        if merged_in and cell == "vco":
+            merged = os.path.join(merged_in, "vco.merged.spice")
+            os.makedirs(merged_in, exist_ok=True)
+            done = subprocess.run([sys.executable, "-m", "tools.merge_fingers", path, merged], cwd=ROOT,
+                                  capture_output=True, text=True)
+            if done.returncode:
+                raise RecordError("merge_fingers failed: %s" % done.stderr.strip()[-400:])
+            path = merged
+        text = open(path).read()
+        if not re.search(r"^\.subckt %s\b" % cell, text, re.M):
+            raise RecordError("the extraction of %s holds no subcircuit %s" % (cell, cell))
+        texts.append(text)
+    return "\n".join(texts)
+
+
 def code_sources(prefix="vt"):
     return ["%s%d trim%d 0 0" % (prefix, b, b) for b in range(6)]
 
