@@ -26,7 +26,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from tools import edges, errors, macro, ngshared, pattern, search  # noqa: E402
 
 PREAMBLE = 160
-DATA_BYTES = 10           # 8b/10b bytes after K28.5: the burst runs to 270 UI
+DATA_BYTES = 8            # 8b/10b bytes after K28.5: the burst runs to 250 UI, 10 past the window
 SEED = 1                  # data bytes
 T0 = 60e-9                # preamble start; rst_n low until 20 ns
 WINDOW = (160, 240)
