@@ -9,7 +9,6 @@ to doc/idle-walk.md.
 """
 import multiprocessing
 import os
-import re
 import sys
 
 import numpy
@@ -20,7 +19,7 @@ sys.path.insert(0, ROOT)
 from tools import edges, errors, macro, ngshared, pattern, records, search, walk  # noqa: E402
 
 SEEDS = list(range(1, 11))
-CELLS = ["bias", "rx", "sampler", "bbpd", "cp", "lf", "vco", "ctrl"]
+SCHEMATIC = ["bias", "rx", "sampler", "bbpd", "lf", "ctrl"]
 T0 = 60e-9
 PREAMBLE = 100
 DATA_BYTES = 2
@@ -30,41 +29,15 @@ LOCK_WINDOW = (80, 130)
 HELD = "xdut.xlf.ctop"
 RESULT = os.path.join(ROOT, "doc", "idle-walk.md")
 
-COMBINED = "/sky130A/libs.tech/combined/"
-TT_FILES = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
-            "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
-            "continuous/models_fet.spice", "continuous/models_bjt.spice",
-            "continuous/models_diodes.spice", "continuous/models_resistors.spice",
-            "continuous/models_capacitors.spice", "corners/tt.spice", "corners/tt/specialized_cells.spice",
-            "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
-
-
-def write_header(path, seed):
-    """tt at 1.8 V and 27 C; the kit's mismatch on with this seed, or off for seed None."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = ["* tt, 1.8 V, 27 C, %s" % ("mismatch seed %d" % seed if seed else "no mismatch"),
-             ".param MC_MM_SWITCH=%d" % (1 if seed else 0), ".param MC_PR_SWITCH=0",
-             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [".include %s%s%s" % (pdk, COMBINED, f) for f in TT_FILES]
-    lines += [".option seed=%d klu" % (seed or 1), ".temp 27", ".param vdd=1.8"]
-    with open(path, "w") as f:
-        f.write("\n".join(lines) + "\n")
-
-
-def write_netlist(path):
-    """The leaf cells as the project lists them, with the kit cells that they instantiate."""
-    text = "".join(open(os.path.join(ROOT, "cells", "%s.spice" % c)).read() + "\n" for c in CELLS)
-    names = sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", text)))
-    with open(path, "w") as f:
-        f.write("* the cells of the idle-line walk\n" + macro.kit_cells(names) + "\n" + text)
-
-
-def run_sample(seed):
+def run_sample(job):
+    seed, drawn = job
     name = "s%02d" % seed if seed else "nominal"
 
     def write_inputs(header, netlist):
-        write_header(header, seed)
-        write_netlist(netlist)
+        with open(header, "w") as f:
+            f.write(records.header("tt", seed or 1, mismatch=bool(seed)))
+        with open(netlist, "w") as f:
+            f.write(records.netlist(SCHEMATIC) + "\n" + drawn)
 
     def body(wd, log):
         sim, code, _ = macro.searched_session(wd, macro.MACRO, log=log)
@@ -92,15 +65,18 @@ def main():
     # script; its table goes to build/idle_walk/ and the record in doc/ is left as it is
     chosen = [int(a) for a in sys.argv[2:]]
     samples = [s or None for s in chosen] if chosen else [None] + SEEDS
+    commit = records.cells_commit()
+    nominal = records.drawn_netlist(merged_in=os.path.join(ROOT, "build", "idle_walk"))
+    every_finger = records.drawn_netlist()
     with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
-        results = pool.map(run_sample, samples, chunksize=1)
+        results = pool.map(run_sample, [(s, every_finger if s else nominal) for s in samples], chunksize=1)
     part = os.path.join(ROOT, "build", "idle_walk", "table_%s.md" % "_".join(str(c) for c in chosen))
-    write_table(results, part if chosen else RESULT)
+    write_table(results, part if chosen else RESULT, commit)
     if any("failed" in r for r in results):
         sys.exit(1)
 
 
-def write_table(results, path):
+def write_table(results, path, commit):
     rows = []
     for r in results:
         if "failed" in r:
@@ -111,14 +87,16 @@ def write_table(results, path):
     rates = [r["rate"] for r in results if r["name"] != "nominal" and "failed" not in r]
     text = ["# Control voltage walk on an enabled idle line",
             "",
-            "Written by `make idle_walk` (benches/idle_walk.py); schematic, tt, 1.8 V, 27 C, at the "
-            "macro's step setting (0.1 ns cap, device bypass on). Each sample searches its own trim "
+            "Written by `make idle_walk` (benches/idle_walk.py) from the cells and layouts of %s; the VCO "
+            "and the pump extracted by Magic (fingers merged in the nominal run, every finger a device "
+            "under mismatch), the other blocks schematic; tt, 1.8 V, 27 C, at the macro's step cap "
+            "(%s, device bypass off). Each sample searches its own trim "
             "code, locks from the field condition on a burst of %d preamble bits and %d 8b/10b bytes "
             "(errors counted over bits %d to %d), then idles at 0 V differential with en high for "
             "%.1f us. The rate is the least-squares slope of the voltage on C_lf from %.1f us into the "
             "idle to its end. Mismatch samples use the kit's mismatch switch (MC_MM_SWITCH) with "
-            "`.option seed` 1 to %d." % (PREAMBLE, DATA_BYTES, LOCK_WINDOW[0], LOCK_WINDOW[1],
-                                          IDLE_S * 1e6, FIT_FROM_S * 1e6, SEEDS[-1]),
+            "`.option seed` 1 to %d." % (commit, macro.MACRO, PREAMBLE, DATA_BYTES, LOCK_WINDOW[0],
+                                          LOCK_WINDOW[1], IDLE_S * 1e6, FIT_FROM_S * 1e6, SEEDS[-1]),
             "",
             "| sample | code | lock errors | C_lf at idle start (V) | walk (mV/us) | minutes (one core) |",
             "|---|---|---|---|---|---|"] + rows

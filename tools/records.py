@@ -197,8 +197,10 @@ def cp_deck(corner, seed):
 
 def start_deck(corner, together):
     """rx_on rises at T_EDGE through kit inverters; the VCO runs from the start, or (together) its
-    vco_on rises with rx_on, as at an enable from power-down. Both sources feed vctrl at vmid.
-    I_vi is the current in R_vi."""
+    vco_on rises with rx_on, as at an enable from power-down. Both sources feed vctrl, which a bench
+    source holds at vmid. The blocks are extracted, so the currents are taken at their ports: I_up in
+    a 0 V source on icp_up, I_dn as I_up less the current into the vctrl source, and I_vi as the
+    voltage on R_vi's top (vi_fb) over R_vi."""
     edge = "pwl(0 0 %g 0 %g {vdd})" % (T_EDGE, T_EDGE + 0.1e-9)
     lines = ["* pump start: I_up and I_dn after rx_on", header(corner, 1, mismatch=False),
              ".include netlist.spice",
@@ -209,18 +211,17 @@ def start_deck(corner, together):
              "vvco vco_in 0 " + (edge if together else "{vdd}"),
              "xvcob vco_in 0 0 vdd vdd vco_onb sky130_fd_sc_hd__inv_1",
              "xvco_on vco_onb 0 0 vdd vdd vco_on sky130_fd_sc_hd__inv_1",
-             "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up clk clkb vi_fb vi_fb vco"
+             "xvco vdd 0 vctrl %s vco_on vco_onb hi lo iota icp_ref icp_up_vco clk clkb vi_fb vi_fb vco"
              % " ".join(["hi"] * 9 + ["lo"] * 8),
+             "vm_up icp_up_vco icp_up 0",
              "xcp vdd 0 hi lo hi lo rx_on rx_onb vco_on vco_onb icp_ref icp_up vctrl cp_fol cp_fol cp",
-             ".save @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id] @m.xcp.xmn_dn1.msky130_fd_pr__nfet_01v8[id] @m.xcp.xmn_dn2.msky130_fd_pr__nfet_01v8[id] v(rx_on)",
-             ".save @r.xvco.xrvi.rbody[i] v(vco_on)",
+             ".save i(vm_up) i(vctrl) v(rx_on) v(vi_fb) v(vco_on)",
              ".control", "set num_threads=1",
              "tran 0.1n %g 0 0.1n" % T_START_STOP,
-             "let iup = @m.xvco.xpupb.msky130_fd_pr__pfet_01v8[id]",
-             "let idn = @m.xcp.xmn_dn1.msky130_fd_pr__nfet_01v8[id] + @m.xcp.xmn_dn2.msky130_fd_pr__nfet_01v8[id]",
+             "let iup = i(vm_up)",
+             "let idn = i(vm_up) - i(vctrl)",
              "wrdata start.txt iup idn v(rx_on)",
-             "let ivi = @r.xvco.xrvi.rbody[i]",
-             "wrdata vi.txt ivi v(vco_on)",
+             "wrdata vi.txt v(vi_fb) v(vco_on)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -292,7 +293,7 @@ def cp_start():
     shared = os.path.join(WORK, "cp_start", "netlist.spice")
     os.makedirs(os.path.dirname(shared), exist_ok=True)
     with open(shared, "w") as f:
-        f.write(netlist(["vco", "cp"], kit_cells=["sky130_fd_sc_hd__inv_1"]))
+        f.write(netlist([], kit_cells=["sky130_fd_sc_hd__inv_1"]) + drawn_netlist(merged_in=os.path.dirname(shared)))
     jobs = []
     cases = [(corner, together) for corner in ALL_CORNERS for together in (False, True)]
     for corner, together in cases:
@@ -302,13 +303,14 @@ def cp_start():
         jobs.append((folder, start_deck(corner, together)))
     simulate(jobs)
     out = ["# Pump and V-to-I start", "",
-           "Schematic, `make cp_start` (tools/records.py, start_deck): the VCO at the mid code and the pump",
-           "with up and dn high, so both sources feed vctrl, which a bench source holds at 0.444 vdd. iota is",
-           "sunk by a 10 uA bench source. rx_on rises through two kit inverters; either the VCO runs from",
-           "the start (rx_on alone) or vco_on rises with rx_on (enable from power-down). I_up is the drain",
-           "current of the VCO's up stack, I_dn that of the pump's down source, over a transient at a 0.1 ns",
-           "step cap. The settling time is measured from rx_on crossing half the supply to the last time",
-           "that |I_dn - I_up| exceeds %d %% of I_up; the budget is %d ns."
+           "`make cp_start` (tools/records.py, start_deck) on the cells and layouts of %s: the VCO (fingers" % cells_commit(),
+           "merged) and the pump extracted by Magic, device bypass off. The VCO runs at the mid code and the",
+           "pump has up and dn high, so both sources feed vctrl, which a bench source holds at 0.444 vdd. iota",
+           "is sunk by a 10 uA bench source. rx_on rises through two kit inverters; either the VCO runs from",
+           "the start (rx_on alone) or vco_on rises with rx_on (enable from power-down). I_up is the current",
+           "out of the VCO's icp_up port, I_dn is I_up less the current into the vctrl source, over a",
+           "transient at a 0.1 ns step cap. The settling time is measured from rx_on crossing half the supply",
+           "to the last time that |I_dn - I_up| exceeds %d %% of I_up; the budget is %d ns."
            % (round(START_TOLERANCE * 100), round(START_BUDGET_S * 1e9)), "",
            "| corner | start | I_up at the end uA | I_dn at the end uA | settling ns | I_dn/I_up at 50 ns |",
            "|---|---|---|---|---|---|"]
@@ -324,23 +326,25 @@ def cp_start():
         ratio = idn[k] / iup[k] if iup[k] > 0.01 * iup[-1] else None
         ok = ok and settle is not None and settle <= START_BUDGET_S
         if together:
-            tv, ivi, von = read_columns(os.path.join(folder, "vi.txt"), 2)
-            ivi = [abs(x) for x in ivi]
+            tv, vvi, von = read_columns(os.path.join(folder, "vi.txt"), 2)
             tv0 = rising_time(tv, von, 0.5 * ALL_CORNERS[corner][2])
-            vi_rows.append((corner, ivi[-1], max(ivi), final_settle_time(tv, ivi, tv0, VI_TOLERANCE)))
+            vi_rows.append((corner, vvi[-1] / (0.444 * ALL_CORNERS[corner][2]), max(vvi) / vvi[-1],
+                            final_settle_time(tv, vvi, tv0, VI_TOLERANCE)))
         out.append("| %s | %s | %.3f | %.3f | %s | %s |"
                    % (corner, "enable" if together else "rx_on", iup[-1] * 1e6, idn[-1] * 1e6,
                       "not settled" if settle is None else "%.1f" % (settle * 1e9),
                       "I_up under 1 %" if ratio is None else "%.3f" % ratio))
     vi_ok = len(vi_rows) == len(ALL_CORNERS) and all(r[3] is not None and r[3] <= START_BUDGET_S for r in vi_rows)
     out += ["", "## V-to-I start", "",
-            "The same enable decks give I_vi, the current in R_vi. Its settling time is measured from",
-            "vco_on crossing half the supply to the last time that I_vi is off its final value (the mean",
-            "of the last 10 %% of the record) by more than %d %%; the budget is %d ns."
-            % (round(VI_TOLERANCE * 100), round(START_BUDGET_S * 1e9)), "",
-            "| corner | I_vi at the end uA | I_vi peak uA | settling ns |", "|---|---|---|---|"]
-    for corner, final, peak, tv in vi_rows:
-        out.append("| %s | %.3f | %.3f | %s |" % (corner, final * 1e6, peak * 1e6,
+            "The same enable decks give I_vi as the voltage on R_vi's top (the V-to-I loop's port, which",
+            "R_vi, a linear resistor, turns into I_vi). Its settling time is measured from vco_on crossing",
+            "half the supply to the last time that it is off its final value (the mean of the last 10 %",
+            "of the record) by more than %d %%; the budget is %d ns. The end value against vctrl shows that"
+            % (round(VI_TOLERANCE * 100), round(START_BUDGET_S * 1e9)),
+            "the loop settles where I_vi = vctrl/R_vi.", "",
+            "| corner | R_vi top over vctrl at the end | peak over end value | settling ns |", "|---|---|---|---|"]
+    for corner, ratio, peak, tv in vi_rows:
+        out.append("| %s | %.4f | %.3f | %s |" % (corner, ratio, peak,
                                                  "not settled" if tv is None else "%.1f" % (tv * 1e9)))
     out += ["", "Result: pump start %s, V-to-I start %s." % ("met" if ok else "NOT MET", "met" if vi_ok else "NOT MET")]
     return "cp_start.md", "\n".join(out) + "\n", ok and vi_ok
