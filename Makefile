@@ -12,9 +12,10 @@ all: test
 sim:
 	signoff sim signoff/vitaclock.toml acquire --corner tt
 
-# The ring ratio over supply and temperature on the VCO alone at tt, ss and ff (recorded in doc/ring-ratio.md).
-ring:
-	$(PYTHON) benches/ring.py
+# The ring ratio over supply and temperature on the VCO alone at tt, ss and ff (recorded in doc/ring-ratio.md),
+# with the drawn VCO's extracted wiring on the ring nodes.
+ring: build/layout/vco.merged.spice
+	$(PYTHON) benches/ring.py --wire-loads build/extracted/vco.spice
 
 # Unit tests of the measurement code, the drawn blocks, then the whole sign-off on every configuration.
 test: unit layout signoff
