@@ -95,146 +95,57 @@ xnoffosc osc_n vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as
 xpoffosc osc_p vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ off: PMOS starve gate to vdd
 
 * ring bias
-xnref nref_d osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ I_osc diode, four 0.5/0.5 fingers: L = 0.5 keeps osc_n light and the cascode gives the supply rejection; lvt leaves the DAC switches their headroom at ss, 1.62 V, -40 C, code 63
-xncref osc_n vcn nref_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ wide-swing cascode: the diode's drain sits where the copies' drains sit
-xnpref npref_d osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=4 ad=0.29 as=0.435 pd=1.16 ps=2.74  $ copies I_osc into the PMOS reference, matched to nref
-xncpref osc_p vcn npref_d vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode, as ncref
-xpref pref_d osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ PMOS reference diode, four 1/0.5 fingers, the charge copies' finger
-xpcref osc_p vcp pref_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide-swing cascode, as ncref
-* The cascode gates take the bias cell's current, not I_osc: fed from osc_n they moved with every
-* trim step through their own slow diodes, and the ring's period wandered at the macro's step.
-xpvcn vcn iota vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ half of the iota diode: 5 uA into the vcn diode whatever the trim code
-xnvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vgs at 5 uA about 0.35 V over a cascode's at tt: the copies' drain voltage
-xnvcp vcp nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the nb diode: 2.5 uA out of the vcp diode
-xpvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ Vsg at 2.5 uA about 0.2 V over a cascode's at tt
-xcvcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF: holds vcn against the cells' kicks through the cascode gates
-xcvcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, as xcvcn
-xnoffvcn vcn vco_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: vcn to vss
-xpoffvcp vcp vco_on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ off: vcp to vdd
+xnref osc_n osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ ring NMOS reference diode, I_osc 7.1 to 15.4 uA over the trim code at vctrl 0.80 V; Vov about 0.2 V
+xnpref osc_p osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ copies I_osc into the PMOS reference
+xpref osc_p osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ ring PMOS reference diode, lvt: Vsg about 0.65 V leaves headroom at 1.62 V
 
 * five-stage current-starved ring
-xps0 ring0_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
-xpcas0 ring0_pc vcp ring0_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
-xpcharge0 ring0 ring4_out ring0_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns0 ring0_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
-xncas0 ring0_nc vcn ring0_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge0 ring0 ring4_out ring0_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
-xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.3  $ 2.6 fF MIM: with the tile's 4.2 to 5.3 fF of wiring the ramp keeps the 7.2 fF of 6.2 fF MIM and 1 fF wire it was sized with; 104 MHz at tt, code 32
-xptrip0 ring0_trip ring0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
-xntrip0 ring0_trip ring0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout0 ring0_out ring0_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
-xnout0 ring0_out ring0_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
-xpen0 ring0_up ring4_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap0 ring0_up ring0_out ring0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
-xpsnap0 ring0_dn ring0_out ring0 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
-xnen0 ring0_dn ring4_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-xps1 ring1_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
-xpcas1 ring1_pc vcp ring1_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
-xpcharge1 ring1 ring0_out ring1_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns1 ring1_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
-xncas1 ring1_nc vcn ring1_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge1 ring1 ring0_out ring1_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
-xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.3  $ 2.6 fF MIM: with the tile's 4.2 to 5.3 fF of wiring the ramp keeps the 7.2 fF of 6.2 fF MIM and 1 fF wire it was sized with; 104 MHz at tt, code 32
-xptrip1 ring1_trip ring1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
-xntrip1 ring1_trip ring1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout1 ring1_out ring1_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
-xnout1 ring1_out ring1_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
-xpen1 ring1_up ring0_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap1 ring1_up ring1_out ring1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
-xpsnap1 ring1_dn ring1_out ring1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
-xnen1 ring1_dn ring0_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-xps2 ring2_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
-xpcas2 ring2_pc vcp ring2_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
-xpcharge2 ring2 ring1_out ring2_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns2 ring2_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
-xncas2 ring2_nc vcn ring2_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge2 ring2 ring1_out ring2_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
-xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.3  $ 2.6 fF MIM: with the tile's 4.2 to 5.3 fF of wiring the ramp keeps the 7.2 fF of 6.2 fF MIM and 1 fF wire it was sized with; 104 MHz at tt, code 32
-xptrip2 ring2_trip ring2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
-xntrip2 ring2_trip ring2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout2 ring2_out ring2_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
-xnout2 ring2_out ring2_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
-xpen2 ring2_up ring1_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap2 ring2_up ring2_out ring2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
-xpsnap2 ring2_dn ring2_out ring2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
-xnen2 ring2_dn ring1_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-xps3 ring3_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
-xpcas3 ring3_pc vcp ring3_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
-xpcharge3 ring3 ring2_out ring3_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns3 ring3_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
-xncas3 ring3_nc vcn ring3_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge3 ring3 ring2_out ring3_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
-xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.3  $ 2.6 fF MIM: with the tile's 4.2 to 5.3 fF of wiring the ramp keeps the 7.2 fF of 6.2 fF MIM and 1 fF wire it was sized with; 104 MHz at tt, code 32
-xptrip3 ring3_trip ring3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
-xntrip3 ring3_trip ring3 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout3 ring3_out ring3_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
-xnout3 ring3_out ring3_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
-xpen3 ring3_up ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap3 ring3_up ring3_out ring3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
-xpsnap3 ring3_dn ring3_out ring3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
-xnen3 ring3_dn ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
-
-xps4 ring4_ps osc_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=2.74 ps=2.74  $ five fingers against the reference's four: 1.25 I_osc into the ramp; L = 0.5 for a light osc_p
-xpcas4 ring4_pc vcp ring4_ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode: holds the copy's drain while the ramp swings
-xpcharge4 ring4 ring3_out ring4_pc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charge switch, L = 0.15 for a small drain on the ramp node
-xns4 ring4_ns osc_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=5 ad=0.435 as=0.435 pd=2.24 ps=2.24  $ five fingers against the reference's four: 1.25 I_osc out of the ramp; L = 0.5 for a light osc_n
-xncas4 ring4_nc vcn ring4_ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascode: holds the copy's drain while the ramp swings
-xndischarge4 ring4 ring3_out ring4_nc vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ discharge switch, L = 0.15 for a small drain on the ramp node; lvt so that it conducts above the cascode at 1.62 V
-xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.3  $ 2.6 fF MIM: with the tile's 4.2 to 5.3 fF of wiring the ramp keeps the 7.2 fF of 6.2 fF MIM and 1 fF wire it was sized with; 104 MHz at tt, code 32
-xptrip4 ring4_trip ring4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.26 l=0.35 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ trip inverter, lvt at its least length; half the attempt-2 gate, whose charge over a swing goes as vdd - Vt and slowed the ring at 1.98 V
-xntrip4 ring4_trip ring4 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ trip inverter, lvt, half the PMOS width for a trip near mid-rail
-xpout4 ring4_out ring4_trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ output inverter, small: its slower edge into the next cell lets the frequency converge at a 50 ps step
-xnout4 ring4_out ring4_trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ output inverter, half the PMOS width
-xpen4 ring4_up ring3_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enables the snap-up only while charging, so the snap adds no hysteresis
-xnsnap4 ring4_up ring4_out ring4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ snap-up follower from the cell output: takes the ramp to the rail after the trip; at half this size the ring ran 17 % fast
-xpsnap4 ring4_dn ring4_out ring4 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ snap-down follower, twice the NMOS
-xnen4 ring4_dn ring3_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ enables the snap-down only while discharging
+xps0 sp0 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi0 ring0 ring4 sp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni0 ring0 ring4 sn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns0 sn0 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 0, 1:1 copy of nref
+xps1 sp1 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi1 ring1 ring0 sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni1 ring1 ring0 sn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns1 sn1 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 1, 1:1 copy of nref
+xps2 sp2 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi2 ring2 ring1 sp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni2 ring2 ring1 sn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns2 sn2 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 2, 1:1 copy of nref
+xps3 sp3 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi3 ring3 ring2 sp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni3 ring3 ring2 sn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns3 sn3 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 3, 1:1 copy of nref
+xps4 sp4 osc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=1.16 ps=5.74  $ lvt PMOS starve, 1:1 copy of pref: saturated up to vdd-0.3 V at 1.62 V
+xpi4 ring4 ring3 sp4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xni4 ring4 ring3 sn4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NMOS switch: L=0.15 for least gate load on the ring, W for 15 uA at half swing
+xns4 sn4 osc_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=0.58 as=0.87 pd=1.16 ps=3.74  $ NMOS starve of stage 4, 1:1 copy of nref
+xcr0 ring0 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
+xcr4 ring4 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.5  $ 3 fF MIM: with the drawn tile's 4.2 to 5.3 fF of wiring a node, 100 MHz at code 32 (extracted, tt)
 
 * clamps
-xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ring0 to vss against its own charge current, so it restarts with a full rising edge
-xpclamp1 ring1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ring1 to vdd
-xnclamp2 ring2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ring2 to vss
-xpclamp3 ring3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ring3 to vdd
-xnclamp4 ring4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ ring4 to vss
+xnclamp0 ring0 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring0 to vss: its stage fights it, so it restarts with a full rising edge
+xpclamp1 ring1 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring1 to vdd, overpowers 15 uA of starve current
+xnclamp2 ring2 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring2 (the buffer input) to vss
+xpclamp3 ring3 clampb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring3 to vdd
+xnclamp4 ring4 clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ clamp ring4 to vss
 
 * clock buffers
-xnclka clka ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ small: a light load on the cell output
-xpclka clka ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2x the NMOS for equal edges
-xnclk clk clka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clk driver: 40 fF load in about 100 ps
-xpclk clk clka vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ 2x the NMOS for equal edges
-xnclkb1 clkb1 ring2_out vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ matched to nclka
-xpclkb1 clkb1 ring2_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to pclka
-xnclkb2 clkb2 clkb1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ the third inversion of the clkb path
-xpclkb2 clkb2 clkb1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2x the NMOS for equal edges
-xnclkb clkb clkb2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
-xpclkb clkb clkb2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=4.58  $ matched to pclk
-
-* ring wire loads
-* The ring is drawn only for the first cut. Each ramp node and each cell output takes the extracted
-* wiring of the first-cut tile's ring node of its stage, which joins the same two cells in the
-* same placement; osc_n and osc_p take their own extracted wiring.
-cw_ring0 ring0 vss 4.33f  $ first-cut ring0 as extracted
-cw_ring1 ring1 vss 4.43f  $ first-cut ring1 as extracted
-cw_ring2 ring2 vss 5.31f  $ first-cut ring2 as extracted, with the clock buffer's input
-cw_ring3 ring3 vss 4.70f  $ first-cut ring3 as extracted
-cw_ring4 ring4 vss 4.22f  $ first-cut ring4 as extracted
-cw_ring0_out ring0_out vss 4.33f  $ link to cell 1, as cw_ring0
-cw_ring1_out ring1_out vss 4.43f  $ link to cell 2, as cw_ring1
-cw_ring2_out ring2_out vss 5.31f  $ link to cell 3 and the clock buffers, as cw_ring2
-cw_ring3_out ring3_out vss 4.70f  $ link to cell 4, as cw_ring3
-cw_ring4_out ring4_out vss 4.22f  $ link to cell 0, as cw_ring4
-cw_ring0_trip ring0_trip vss 1f  $ 5 um of met1 inside the cell
-cw_ring1_trip ring1_trip vss 1f  $ 5 um of met1 inside the cell
-cw_ring2_trip ring2_trip vss 1f  $ 5 um of met1 inside the cell
-cw_ring3_trip ring3_trip vss 1f  $ 5 um of met1 inside the cell
-cw_ring4_trip ring4_trip vss 1f  $ 5 um of met1 inside the cell
-cw_oscn osc_n vss 60.0f  $ as extracted: the DAC switches' sources across the array and the ring
-cw_oscp osc_p vss 26.4f  $ as extracted
-cw_vcn vcn vss 12f  $ 60 um of met1 from the OTA's bias to the ring
-cw_vcp vcp vss 12f  $ as cw_vcn
-cw_clk clk vss 2.6f  $ as extracted
-cw_clkb clkb vss 2.4f  $ as extracted
+xnbuf1 buf1 ring2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ first buffer: minimum size, least load and crowbar on the slow ring edge
+xpbuf1 buf1 ring2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4.8x the NMOS: trip point set for 50 % duty on the ring's edges (simulated at tt)
+xnbuf2 buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ second buffer, restores the edge
+xpbuf2 buf2 buf1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.4x the NMOS for equal edges
+xntgn buf1d vdd buf1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate: matches the delay of buf2 on the clkb side
+xptgn buf1d vss buf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ always-on pass gate, PMOS half
+xnkeepa buf1d buf2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair aligns buf2 and buf1d
+xpkeepa buf1d buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnkeepb buf2 buf1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xpkeepb buf2 buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak cross-coupled pair
+xnclk clk buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clk driver: 40 fF load in about 100 ps
+xpclk clk buf2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ 2.4x the NMOS for equal edges
+xnclkb clkb buf1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=0.58 ps=3.16  $ clkb driver, matched to the clk driver
+xpclkb clkb buf1d vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=0.58 ps=3.56  $ matched to pclk
 .ends vco
