@@ -100,11 +100,92 @@ acquisition at ss_cold and the trim run at ss_hot were not run.
 The sleep bench at tt (`signoff sim` sleep, schematic, cells of commit d95ceeb, final but for comments) gave 0.537 uA
 against 5 uA. The wake and stability benches were not run on this cell.
 
+## With bypass off
+
+The cell was finished with device bypass off in every run, on the present VCO (commit 72c53b3): the
+ring, its bias, the clamps and the clock buffers of commit d95ceeb, with the present V-to-I, DAC and
+unit arrays. The clock buffers came along because attempt 3 takes them from cell 2's output, not
+from a ramp node. The ring carries the drawn first-cut tile's wiring (Magic's extraction of
+layout/vco.tcl at commit 782550a, the sum of each net's Cw elements, placed to vss):
+
+| net of attempt 3 | wiring (fF) | taken from |
+|---|---|---|
+| ramp node ringN | 4.33, 4.43, 5.31, 4.70, 4.22 (N = 0 to 4) | first-cut ringN |
+| cell output ringN_out | the same as ringN | first-cut ringN, which joins the same two cells |
+| osc_n, osc_p | 60.0, 26.4 | osc_n, osc_p |
+| clk, clkb | 2.6, 2.4 | clk, clkb |
+| ringN_trip, vcn, vcp | 1, 12, 12 | attempt 3's own estimates (no such nets in the tile) |
+
+With the MIM capacitor at 6.2 fF the ring ran at 80.98 MHz at tt, 1.8 V, 27 C, code 32 (ring bench,
+`--point`, schematic, 20 ps cap), too slow for the DAC's +38 % at ss. The MIM capacitor is
+therefore 2.6 fF, so that the ramp node keeps the 7.2 fF of capacitor and wiring that attempt 3 was
+sized with, as the first cut's tile did when it was drawn (104.08 MHz at the same point).
+
+Ring figures are from the ring bench (benches/ring.py, all the points of `make ring`, one run at a
+time), schematic with the wire loads above, cells of commit 72c53b3, code 32, vctrl at vmid, 20 ps
+cap with bypass off.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| f at 1.8 V, 27 C (MHz) | 104.08 | 86.06 | 127.05 | about 100 at tt |
+| ratio error, worst (%) | +2.17 (1.62 V, 85 C) | -4.85 (1.62 V, -40 C) | -2.09 (1.98 V, 85 C) | within 2 |
+| ratio error, span (%) | -2.02 to +2.17 | -4.85 to +2.86 | -2.09 to +1.36 | |
+| clk and clkb duty (%) | 48.9 to 50.8 | 48.4 to 51.4 | 48.9 to 51.0 | 50 +- 3 |
+| ring and clocks at 1.8 V, 27 C (uA) | 186.8 | 163.9 | 216.6 | |
+| f change, 20 ps cap halved (%) | +0.005 | +0.014 | +0.016 | |
+| f change, 50 ps cap halved (%) | -0.010 | +0.021 | -0.042 | under 0.1 |
+
+The ring runs over the trim range at ss, 1.62 V, -40 C (I_osc 0.63 to 1.36 of its mid-code value,
+61.16 to 94.79 MHz, osc_n at most 0.723 V) and at ff, 1.98 V, 85 C (0.62 to 1.37, 89.66 to
+150.43 MHz). Against the recorded cell (+2.90 / -4.36 / +2.10 %) the tile's wiring moved the cold,
+low-supply end at ss by half a point, and the ratio now moves 1.6 points further at the code that
+ss needs: at code 57 the same bench gave 100.27 MHz at ss, 1.8 V, 27 C and -6.45 % at ss, 1.62 V,
+-40 C (two `--point` runs, schematic, 20 ps cap).
+
+The trim bench at ss_hot (`signoff sim signoff/vitaclock.toml trim --corner ss_hot --schematic`,
+cells of commit 72c53b3; the run's netlist holds the attempt-3 cell with its wire loads):
+
+| figure | value | row |
+|---|---|---|
+| code | 57 | |
+| residue (%) | +0.315 | met (+-1.5) |
+| step move, 50 ps halved (%) | -0.028 | |
+| drift at 1.62 V, -40 C (%) | -7.682 | |
+| drift at 1.62 V, 85 C (%) | -0.383 | |
+| drift at 1.98 V, -40 C (%) | -1.448 | |
+| drift at 1.98 V, 85 C (%) | -0.730 | |
+| trim_drift (%) | -7.682 | missed (+-5) |
+
+The first cut gives -18.7 % in the same row (CI of commit 877f3fa, extracted).
+
+The acquisition at ss_cold (`signoff sim signoff/vitaclock.toml acquire --corner ss_cold
+--schematic`, one run a rate, cells of commit 72c53b3). The search at the macro's step found
+code 56 at 100.12 MHz.
+
+| rate (ppm) | errors | lock (UI) | residual at 160 UI (%) | power (mW) |
+|---|---|---|---|---|
+| -3000 | 12 | 240 | -4.424 | 0.4211 |
+| +3000 | 13 | 237 | -7.535 | 0.4200 |
+
+The row asks for 0 errors at both rates. The first cut makes 28 and 25 errors there (CI of commit
+877f3fa, extracted).
+
+Seen: with bypass off the period no longer wanders, but attempt 3 misses trim_drift at ss_hot
+(-7.68 %) and the acquisition at ss_cold (12 and 13 errors).
+Cause: the ratio's cold, low-supply term. At ss, 1.62 V, -40 C the ring runs 6.45 % slow at
+code 57 and vmid/R_vi adds -0.93 %, so the frequency at first enable is about 7.7 % slow, beyond
+the 4.5 % budget and the least proportional step (6.3 %), and the loop does not pull in within the
+burst.
+Fix: none in this cell. The first-cut ring stays in the macro (cells/vco.spice back at main's cell
+in commit 614c922), and the rows stand unmet with these figures. The analysis of the cell that the
+ratio needs is in the note "Ring analysis".
+
 ## Open items
 
-- At the macro's step the period wanders at ss, 1.62 V, -40 C (1,199 ps) and ff, 1.98 V, 85 C
-  (171 ps), where the first cut holds 9 to 18 ps (ring-macro-step-corners.md). The acquisition at
-  tt passed, but the cell is not expected to acquire at ss_cold as it stands.
+- With bypass on, the period wandered at the macro's step at ss, 1.62 V, -40 C (1,199 ps) and ff,
+  1.98 V, 85 C (171 ps) (ring-macro-step-corners.md). With bypass off, as every transient now runs,
+  it held 4.5 and 24.3 ps, and the acquisition at ss_cold missed for the ratio instead (section
+  "With bypass off").
 - The ratio is out of its 2 %: tt +2.90 %, ss -4.36 %, ff +2.10 %. Two terms remain. At 1.62 V
   the ring is faster hot than cold (3.1 % at tt, 7.9 % at ss). At -40 C and 85 C the ring is slower
   at 1.98 V than at 1.62 V, what is left of the gate-charge term. A larger trip inverter trades the
@@ -120,7 +201,8 @@ against 5 uA. The wake and stability benches were not run on this cell.
 - vcn and vcp start slowly at wake (time constants 8 to 13 ns, and vcp's slew from vdd). The wake
   bench was not run.
 - The ring and clocks draw 187.6 uA at tt against the first cut's 154.0 uA.
-- The ff point at the trim search's step moves 0.100 %, at the limit.
+- The ff point at the trim search's step moved 0.100 %, at the limit, on the recorded cell; with the
+  tile's wiring it moves -0.042 %.
 
 ## Outcome
 
@@ -129,3 +211,6 @@ at two corners, so it is not in the macro: the first-cut ring stays, drawn as th
 cells stay reachable on the merged branch (commit d95ceeb). With three recorded attempts, the rows
 that the ring's drift sets (trim_drift, and the acquisition and wake at ss_cold) stand as unmet
 with their best figures.
+
+Finished with bypass off and the tile's wiring, the cell misses trim_drift at ss_hot (-7.68 %) and
+the acquisition at ss_cold (12 and 13 errors), so the first cut stays in the macro.
