@@ -154,10 +154,12 @@ merged (`make layout`); signoff/vco.toml signs off Magic's own netlist, where th
 61.0 deg.
 
 Figures of the blocks from the records (each names its run): the first-cut ring's ratio
-f*vdd/I_osc moves -9.0 % (tt), -14.3 % (ss) and -8.8 % (ff) over supply and temperature against its
-1.8 V, 27 C value, measured before the ring was drawn (doc/ring-ratio.md); attempts 2 and 3 at a
-ramp cell held -2.0, -3.1 and -2.3 % and +2.90, -4.36 and +2.10 % but did not hold in the macro
-(doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-3.md); the trim DAC is monotonic in 30 of 30
+f*vdd/I_osc moves -9.05 % (tt), -14.29 % (ss) and -8.04 % (ff) over supply and temperature against
+its 1.8 V, 27 C value, on the schematic with the drawn tile's extracted ring wiring (doc/ring-ratio.md,
+analysis in doc/notes/ring-analysis.md); attempts 2 and 3 at a ramp cell held -2.0, -3.1 and -2.3 %
+and +2.90, -4.36 and +2.10 % but did not hold in the macro, and attempt 3 finished with bypass off
+and the tile's wiring missed trim_drift at ss_hot (-7.68 %) and the acquisition at ss_cold (12 and
+13 errors) (doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-3.md); the trim DAC is monotonic in 30 of 30
 mismatch samples with a worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn
 match within 7.7 %, 8.9 % and 6.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot with the down
 mirror's fingers as drawn (doc/records/cp_match.md); I_vi settles to 1 % 93.3 to 143.5 ns after

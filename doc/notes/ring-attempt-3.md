@@ -105,7 +105,9 @@ against 5 uA. The wake and stability benches were not run on this cell.
 The cell was finished with device bypass off in every run, on the present VCO (commit 72c53b3): the
 ring, its bias, the clamps and the clock buffers of commit d95ceeb, with the present V-to-I, DAC and
 unit arrays. The clock buffers came along because attempt 3 takes them from cell 2's output, not
-from a ramp node. The ring carries the drawn first-cut tile's wiring (Magic's extraction of
+from a ramp node. The V-to-I's and the arrays' nets carry no wire loads in these schematic runs (the
+cell lost them when the VCO was drawn), where the macro benches in CI simulate them extracted. The
+ring carries the drawn first-cut tile's wiring (Magic's extraction of
 layout/vco.tcl at commit 782550a, the sum of each net's Cw elements, placed to vss):
 
 | net of attempt 3 | wiring (fF) | taken from |
@@ -137,10 +139,10 @@ cap with bypass off.
 
 The ring runs over the trim range at ss, 1.62 V, -40 C (I_osc 0.63 to 1.36 of its mid-code value,
 61.16 to 94.79 MHz, osc_n at most 0.723 V) and at ff, 1.98 V, 85 C (0.62 to 1.37, 89.66 to
-150.43 MHz). Against the recorded cell (+2.90 / -4.36 / +2.10 %) the tile's wiring moved the cold,
-low-supply end at ss by half a point, and the ratio now moves 1.6 points further at the code that
-ss needs: at code 57 the same bench gave 100.27 MHz at ss, 1.8 V, 27 C and -6.45 % at ss, 1.62 V,
--40 C (two `--point` runs, schematic, 20 ps cap).
+150.43 MHz). The recorded cell, without the tile's wiring, held +2.90 / -4.36 / +2.10 %. At the
+code that ss needs the ratio moves further: at code 57 the same bench gave 100.27 MHz at ss, 1.8 V,
+27 C and -6.45 % at ss, 1.62 V, -40 C (two `--point` runs, schematic, 20 ps cap), against -4.85 %
+at code 32.
 
 The trim bench at ss_hot (`signoff sim signoff/vitaclock.toml trim --corner ss_hot --schematic`,
 cells of commit 72c53b3; the run's netlist holds the attempt-3 cell with its wire loads):
@@ -170,8 +172,8 @@ code 56 at 100.12 MHz.
 The row asks for 0 errors at both rates. The first cut makes 28 and 25 errors there (CI of commit
 877f3fa, extracted).
 
-Seen: with bypass off the period no longer wanders, but attempt 3 misses trim_drift at ss_hot
-(-7.68 %) and the acquisition at ss_cold (12 and 13 errors).
+Seen: with bypass off and the tile's wiring, attempt 3 misses trim_drift at ss_hot (-7.68 %) and
+the acquisition at ss_cold (12 and 13 errors).
 Cause: the ratio's cold, low-supply term. At ss, 1.62 V, -40 C the ring runs 6.45 % slow at
 code 57 and vmid/R_vi adds -0.93 %, so the frequency at first enable is about 7.7 % slow, beyond
 the 4.5 % budget and the least proportional step (6.3 %), and the loop does not pull in within the
