@@ -1,13 +1,15 @@
 """Run times of a whole `signoff run`, from the logs that signoff leaves in its output folders.
 
-signoff writes each command it starts as NAME.log.cmd and its output as NAME.log beside it, so a
-run's time is the log's last write less the command file's. A fault's nested `signoff run` is not
-counted itself, because the runs inside its folder are. Each run holds one core, so the sum is the
-CPU time that the whole check needs.
+signoff writes each command it starts as NAME.log.cmd and its output as NAME.log beside it. The
+command file is written when the run is queued, and the log is created when the run starts, so a
+run's time is the log's last write less its creation (the file system's birth time). A fault's
+nested `signoff run` is not counted itself, because the runs inside its folder are. Each run holds
+one core, so the sum is the CPU time that the whole check needs.
 
     python3 -m tools.ci_time build/signoff/vitaclock build/signoff/vco build/signoff/cp
 """
 import os
+import subprocess
 import sys
 
 
@@ -15,7 +17,20 @@ class TimeError(ValueError):
     """The run times cannot be read."""
 
 
-def runs(folder):
+def log_times(path):
+    """Creation and last write of a file (s), from stat's birth time; fails where the file system
+    keeps none."""
+    done = subprocess.run(["stat", "-c", "%W %Y", path], capture_output=True, text=True)
+    try:
+        born, written = (int(x) for x in done.stdout.split())
+    except ValueError:
+        raise TimeError("stat gave no times for %s: %s" % (path, (done.stdout + done.stderr).strip()))
+    if done.returncode or born <= 0:
+        raise TimeError("the file system keeps no creation time for %s" % path)
+    return born, written
+
+
+def runs(folder, times=log_times):
     """(path of the run's log less its extension, seconds) for every command signoff ran under
     folder, nested fault runs excepted."""
     if not os.path.isfile(os.path.join(folder, "report.json")):
@@ -33,9 +48,10 @@ def runs(folder):
                 continue
             if not os.path.isfile(log):
                 raise TimeError("%s has no log: the run did not end" % cmd)
-            seconds = os.path.getmtime(log) - os.path.getmtime(cmd)
+            born, written = times(log)
+            seconds = written - born
             if seconds < 0:
-                raise TimeError("%s ends before its command was written" % log)
+                raise TimeError("%s was last written before it was created" % log)
             out.append((os.path.relpath(log, os.path.dirname(folder))[:-len(".log")], seconds))
     if not out:
         raise TimeError("no runs under %s" % folder)
@@ -53,12 +69,12 @@ def group(path):
     return "%s %s" % (parts[0], parts[1] if len(parts) > 2 else "other")
 
 
-def main(folders):
+def main(folders, times=log_times):
     if not folders:
         raise TimeError("no output folders given")
     every = []
     for folder in folders:
-        every += runs(folder.rstrip(os.sep))
+        every += runs(folder.rstrip(os.sep), times)
     rows = {}
     for path, seconds in every:
         n, total = rows.get(group(path), (0, 0.0))
