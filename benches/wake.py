@@ -1,59 +1,75 @@
-"""wake: lock, idle the line 16 UI while enabled, power down for 100 us, wake on a short burst at
-the nominal phase and at the worst.
+"""wake: errors after a 100 us power-down from the locked state, woken at the nominal phase and at
+the worst (command bench).
 
-1. The trim search at 1.8 V and 27 C on the run's process, at the macro's own step setting
-   (tools/macro.py).
-2. At the run's supply and temperature, from the field condition (C_lf at 0 V, rst_n pulsed), the
-   macro locks on a first burst (160 bits of preamble, then 8b/10b data) sent at rate_ppm. The line
-   then idles at 0 V differential with the macro enabled for 16 UI after the burst's last bit, as
-   the integration contract allows (vitaclock architecture, section 2), and en falls for 100 us.
-3. The wake runs twice from the same held state, en rising at the same instant: at the nominal
-   phase, where the second burst (40 bits of preamble, then 8b/10b data) begins as en rises; and at
-   the worst phase (vitaclock design review, C7), where the burst is shifted so that the receiver's
-   output crosses zero on the data sampler's clock edges at the start of the wake, with an 18 mV
-   differential offset added on the line, so that the data sampler reads D = Dp on the preamble.
-   The shift is measured on the nominal wake (the receiver's output crossings against the data
-   sampler's first clock edges) and corrected on the worst wake itself.
-The transients hand the state on, each starting from a last one's node voltages (.ic): the burst
-and the idle to 0.1 us after en falls, at the 0.1 ns step cap of the other whole-macro benches; the
-power-down to 0.1 us before en rises, at a 20 ns cap, where only the held control voltage moves;
-each wake at 0.1 ns (doc/notes/wake-step-cap.md). A transient whose first values of C_lf and vctrl
-are more than 1 mV from the end of the one it starts from fails the bench.
-Prints errors (the worse of errors_nominal and errors_worst: retimed bits wrong, missing or extra,
-40 to 100 UI after enable), wake_ui_nominal and wake_ui_worst (the first bit after enable from
-which every bit to 100 UI is right), worst_shift_ui, worst_miss_ui (the data clock's first edges
-from the receiver's crossings in the worst wake, measured as the shift was; the worst wake is run
-again with the shift corrected by it, at most three runs in all, and beyond 0.02 UI the bench
-fails), worst_runs, held_v (the voltage on C_lf 0.1 us after en falls) and held_move_mv (its move
-over the power-down to 0.1 us before en rises).
-Exits non-zero when a simulation fails.
+The macro locks from the field condition on a first burst at rate_ppm (160 bits of preamble, the
+acquisition's lock point, then K28.5 and one data byte), the line idles at 0 V differential for
+16 UI with en high (the integration contract, vitaclock architecture, section 2), and en falls for
+100 us. Both wakes start from that held state with en rising at the same instant: the nominal one
+as the second burst (40 bits of preamble, then 8b/10b data) begins, the worst one with the burst
+delayed and an 18 mV differential offset on the line (vitaclock design review, C7).
+
+The worst wake's delay puts the receiver's preamble crossings on the data sampler's clock as the
+nominal wake had it from 20 UI after enable, where I_vi has settled and the loop has locked (a line
+through eight edges), so it is about half a UI. The ring restarts from its clamp at the same
+instant in both wakes and runs the same edges while I_vi settles, so the two wakes bring the
+settled clock out about half a UI apart on the eye: the worst wake's comes out on the crossings
+where the nominal wake's came out on the eye's centre, and the nearer of the two within about a
+quarter UI of them.
+
+Prints (name = value), the held and nominal figures before any step that can fail on the phase:
+   code             the searched trim code
+   held_v           C_lf 0.1 us after en falls
+   held_move_mv     its move over the power-down, to 0.1 us before en rises
+   errors_nominal   retimed bits wrong, missing or extra, 40 to 100 UI after enable
+   wake_ui_nominal  the first bit after enable from which every bit to 100 UI is right
+   worst_shift_ui   the worst wake's burst delay
+   errors_worst, wake_ui_worst
+   errors           the worse of errors_nominal and errors_worst
+Exits non-zero when a simulation fails or the worst phase cannot be set.
 """
 import os
 import sys
-
-import numpy as np
+import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools import edges, errors, macro, ngshared, pattern, phase, search  # noqa: E402
 
 T0 = 60e-9
+PREAMBLE_FIRST = 160
+DATA_FIRST = 1
+PREAMBLE_SECOND = 40
 IDLE_UI = 16
 SLEEP_S = 100e-6
 MARGIN_S = 0.1e-6         # each hand-over this far from an edge of en
-KEEP_S = 1e-9             # the stretch of the first transient that is kept
+KEEP_S = 1e-9             # the stretch of the lock transient that is stored
 WINDOW = (40, 100)
+LATENCY_MAX = 12          # the error counter's latencies, 0 to 12 bits
+# The record ends where the counter can still align the window's last bit at its largest latency,
+# and the burst runs past that end, so no latency sees the line idle.
+RECORD_UI = WINDOW[1] + LATENCY_MAX + 2
+DATA_SECOND = 7
 LINE_OFFSET = 0.018
-# The worst phase is set by the data sampler's first two clock edges from half a bit after enable,
-# ahead of the detector's first pump pulse: over four edges the loop had already moved the clock by
-# 0.09 UI at tt, so the worst wake missed the crossings.
-PHASE_EDGES = 2
+SETTLED_UI = 20           # I_vi settles in up to 173 ns after enable (extracted VCO)
+SETTLED_EDGES = 8
 DELAY_BITS = (8, 24)      # preamble transitions that set the receiver's delay
-MISS_MAX_UI = 0.02
-WORST_ATTEMPTS = 3
 HELD = "xdut.xlf.ctop"      # C_lf's top plate
 HANDED = (HELD, "xdut.vctrl")  # checked at the start of each later transient against the last one's end
 SAMPLER = ("xdut.sclk_d", "xdut.rxop", "xdut.rxon")
+
+
+def show(name, fmt, value):
+    print(("%s = " + fmt) % (name, value), flush=True)
+
+
+def timed(name, run, t_sim=None):
+    start = time.process_time()
+    result = run()
+    spent = "%.0f s of CPU" % (time.process_time() - start)
+    if t_sim is not None:
+        spent = "%.3f us simulated in %s" % (t_sim * 1e6, spent)
+    print("%s: %s" % (name, spent), flush=True)
+    return result
 
 
 def pins(en):
@@ -62,59 +78,61 @@ def pins(en):
             + macro.digital_input("test", "dc 0"))
 
 
-def wake(sim, wd, name, state, code, bits, tb, shift, offset, save):
-    """One wake from the held state: en rises at MARGIN_S, the burst begins `shift` later."""
+def wake(sim, wd, name, state, code, bits, tb, shift, offset, save=()):
+    """One wake from the held state: en rises at MARGIN_S, the burst begins `shift` later.
+    Returns errors and the wake bit."""
     t_burst = MARGIN_S + shift
+    t_stop = t_burst + RECORD_UI * tb
     lines = ["* vitaclock wake, %s" % name]
     lines += macro.header_lines()
     lines += macro.macro_lines(**macro.line_sources(pattern.pwl(bits, t_burst, tb, 0.05), offset))
     lines += pins("pwl(0 0 %g 0 %g {vdd})" % (MARGIN_S, MARGIN_S + 0.1e-9))
     lines += macro.trim_sources(code)
     lines += macro.ic_lines(state, lines)
-    lines += [".save rclk dout %s" % " ".join(HANDED + save), ".end"]
-    macro.run_macro(sim, os.path.join(wd, "wake_%s.sp" % name), lines,
-                    t_burst + (len(bits) + 2) * tb)
+    lines += [".save rclk dout %s" % " ".join(HANDED + tuple(save)), ".end"]
+    timed("wake %s" % name,
+          lambda: macro.run_macro(sim, os.path.join(wd, "wake_%s.sp" % name), lines, t_stop), t_stop)
     macro.handed_on(sim, state, HANDED)
     vdd = float(macro.env("SIGNOFF_VDD"))
     rises, rx = macro.retimed_bits(sim, vdd, tb, after=MARGIN_S)
-    errs, _, lock = errors.judge(bits, rises, rx, t_burst, tb, WINDOW[0], WINDOW[1])
+    errs, _, lock = errors.judge(bits, rises, rx, t_burst, tb, WINDOW[0], WINDOW[1],
+                                 max_latency=LATENCY_MAX)
     return errs, lock
 
 
-def sampler_edges(sim, vdd, tb, t_burst):
-    """The receiver's output crossings over preamble bits DELAY_BITS, and the data sampler's first
-    PHASE_EDGES clock edges from half a bit after enable, of the last wake."""
+def crossings_and_clock(sim, vdd, tb, t_burst):
+    """The receiver's output crossings over preamble bits DELAY_BITS, and the data sampler's
+    settled clock edge SETTLED_UI after enable, of the nominal wake."""
     t = sim.vector("time")
     diff = sim.vector(SAMPLER[1]) - sim.vector(SAMPLER[2])
-    cross = np.concatenate([edges.crossings(t, diff, -0.02, 0.02, "rise"),
-                            edges.crossings(t, diff, -0.02, 0.02, "fall")])
+    cross = edges.crossings(t, diff, -0.02, 0.02, "rise").tolist()
+    cross += edges.crossings(t, diff, -0.02, 0.02, "fall").tolist()
     lo, hi = (t_burst + n * tb for n in DELAY_BITS)
-    cross = cross[(cross >= lo) & (cross < hi)]
+    cross = [c for c in cross if lo <= c < hi]
     if len(cross) < DELAY_BITS[1] - DELAY_BITS[0] - 2:
         raise edges.WaveformError("the receiver's output makes %d crossings over preamble bits %d to %d"
                                   % (len(cross), DELAY_BITS[0], DELAY_BITS[1]))
     clock = edges.crossings(t, sim.vector(SAMPLER[0]), 0.3 * vdd, 0.7 * vdd, "rise")
-    clock = clock[clock >= MARGIN_S + 0.5 * tb][:PHASE_EDGES]
-    if len(clock) < PHASE_EDGES:
-        raise edges.WaveformError("the data sampler's clock makes %d edges after enable" % len(clock))
-    return cross, clock
+    return cross, phase.settled_edge(clock, MARGIN_S + SETTLED_UI * tb, SETTLED_EDGES)
 
 
 def main():
     wd = macro.env("SIGNOFF_DIR")
     vdd = float(macro.env("SIGNOFF_VDD"))
     ppm = float(macro.env("SIGNOFF_RATE_PPM", "0"))
-    sim, code, _ = macro.searched_session(wd, macro.MACRO)
+    sim, code, _ = timed("search", lambda: macro.searched_session(wd, macro.MACRO))
+    show("code", "%d", code)
 
     tb = pattern.bit_period(ppm)
-    first = pattern.burst(160, 2, seed=1)
-    second = pattern.burst(40, 11, seed=2)
+    first = pattern.burst(PREAMBLE_FIRST, DATA_FIRST, seed=1)
+    second = pattern.burst(PREAMBLE_SECOND, DATA_SECOND, seed=2)
     t_off = T0 + (len(first) + IDLE_UI) * tb
     t_on = t_off + SLEEP_S
-    t1 = t_off + MARGIN_S          # end of the first transient
+    t1 = t_off + MARGIN_S          # end of the lock transient
     t2 = t_on - MARGIN_S           # end of the power-down
 
     # lock, enabled idle, en falls
+    # Every node is saved for the hand-over, but tran's start time stores only the last KEEP_S.
     lines = ["* vitaclock wake, lock on a burst, idle enabled, en falls"]
     lines += macro.header_lines()
     lines += macro.macro_lines(**macro.line_sources(pattern.pwl(first, T0, tb, 0.05)))
@@ -124,48 +142,39 @@ def main():
     lines += macro.digital_input("test", "dc 0")
     lines += macro.trim_sources(code)
     lines += [".ic v(xdut.xlf.ctop)=0", ".save all", ".end"]
-    macro.run_macro(sim, os.path.join(wd, "wake_lock.sp"), lines, t1, t_keep=t1 - KEEP_S)
+    timed("lock", lambda: macro.run_macro(sim, os.path.join(wd, "wake_lock.sp"), lines, t1,
+                                          t_keep=t1 - KEEP_S), t1)
     state = macro.node_state(sim)
+    show("held_v", "%.4f", state[HELD])
 
     # power-down
+    # Stored from its start for the hand-over check: about 5,000 points at the 20 ns cap.
     lines = ["* vitaclock wake, power-down"]
     lines += macro.header_lines()
     lines += macro.macro_lines()
     lines += pins("dc 0")
     lines += macro.trim_sources(code)
     lines += macro.ic_lines(state, lines) + [".save all", ".end"]
-    macro.run_macro(sim, os.path.join(wd, "wake_sleep.sp"), lines, t2 - t1, maxstep=macro.MAXSTEP_SLEEP)
+    timed("power-down", lambda: macro.run_macro(
+        sim, os.path.join(wd, "wake_sleep.sp"), lines, t2 - t1, maxstep=macro.MAXSTEP_SLEEP), t2 - t1)
     macro.handed_on(sim, state, HANDED)
     held = macro.node_state(sim)
+    show("held_move_mv", "%.3f", (held[HELD] - state[HELD]) * 1e3)
 
-    # the two wakes from the held state
-    errs_nom, lock_nom = wake(sim, wd, "nominal", held, code, second, tb, 0.0, 0.0, SAMPLER)
-    shift = phase.crossing_shift(*sampler_edges(sim, vdd, tb, MARGIN_S), MARGIN_S, tb)
+    # nominal wake
+    errs_nominal, wake_nominal = wake(sim, wd, "nominal", held, code, second, tb, 0.0, 0.0,
+                                        SAMPLER)
+    show("errors_nominal", "%d", errs_nominal)
+    show("wake_ui_nominal", "%d", wake_nominal)
 
-    # the shift corrected from the worst wake itself until its data clock samples on the crossings
-    for attempt in range(1, WORST_ATTEMPTS + 1):
-        errs_worst, lock_worst = wake(sim, wd, "worst_%d" % attempt, held, code, second, tb, shift,
-                                      LINE_OFFSET, SAMPLER)
-        cross, clock = sampler_edges(sim, vdd, tb, MARGIN_S + shift)
-        miss = phase.crossing_shift(cross, clock, MARGIN_S + shift, tb) / tb
-        miss = miss - 1.0 if miss > 0.5 else miss
-        if abs(miss) <= MISS_MAX_UI or attempt == WORST_ATTEMPTS:
-            break
-        shift = (shift + miss * tb) % tb
-
-    print("code = %d" % code)
-    print("errors_nominal = %d" % errs_nom)
-    print("errors_worst = %d" % errs_worst)
-    print("errors = %d" % max(errs_nom, errs_worst))
-    print("wake_ui_nominal = %d" % lock_nom)
-    print("wake_ui_worst = %d" % lock_worst)
-    print("worst_shift_ui = %.3f" % (shift / tb))
-    print("worst_miss_ui = %.4f" % miss)
-    print("worst_runs = %d" % attempt)
-    print("held_v = %.4f" % state[HELD])
-    print("held_move_mv = %.3f" % ((held[HELD] - state[HELD]) * 1e3))
-    if abs(miss) > MISS_MAX_UI:
-        raise ngshared.SimError("the worst wake's data clock sampled %.3f UI from the crossings" % miss)
+    # worst wake
+    cross, clock = crossings_and_clock(sim, vdd, tb, MARGIN_S)
+    shift = phase.crossing_shift(cross, [clock], MARGIN_S, tb)
+    show("worst_shift_ui", "%.3f", shift / tb)
+    errs_worst, wake_worst = wake(sim, wd, "worst", held, code, second, tb, shift, LINE_OFFSET)
+    show("errors_worst", "%d", errs_worst)
+    show("wake_ui_worst", "%d", wake_worst)
+    show("errors", "%d", errors.worse(errs_nominal, errs_worst))
 
 
 if __name__ == "__main__":

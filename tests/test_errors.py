@@ -83,3 +83,14 @@ def test_garbled_records_fail(edit):
         r = r.copy(); r[3] = 2
     with pytest.raises(errors.RecordError):
         errors.judge(s, t, r, T0, TB, 160, 240)
+
+
+@pytest.mark.parametrize("counts", [(0, 3), (3, 0), (3, 1, 0)])
+def test_worse_takes_the_larger_in_either_order(counts):
+    assert errors.worse(*counts) == 3
+
+
+def test_worse_garbled_fails():
+    for bad in [(), (-1, 0), (0, 1.5), (True, 0), (0, float("nan"))]:
+        with pytest.raises(errors.RecordError):
+            errors.worse(*bad)

@@ -89,3 +89,13 @@ def _bad_bits(sent, n_of_edge, rx, n_hi):
                 bad[n] = True
     bad |= seen != 1
     return bad
+
+
+def worse(*counts):
+    """The larger of error counts; a missing, negative or fractional count raises RecordError."""
+    if not counts:
+        raise RecordError("no error counts to compare")
+    for c in counts:
+        if isinstance(c, bool) or not isinstance(c, (int, np.integer)) or c < 0:
+            raise RecordError("error count %r is not a whole number of bits" % (c,))
+    return int(max(counts))
