@@ -17,3 +17,5 @@ from it at most twice, and fails when the miss stays beyond 0.02 UI, so that a w
 not sample on the crossings cannot pass as the worst phase.
 With this fix the worst wake at tt missed the crossings by -0.004 UI at a shift of 0.399 UI on its
 first run, and was error-free from 23 UI (the nominal wake from 21 UI).
+
+Replaced: at ss_hot those two edges came half a UI apart while I_vi started, and the worst phase is now taken from the nominal wake's settled clock (doc/notes/wake-phase-first-edges.md).
