@@ -5,18 +5,18 @@ phase on the bit grid" and printed no figure. The nominal wake had already run, 
 were lost with the rest, because the bench printed nothing until the worst wake was judged.
 
 Cause: the worst phase was taken from the data sampler's first two clock edges from half a bit
-after enable, and those edges come while the V-to-I starts. The ring gives no edge for the first
-5.6 UI (tt) or 7.1 UI (ss_hot) after enable, and then runs with vi_fb near twice its settled value
-(1.68 V against 0.79 V at tt, 1.47 V against 0.75 V at ss_hot) until about 11 UI. At ss_hot the two
-edges fell at 7.06 and 7.57 UI, half a UI apart on the bit grid, so they had no common phase. At
-tt they fell 0.26 UI apart and gave a phase, but of a clock running about four times fast. The
+after enable, and those edges come while the V-to-I starts. After one edge at enable the ring
+gives none until 5.6 UI (tt) or 7.1 UI (ss_hot), and then runs with vi_fb near twice its settled
+value (1.68 V against 0.79 V at tt, 1.47 V against 0.75 V at ss_hot) until about 10 UI. In the
+ss_hot run below the two edges fell at 7.06 and 7.57 UI, half a UI apart on the bit grid, so they
+had no common phase. At tt they fell 0.26 UI apart and gave a phase, but of a clock running about
+four times fast. The
 worst wake's retry loop (doc/notes/wake-worst-phase.md) chased that phase from the worst wake
 itself, and could take three worst wakes.
 
-These figures come from scratch reruns, to 0.6 us with vi_fb and the clocks saved, of the nominal
-wake decks that `signoff sim` wake wrote at tt and ss_hot (the bench of commit 4560ce2, VCO and
-pump extracted). The old bench's phase step, applied to the ss_hot rerun, fails with the same
-message.
+These figures come from scratch reruns, to 0.6 us with vi_fb and the clocks saved, of the wake
+decks that the tt and ss_hot runs in the table below wrote (VCO and pump extracted). The old
+bench's phase step, applied to the ss_hot rerun, fails with the same message.
 
 Fix (commit 4560ce2):
 - The code, held_v and held_move_mv are printed as each is measured, and errors_nominal and
@@ -41,18 +41,20 @@ Fix (commit 4560ce2):
 Result and cost (`signoff sim` wake, +3000 ppm, VCO and pump extracted, CPU seconds of the bench's
 own process as it prints them, with two to eight other simulations on the machine):
 
-| corner | errors nominal / worst | wake UI nominal / worst | worst shift | search | lock | power-down | wakes | total |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 0 | 12 / 13 | 0.488 UI | 179 s | 853 s | 95 s | 493 + 411 s | 34 min |
-| ss_hot | 0 / 0 | 15 / 12 | 0.580 UI | 260 s | 676 s | 77 s | 345 + 397 s | 29 min |
-| ss_cold | 24 / 21 | none / none | 0.597 UI | 147 s | 677 s | 82 s | 398 + 400 s | 28 min |
+| corner | run | errors nominal / worst | wake UI nominal / worst | worst shift | search | lock | power-down | wakes | total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | commit 1279ff8 | 0 / 0 | 12 / 13 | 0.488 UI | 158 s | 735 s | 94 s | 394 + 364 s | 29 min |
+| ss_hot | before 4560ce2 | 0 / 0 | 15 / 12 | 0.580 UI | 260 s | 676 s | 77 s | 345 + 397 s | 29 min |
+| ss_cold | commit 4560ce2 | 24 / 21 | none / none | 0.597 UI | 147 s | 677 s | 82 s | 398 + 400 s | 28 min |
 
-The ss_cold run was made on commit 4560ce2. Its wakes made no error-free run of bits before 100 UI
-because the first burst does not lock there (the acquire row), and its data clock was not locked
-at 20 UI either, so the worst phase was set on the clock's own period. The tt and ss_hot runs were
-made on the working tree just before that commit, which differs from it in the settled edge's
-guard (0.25 of a period in place of 0.35 and the interval check) and in a diagnostic figure since
-dropped.
+Commit 1279ff8 holds the bench of commit 4560ce2. The run marked "before 4560ce2" was made on the
+working tree just before that commit, which differs from it in the settled edge's guard (0.25 of a
+period in place of 0.35 and the interval check) and in a diagnostic figure since dropped; a tt run
+on that working tree gave the same figures as the tt run above, in 34 minutes under a heavier load.
+The ss_cold wakes made no error-free run of bits before 100 UI because the first burst does not
+lock there (the acquire row). The nominal wake's data clock was not locked at 20 UI either: it ran with a period
+of about 1.25 UI and slipped a bit every four periods (scratch rerun of its nominal wake deck, as
+above), so the worst phase was set on the clock's own period.
 
 The bench now simulates 4.6 us of the running macro in place of 5.7 us with one worst wake and
 9.1 us with three. The lock transient is the largest part, and the plan's 15 CPU minutes a run is
