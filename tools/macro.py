@@ -20,8 +20,11 @@ from tools import pattern
 from tools import search
 
 CLAMP_S = 2e-9            # clamp released: the ring starts with a full edge
-SETTLE_S = 100e-9
-PERIODS = 16
+# The ring settles within 30 ns of its clamped start: 40 ns and 12 periods read the frequency of
+# 100 ns and 16 periods within 0.01 % at tt, ss_hot and ff_cold (0.1 ns cap) and at the drift ends
+# ss, 1.62 V, -40 C and ff, 1.98 V, 85 C (50 ps cap), extracted VCO.
+SETTLE_S = 40e-9
+PERIODS = 12
 F_MIN = 50e6
 
 # Step caps. Device bypass is off in every transient (header_lines), because it moved the ring's
