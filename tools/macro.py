@@ -52,7 +52,7 @@ def env(name, default=None):
     return v
 
 
-BENCH_KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
+BENCH_KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxtp_1")
 
 
 def kit_cells(names, defined=""):
@@ -101,7 +101,7 @@ def header_lines(vdd=None, temp=None, header=None):
 def digital_input(name, pwl_or_dc):
     """A digital pin driven from a bench source through a kit buffer on the bench supply vbench."""
     return ["v%s %s_src 0 %s" % (name, name, pwl_or_dc),
-            "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_2" % (name, name, name)]
+            "xbuf_%s %s_src 0 0 vbench vbench %s sky130_fd_sc_hd__buf_1" % (name, name, name)]
 
 
 def dac_switches(code):
@@ -177,8 +177,8 @@ def vco_alone_deck(path, vdd, temp, code=32):
     hi_lo = [
         "vhi hi_src 0 {vdd}",
         "vlo lo_src 0 0",
-        "xbuf_hi hi_src 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
-        "xbuf_lo lo_src 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
+        "xbuf_hi hi_src 0 0 vbench vbench hi sky130_fd_sc_hd__buf_1",
+        "xbuf_lo lo_src 0 0 vbench vbench lo sky130_fd_sc_hd__buf_1",
     ]
     lines = ["* vitaclock trim search: the VCO alone at mid-range (test mode)"]
     lines += header_lines(vdd=vdd, temp=temp)
