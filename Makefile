@@ -4,7 +4,7 @@ PYTHON ?= python3
 comma := ,
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step acquire_mismatch clean dac_mismatch cp_match cp_start offset_300
+.PHONY: all sim ring test unit layout signoff crossed idle_walk idle_represet converged_step acquire_mismatch ctrl_check clean dac_mismatch cp_match cp_start offset_300
 
 all: test
 
@@ -110,6 +110,11 @@ converged_step:
 # drawn blocks extracted; writes doc/records/acquire_mismatch.md.
 acquire_mismatch:
 	$(PYTHON) benches/acquire_mismatch.py 10
+
+# Recorded run, not part of the sign-off: ctrl alone at tt, ss_cold and ff_hot (trim decode, clamp
+# order, preset window, warm and its clears, power-down current); writes doc/records/ctrl_check.md.
+ctrl_check:
+	$(PYTHON) benches/ctrl_check.py
 
 clean:
 	rm -rf build
