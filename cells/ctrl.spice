@@ -6,8 +6,8 @@
 * gate at vdd, and this cell's drivers then drew 0.48 uA in power-down.
 
 * mode decode
-xntestb testb test vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: three gate inputs
-xptestb testb test vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xntestb testb test vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ six gate inputs, two of them the preset gate's 2 um pair
+xptestb testb test vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the NMOS
 xpholdb_en holdb_p en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series pair: holdb drives the 8/0.5 hold PMOS, hold's inverter and wire, about 50 fF
 xpholdb_test holdb test holdb_p vdd sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xpholdb_en
 xnholdb_en holdb en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ holdb falls into 50 fF in about 0.2 ns
@@ -40,16 +40,21 @@ xnclampb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xpclampb clampb clamp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 
 * preset
-xpfirst_rx first_p rx_onb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair: first drives eleven gate inputs, about 10 fF
+* preset falls before presetb rises, so the divider's lower switch opens first and vmid is left
+* near vdd, where it floats in power-down. The other order left it at 1.0 V, and its leakage charge
+* added 0.1 uA at ff_hot through the first microsecond of power-down.
+xpfirst_rx first_p rx_onb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair: first drives eleven gate inputs, about 8 fF
 xpfirst_warm first warm first_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpfirst_rx
 xnfirst_rx first rx_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xnfirst_warm first warm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xppresetb_test presetb_p test vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair: presetb drives the loop filter's preset and divider PMOS and wire, about 130 fF
-xppresetb_first presetb first presetb_p vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xppresetb_test
-xnpresetb_test presetb test vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ presetb falls into 130 fF in about 0.3 ns
-xnpresetb_first presetb first vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xnpresetb_test
-xnpreset preset presetb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preset drives the loop filter's preset and divider NMOS and wire, about 120 fF
-xppreset preset presetb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+xnfirstb firstb first vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: the preset gate's input
+xpfirstb firstb first vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+xnpreset_test preset testb preset_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair: preset drives the loop filter's preset and divider NMOS and wire, about 120 fF
+xnpreset_first preset_n firstb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xnpreset_test
+xppreset_test preset testb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ preset rises into 120 fF in about 0.3 ns
+xppreset_first preset firstb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xppreset_test
+xnpresetb presetb preset vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ presetb drives the loop filter's preset and divider PMOS and wire, about 130 fF
+xppresetb presetb preset vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS
 
 * counter clock
 * count_clk = !(clk & first) rests high outside FIRST. clk is high while the ring is clamped, so the

@@ -38,7 +38,7 @@ stability row unchanged (61.04 deg) and cuts the simulation time. The other bloc
 | cp | cells/cp.spice | up current from the VCO's array, down mirror of icp_ref, switches steering to vctrl or a dummy held by a follower |
 | lf | cells/lf.spice | R_lf 31.5 kOhm, C_lf 22 pF MIM, hold and preset switches, TC-compensated vmid divider |
 | vco | cells/vco.spice | OTA V-to-I (I_vi = vctrl/R_vi), trim DAC of 0.5/2 um units (two binary bits, 15 thermometer segments), the pump's up and reference units, clamped five-stage starved ring, clock buffers |
-| ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter, warm flop, thermometer decode of the trim code (kit cells) |
+| ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter, warm latch, thermometer decode of the trim code (hand-written static CMOS, 222 MOS) |
 | vitaclock | cells/vitaclock.spice | the top subcircuit, included by the benches |
 
 The trim-search logic (tck, tcode[5:0], tdone), the VCO's sign-off as drawn, the real-number model, the datasheet
