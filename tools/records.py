@@ -134,7 +134,7 @@ def drawn_netlist(merged_in=None):
         path = os.path.join(ROOT, "build", "extracted", "%s.spice" % cell)
         done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
         if done.returncode:
-            raise RecordError("signoff extract %s failed: %s" % (cell, done.stderr.strip()[-400:]))
+            raise RecordError("signoff extract %s failed: %s" % (cell, (done.stdout + done.stderr).strip()[-400:]))
         if merged_in and cell == "vco":
             merged = os.path.join(merged_in, "vco.merged.spice")
             os.makedirs(merged_in, exist_ok=True)
