@@ -40,9 +40,9 @@ xnclampb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 xpclampb clampb clamp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 
 * preset
-* preset falls before presetb rises, so the divider's lower switch opens first and vmid is left
-* near vdd, where it floats in power-down. The other order left it at 1.0 V, and its leakage charge
-* added 0.1 uA at ff_hot through the first microsecond of power-down.
+* preset falls before presetb rises, so the divider's lower switch opens first and pulls vmid up
+* towards vdd, where it floats in power-down. The other order left vmid at 1.0 V, and the sleep row
+* at ff_hot read 1.64 uA in place of 1.59 uA while it charged.
 xpfirst_rx first_p rx_onb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair: first drives eleven gate inputs, about 8 fF
 xpfirst_warm first warm first_p vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xpfirst_rx
 xnfirst_rx first rx_onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
