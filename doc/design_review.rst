@@ -3,7 +3,8 @@ Design review table
 
 Every finding of the reviews of vitaclock: the review of the plan (R1-R10 and two minor findings),
 the second review of the plan (cases 1 and 2), the review of the first cut (C1-C9 and two minor
-findings) and the review of the revised plan (D1-D7). Severity is major where a binding row fails
+findings), the review of the revised plan (D1-D7) and the review of the corners and layout landing
+(E1-E9). Severity is major where a binding row fails
 without the fix, minor otherwise. Figures are schematic unless marked otherwise, and each names
 its run: CI is the whole ``signoff run`` of ``.ci/run`` on a clean clone of the commit named in the
 README, "sim" a ``signoff sim`` of one bench at one corner, and a make target a recorded run whose
@@ -211,3 +212,57 @@ result is in doc/.
      - V-to-I redrawn: a native-input folded-cascode OTA driving the pass gate, with an R_x and C_x branch (8.5 kOhm, 290 fF) that cancels the pass device's right-half-plane zero and the drawn pass drain's lag (doc/notes/vco-vi-pass-zero.md, doc/notes/vco-layout-ota-phase-margin.md).
      - stability deck, ugf_mhz.
      - stability met; unity gain under the 50 MHz aim at the hot corners: with the drawn arrays' wiring (pass gate 513 fF, pass drain 186 fF) the first compensation held only 31.3 to 50.0 deg, so the pass device was redrawn in two rows of its own with shared drains (pass drain 109 fF of wiring), the cascode widened to 24/0.35 and its bias diode to 4.2 um, the tail raised to 40 uA and the zero branch set to 8.5 kOhm and 290 fF (doc/notes/vco-layout-ota-phase-margin.md); on the extracted VCO 61.0 deg worst (ff_cold) over the five corners (``signoff run signoff/vco.toml``), unity gain 28.7 to 103.0 MHz (27 to 44 MHz at ss_hot and ff_hot)
+   * - E1
+     - The ring's drift comes from its trip levels (an overlap of 0.30 V at ss, 1.8 V, 27 C growing to 0.47 V at ss, 1.62 V, -40 C carries +14 of the -14.3 %), and the drawn tile's 3 fF ring capacitors made the extracted trim_drift -18.7 % at ss_hot.
+     - major
+     - The analysis is written down (doc/notes/ring-analysis.md): the cell must trip at one level in both directions, hand a sharp edge on, copy I_osc at the reference's drain voltage and keep its bias nodes light. Two of the review's terms were run again on the present cell with the drawn tile's ring wiring (the overlap growing when cold, the falling edges 156 ps longer at tt, 1.98 V, 85 C). The ring table is now taken on the drawn tile (``make ring`` with the extracted wire loads of the ring nodes, cells of commit 614c922): -9.05 % at tt, -14.29 % at ss, -8.04 % at ff, worst of each. No new cell in this round.
+     - ``make ring`` (doc/ring-ratio.md); trim bench; acquire at ss_cold.
+     - open: the ring's redesign follows the model and logic (pending trim_drift, ring_ratio)
+   * - E2
+     - Attempts 2 and 3 ran neither the trim bench nor the acquisition at ss_cold, and attempt 3 was set aside for a wander that was device bypass's.
+     - major
+     - Attempt 3 finished with bypass off in the present VCO with the drawn tile's ring wiring (commit 72c53b3, schematic): ring ratio +2.17 / -4.85 / -2.09 % worst at tt / ss / ff, trim_drift -7.68 % at ss_hot (``signoff sim`` trim), 12 and 13 errors at ss_cold (``signoff sim`` acquire), so the first cut stays (doc/notes/ring-attempt-3.md). Attempts 1 and 2 have not run the trim bench at ss_hot and the acquisition at ss_cold with bypass off, so no row is called out of reach.
+     - pending rows trim_drift, acquire, wake, ring_ratio.
+     - answered in the pending list: the rows stay open, not out of reach
+   * - E3
+     - Device bypass moves the ring's period by 0.4 to 1 % and made one cell's period wander.
+     - major
+     - Bypass off in every transient of every bench, search and record (the configurations' [spice] options, the decks that tools/macro.py writes, the records' headers). The macro's cap stays 0.1 ns: on the VCO alone 0.2 ns read the ring 0.61 % slow at tt against 50 ps and 0.1 ns 0.058 % (scratch windows, extracted VCO).
+     - ``make step_convergence`` (doc/records/step_convergence.md).
+     - answered: with the 0.1 ns cap halved the ring moves +0.057 % (tt) and +0.055 % (ff_cold), and the acquisition's errors (0) and lock (11 and 10 UI) are the same at both caps (cells and layouts of commit 8dfdb83)
+   * - E4
+     - CI does not fit two cores: about 420 CPU minutes, 541 run-minutes on 8 cores.
+     - major
+     - ctrl in hand-written static CMOS (222 MOS in place of 434; a 0.3 us macro transient at tt takes 0.62 to 0.80 of the time, doc/notes/ctrl-static-cmos.md); the search from the logic's first two steps and a bracket (three to five windows in place of seven) of 12 periods after 40 ns in place of 16 after 100 ns; the acquire burst ends at 250 UI; the wake bench without retried wakes, with a shorter second burst; bench pins through buf_1. ``.ci/run`` prints the run times from signoff's logs (tools/ci_time.py) and fails when they cannot be read.
+     - the run times that ``.ci/run`` prints; doc/notes/ci-time.md.
+     - @E4STATE@
+   * - E5
+     - The wake bench loses its figures when the phase cannot be set (ss_hot), and set the worst phase while I_vi was near twice its final value.
+     - major
+     - The nominal wake's figures print first; the worst phase comes from the nominal wake's data clock from 20 UI after enable, a line through eight edges (tools/phase.py, settled_edge); no retried wakes (doc/notes/wake-phase-first-edges.md).
+     - wake bench at every corner; tests/test_phase.py.
+     - @E5STATE@
+   * - E6
+     - The V-to-I and the pump start too slowly for the wake.
+     - major
+     - None in this round. The start record now runs on the extracted VCO and pump and takes the currents at their ports (doc/records/cp_start.md): I_vi settles in 110.8 to 187.7 ns after an enable, I_dn follows I_up within 5 % in 112.8 to 189.9 ns (not at ss_cold), and after rx_on with the VCO running in 41.7 to 267.5 ns, because the up path's nodes discharge from vdd into vctrl and kick the pass gate (doc/notes/cp-start-extracted.md).
+     - ``make cp_start``; wake.
+     - open (pending vi_start, cp_start)
+   * - E7
+     - The stability row has one degree to spare, and its deck drove vctrl from an ideal source with the phase reference at 1 kHz.
+     - major
+     - The decks drive vctrl through the loop filter and take the reference at 0.1 Hz; with them the V-to-I read 59.4 deg at ff_cold, and the zero branch was retuned (R_x 6.5 kOhm, C_x 340 fF, drawn): 63.1 deg worst on the extracted VCO (doc/notes/vi-stability-loop-filter.md). The 65 deg target is not reached by R_x and C_x alone.
+     - stability rows; ``make stability_mismatch`` (doc/records/stability_mismatch.md).
+     - open: the rows are met (@E7CI@), but over 30 mismatch samples at ibias 9 and 11 uA at ff_cold 15 of 60 samples fall under 60 deg, worst 53.0 deg, and at the crossed corner ff, 1.62 V, 85 C the V-to-I holds 38.5 deg (doc/crossed-corners.md); the V-to-I's retune goes with the ring's redesign (pending stability_margin)
+   * - E8
+     - Records and claims describe older cells (idle walk, ring table, start record, crossed corners, -27 % in the pending list).
+     - minor
+     - Rerun on the present cells, each naming its commit: the idle walk (doc/idle-walk.md), the start record (doc/records/cp_start.md), the ring table on the drawn tile (doc/ring-ratio.md), the crossed corners (doc/crossed-corners.md). The pending list and README cite the records' figures.
+     - a reading of the records against the commits.
+     - answered
+   * - E9
+     - The plan's trim budget cannot be met: 63 steps of at most 1.2 % span 75.6 %, short of -38 % to +38 %.
+     - minor
+     - The budget is a span of at least 74 % with the LSB at most 1.2 % and 4 codes spare at each process's searched code. The DAC spans -36.9 to +38.1 % (75.0 %) with an LSB of 1.19 % (doc/notes/vco-dac-range.md).
+     - trim rows.
+     - @E9STATE@

@@ -41,6 +41,10 @@ def test_known_sum_and_longest(config, capsys):
     assert "sum of run times: 19.7 min over 4 runs" in out
     assert "longest run: 10.0 min (vitaclock/spec/acquire/tt_rate_ppm_3000/command)" in out
     assert "vitaclock acquire" in out and "19.0" in out
+    listed = out.split("runs of a minute or more:")[1].splitlines()[1:3]
+    assert "tt_rate_ppm_3000" in listed[0] and "10.0" in listed[0]
+    assert "tt_rate_ppm_-3000" in listed[1] and "9.0" in listed[1]
+    assert "stability" not in out.split("runs of a minute or more:")[1].split("sum of run")[0]
 
 
 def test_longest_in_either_order(config, capsys):

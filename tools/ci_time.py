@@ -82,6 +82,10 @@ def main(folders, times=log_times):
     print("%-40s %5s %9s" % ("runs of signoff run", "runs", "minutes"))
     for key in sorted(rows, key=lambda k: -rows[k][1]):
         print("%-40s %5d %9.1f" % (key, rows[key][0], rows[key][1] / 60))
+    print("runs of a minute or more:")
+    for path, seconds in sorted(every, key=lambda r: -r[1]):
+        if seconds >= 60:
+            print("  %-66s %7.1f" % (path, seconds / 60))
     longest = max(every, key=lambda r: r[1])
     print("sum of run times: %.1f min over %d runs" % (sum(s for _, s in every) / 60, len(every)))
     print("longest run: %.1f min (%s)" % (longest[1] / 60, longest[0]))
