@@ -46,6 +46,21 @@ def window_frequency(t, v, lo, hi, settle, periods):
     return periods / (c[periods] - c[0])
 
 
+def _counter(count_of, counts, log=None):
+    """count(code): count_of(code) made once a code and kept in `counts`; a count that is not a
+    whole non-negative number raises SearchError. With `log`, each new count is logged."""
+    def count(code):
+        if code not in counts:
+            n = count_of(code)
+            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+                raise SearchError("count at code %d is not a count: %r" % (code, n))
+            counts[code] = n
+            if log:
+                log("search: code %2d count %d" % (code, n))
+        return counts[code]
+    return count
+
+
 def binary_search(count_of, log=print):
     """The trim logic's search over codes 0 to 63.
 
@@ -54,14 +69,7 @@ def binary_search(count_of, log=print):
     TARGET (the lower code on a tie). Returns the code and the counts made, by code.
     """
     counts = {}
-
-    def count(code):
-        if code not in counts:
-            n = count_of(code)
-            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
-                raise SearchError("count at code %d is not a count: %r" % (code, n))
-            counts[code] = n
-        return counts[code]
+    count = _counter(count_of, counts)
 
     code = 0
     for b in range(5, -1, -1):
@@ -88,15 +96,7 @@ def bracket_search(count_of, log=print):
     result is the code that the logic's six steps and its rounding window keep.
     """
     counts = {}
-
-    def count(code):
-        if code not in counts:
-            n = count_of(code)
-            if isinstance(n, bool) or not isinstance(n, int) or n < 0:
-                raise SearchError("count at code %d is not a count: %r" % (code, n))
-            counts[code] = n
-            log("search: code %2d count %d" % (code, n))
-        return counts[code]
+    count = _counter(count_of, counts, log)
 
     a = 32
     b = 16 if count(a) > TARGET else 48
