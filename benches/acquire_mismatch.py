@@ -8,7 +8,6 @@ finger a device, each with its own mismatch draw), the other blocks their schema
 run as many at a time as the first argument says (8 by default); the table is written to
 doc/records/acquire_mismatch.md.
 """
-import multiprocessing
 import os
 import sys
 
@@ -73,10 +72,7 @@ def write_table(results, path, commit):
         text += ["", "%d of %d samples ran; lock at %d to %d UI." % (len(done), len(results), min(locks),
                                                                     max(locks))]
     text += ["", "Result: %s (0 errors in every sample asked)." % ("met" if met else "NOT MET")]
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write("\n".join(text) + "\n")
-    print("\n".join(text))
+    records.write_record(path, text)
     return met
 
 
@@ -84,8 +80,7 @@ def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 8
     commit = records.cells_commit()
     drawn = records.drawn_netlist()
-    with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
-        results = pool.map(run_sample, [(s, drawn) for s in SEEDS], chunksize=1)
+    results = records.each_in_process(run_sample, [(s, drawn) for s in SEEDS], jobs)
     if not write_table(results, RESULT, commit):
         sys.exit(1)
 

@@ -9,7 +9,6 @@ the loop walks, then takes a second burst with rst_n pulsed low for 20 ns as it 
 transient. Errors are counted as the acquire bench counts them. The samples are the nominal run and the mismatch sample whose idle walk was the largest in
 the idle-walk record (seed 10). The table is written to doc/records/idle_represet.md.
 """
-import multiprocessing
 import os
 import sys
 
@@ -107,17 +106,13 @@ def write_table(results, path, commit):
     done = [r for r in results if "failed" not in r]
     met = len(done) == len(results) and all(r["errors"] == 0 for r in done)
     text += ["", "Result: %s (0 errors after the pulse asked)." % ("met" if met else "NOT MET")]
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write("\n".join(text) + "\n")
-    print("\n".join(text))
+    records.write_record(path, text)
     return met
 
 
 def main():
     commit = records.cells_commit()
-    with multiprocessing.get_context("spawn").Pool(2, maxtasksperchild=1) as pool:
-        results = pool.map(run_sample, SAMPLES, chunksize=1)
+    results = records.each_in_process(run_sample, SAMPLES, 2)
     if not write_table(results, RESULT, commit):
         sys.exit(1)
 

@@ -7,7 +7,6 @@ the macro's cap also measures the ring at its searched code with the cap halved.
 when the ring moves by less than 0.1 % and the errors and lock time are the same at both caps. The
 four runs go two at a time; the table is written to doc/records/step_convergence.md.
 """
-import multiprocessing
 import os
 import sys
 
@@ -95,10 +94,7 @@ def write_table(results, path, commit):
             "residual (%) | minutes (one core) |",
             "|---|---|---|---|---|---|---|---|---|"] + rows + [""] + ["- " + v for v in verdicts] + [
             "", "Result: the macro's cap of %s %s." % (macro.MACRO, "converges" if met else "does NOT converge")]
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as f:
-        f.write("\n".join(text) + "\n")
-    print("\n".join(text))
+    records.write_record(path, text)
     return met
 
 
@@ -106,8 +102,7 @@ def main():
     commit = records.cells_commit()
     drawn = records.drawn_netlist(merged_in=WORK)
     jobs = [(corner, cap, drawn) for corner in CORNERS for cap in CAPS]
-    with multiprocessing.get_context("spawn").Pool(2, maxtasksperchild=1) as pool:
-        results = pool.map(run_case, jobs, chunksize=1)
+    results = records.each_in_process(run_case, jobs, 2)
     if not write_table(results, RESULT, commit):
         sys.exit(1)
 

@@ -9,6 +9,7 @@ under doc/records/ and exits non-zero when a simulation fails or the record miss
 """
 import concurrent.futures
 import math
+import multiprocessing
 import os
 import re
 import subprocess
@@ -148,6 +149,20 @@ def drawn_netlist(merged_in=None):
             raise RecordError("the extraction of %s holds no subcircuit %s" % (cell, cell))
         texts.append(text)
     return "\n".join(texts)
+
+
+def write_record(path, lines):
+    """Write a record's lines to path (its folder made if needed) and print them."""
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def each_in_process(function, jobs, workers):
+    """function(job) for each job, each in a fresh process, `workers` at a time; results in order."""
+    with multiprocessing.get_context("spawn").Pool(workers, maxtasksperchild=1) as pool:
+        return pool.map(function, jobs, chunksize=1)
 
 
 def code_sources(prefix="vt"):
