@@ -203,7 +203,9 @@ On a fresh machine two commands do the work:
     make test    # the unit tests, the drawn blocks' GDS, then signoff run on every configuration
 
 `bash .ci/run` installs what the checks use (pip and apt), runs `make test`, prints
-`signoff/pending`, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`signoff/pending` and the run times of the whole sign-off (tools/ci_time.py, from signoff's run
+logs: a table by bench, every run of a minute or more, their sum and the longest run), and fails on
+SIGNOFF FAIL or SIGNOFF ERROR, or when the run times cannot be read.
 
 Recorded runs outside the sign-off, each writing its table into doc/ whether it meets its budget
 or not:
@@ -213,11 +215,13 @@ or not:
 | `make ring` | ring ratio f*vdd/I_osc on the VCO alone at tt, ss and ff over supply and temperature (doc/ring-ratio.md) |
 | `make dac_mismatch` | trim DAC over 30 mismatch samples at tt: monotonicity, worst step (doc/records/dac_mismatch.md) |
 | `make cp_match` | I_up against I_dn over 30 mismatch samples at tt, ss_cold and ff_hot (doc/records/cp_match.md) |
-| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners (doc/records/cp_start.md) |
-| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples (doc/idle-walk.md) |
-| `make crossed` | the benches once at four crossed corners (doc/crossed-corners.md) |
+| `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners, the VCO and the pump extracted (doc/records/cp_start.md) |
+| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples, the VCO and the pump extracted (doc/idle-walk.md) |
+| `make crossed` | the benches once at four crossed corners, the VCO and the pump extracted (doc/crossed-corners.md) |
 | `make offset_300` | the offset deck over 300 mismatch samples at tt (doc/records/offset_300.md) |
-| `make converged_step` | the acquisition at tt at the macro's step setting and at the converged one (doc/records/converged_step.md) |
+| `make step_convergence` | the macro's 0.1 ns step cap against half of it at tt and ff_cold: the ring at the searched code, errors and lock time (doc/records/step_convergence.md) |
+| `make stability_mismatch` | the drawn VCO's stability deck at ff_cold over 30 mismatch samples at ibias 9 and 11 uA (doc/records/stability_mismatch.md) |
+| `make ctrl_check` | ctrl alone at tt, ss_cold and ff_hot: trim decode, clamp order, preset window, warm, power-down current (doc/records/ctrl_check.md) |
 | `make idle_represet` | the re-preset by rst_n after 3 us of enabled idle at tt, nominal and one mismatch sample (doc/records/idle_represet.md) |
 | `make acquire_mismatch` | the acquisition at tt over 10 mismatch samples, the VCO and the pump extracted (doc/records/acquire_mismatch.md) |
 
@@ -225,7 +229,8 @@ or not:
 
 `cells/` leaf SPICE and the top `vitaclock.spice`; `benches/` decks and command benches; `tools/`
 measurement code (pattern maker, edge counter, bit-error counter, trim search with its count and
-worst picker, wake phase, walk rate, ring and record scripts, the ngspice session); `tests/` unit
+worst picker, wake phase, walk rate, ctrl's sequencing judges, ring and record scripts, run times
+of the sign-off, the ngspice session); `tests/` unit
 tests and `tests/faults/` planted faults; `signoff/` configuration, the locked limits, pending and
 `records/crossed.toml`; `doc/` review table (doc/design_review.rst), records, design notes
 (`doc/notes/`).
