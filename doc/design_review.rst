@@ -3,8 +3,8 @@ Design review table
 
 Every finding of the reviews of vitaclock: the review of the plan (R1-R10 and two minor findings),
 the second review of the plan (cases 1 and 2), the review of the first cut (C1-C9 and two minor
-findings), the review of the revised plan (D1-D7) and the review of the corners and layout landing
-(E1-E9). Severity is major where a binding row fails
+findings), the review of the revised plan (D1-D7), the review of the corners and layout landing
+(E1-E9) and a later finding on the documents (F1). Severity is major where a binding row fails
 without the fix, minor otherwise. Figures are schematic unless marked otherwise, and each names
 its run: CI is the whole ``signoff run`` of ``.ci/run`` on a clean clone of the commit named in the
 README, "sim" a ``signoff sim`` of one bench at one corner, and a make target a recorded run whose
@@ -266,3 +266,9 @@ result is in doc/.
      - The budget is a span of at least 74 % with the LSB at most 1.2 % and 4 codes spare at each process's searched code. The DAC spans -36.9 to +38.1 % (75.0 %) with an LSB of 1.19 % (doc/notes/vco-dac-range.md).
      - trim rows.
      - @E9STATE@
+   * - F1
+     - The documents placed the acquisition's miss at ss_cold alone; it also fails at typical transistors, 1.62 V, -40 C.
+     - minor
+     - Pending row and README name that crossing.
+     - signoff/pending; README results.
+     - answered in the documents; the row stays pending

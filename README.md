@@ -135,7 +135,7 @@ clean clone of commit 877f3fa (8 cores, empty HOME). The table gives each row at
 | row (limit) | worst figure | at | margin | source | run |
 |---|---|---|---|---|---|
 | function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 11 UI | tt | met | extracted VCO and pump | CI |
-| acquire (0 errors, every corner) | 28 errors (-3000 ppm; residual -20.1 % at 160 UI) | ss_cold | not met; met at tt (lock at 11 UI), ss_hot (13 to 14 UI), ff_cold (6 to 11 UI) and ff_hot (25 to 35 UI) | extracted VCO and pump | CI |
+| acquire (0 errors, every corner) | 28 errors (-3000 ppm; residual -20.1 % at 160 UI) | ss_cold | not met at ss_cold and at typical transistors at 1.62 V, -40 C; met at the tt corner (1.8 V, 27 C) (lock at 11 UI), ss_hot (13 to 14 UI), ff_cold (6 to 11 UI) and ff_hot (25 to 35 UI) | extracted VCO and pump | CI |
 | power (1.2 mW) | 0.513 mW, locked on data | tt, +3000 ppm | 0.69 mW | extracted VCO and pump | CI |
 | trim_residue (+-1.5 %) | +0.48 % (code 32); -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) | tt, 1.8 V, 27 C | 1.02 points | extracted VCO | CI |
 | trim_drift (+-5 %) | -18.7 % (code 54) | ss_hot process, 1.62 V, -40 C | not met after three recorded attempts at the ring; -11.0 % at tt, -10.2 % at ff_hot | extracted VCO | CI |
