@@ -216,7 +216,7 @@ or not:
 | `make dac_mismatch` | trim DAC over 30 mismatch samples at tt: monotonicity, worst step (doc/records/dac_mismatch.md) |
 | `make cp_match` | I_up against I_dn over 30 mismatch samples at tt, ss_cold and ff_hot (doc/records/cp_match.md) |
 | `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners, the VCO and the pump extracted (doc/records/cp_start.md) |
-| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples, the VCO and the pump extracted (doc/idle-walk.md) |
+| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples, the VCO and the pump extracted; the record in doc/idle-walk.md is older (schematic, bypass on, cells of commit b4d0e3b) and has not been made again with this bench |
 | `make crossed` | the benches once at four crossed corners, the VCO and the pump extracted (doc/crossed-corners.md) |
 | `make offset_300` | the offset deck over 300 mismatch samples at tt (doc/records/offset_300.md) |
 | `make step_convergence` | the macro's 0.1 ns step cap against half of it at tt and ff_cold: the ring at the searched code, errors and lock time (doc/records/step_convergence.md) |
