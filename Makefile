@@ -13,9 +13,10 @@ sim:
 	signoff sim signoff/vitaclock.toml acquire --corner tt
 
 # The ring ratio over supply and temperature on the VCO alone at tt, ss and ff (recorded in doc/ring-ratio.md),
-# with the drawn VCO's extracted wiring on the ring nodes.
-ring: build/layout/vco.merged.spice
-	$(PYTHON) benches/ring.py --wire-loads build/extracted/vco.spice
+# with the drawn VCO's extracted wiring on the ring nodes, from an extraction of its own run.
+ring: build/layout/vco.gds
+	signoff extract signoff/vco.toml vco --out build/ring/extract --to build/ring
+	$(PYTHON) benches/ring.py --wire-loads build/ring/vco.spice
 
 # Unit tests of the measurement code, the drawn blocks, then the whole sign-off on every configuration.
 test: unit layout signoff
@@ -48,8 +49,8 @@ build/layout/vco.gds: layout/vco.tcl
 # the schematic; merged, the block's stability row reads the same 61.04 deg. signoff/vco.toml signs
 # off Magic's own netlist.
 build/layout/vco.merged.spice: build/layout/vco.gds tools/merge_fingers.py
-	signoff extract signoff/vco.toml vco
-	$(PYTHON) -m tools.merge_fingers build/extracted/vco.spice $@
+	signoff extract signoff/vco.toml vco --out build/layout/extract --to build/layout/extracted
+	$(PYTHON) -m tools.merge_fingers build/layout/extracted/vco.spice $@
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done

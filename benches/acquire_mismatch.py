@@ -79,7 +79,7 @@ def write_table(results, path, commit):
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 8
     commit = records.cells_commit()
-    drawn = records.drawn_netlist()
+    drawn = records.drawn_netlist(os.path.join(ROOT, "build", "acquire_mismatch", "drawn"))
     results = records.each_in_process(run_sample, [(s, drawn) for s in SEEDS], jobs)
     if not write_table(results, RESULT, commit):
         sys.exit(1)

@@ -66,8 +66,8 @@ def main():
     chosen = [int(a) for a in sys.argv[2:]]
     samples = [s or None for s in chosen] if chosen else [None] + SEEDS
     commit = records.cells_commit()
-    nominal = records.drawn_netlist(merged_in=os.path.join(ROOT, "build", "idle_walk"))
-    every_finger = records.drawn_netlist()
+    nominal = records.drawn_netlist(os.path.join(ROOT, "build", "idle_walk", "drawn_merged"), merged=True)
+    every_finger = records.drawn_netlist(os.path.join(ROOT, "build", "idle_walk", "drawn"))
     with multiprocessing.get_context("spawn").Pool(jobs, maxtasksperchild=1) as pool:
         results = pool.map(run_sample, [(s, every_finger if s else nominal) for s in samples], chunksize=1)
     part = os.path.join(ROOT, "build", "idle_walk", "table_%s.md" % "_".join(str(c) for c in chosen))

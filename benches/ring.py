@@ -10,8 +10,9 @@ step and its half.
 
   benches/ring.py                      all points, writes doc/ring-ratio.md
   benches/ring.py --point tt 1.8 27    one point, printed (scratch runs while designing)
-  benches/ring.py --wire-loads build/extracted/vco.spice
-                                       the cell with the drawn VCO's wiring on the ring nodes
+  benches/ring.py --wire-loads EXTRACTED.spice
+                                       the cell with the drawn VCO's wiring on the ring nodes, from
+                                       the extraction that `make ring` writes for its own run
 """
 import argparse
 import concurrent.futures
@@ -132,12 +133,9 @@ def header(process, vdd, temp):
 
 
 def kit_buffer(path):
-    text = open(os.path.join(KIT, "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")).read()
-    i = text.find(".subckt sky130_fd_sc_hd__buf_2 ")
-    if i < 0:
-        raise SystemExit("ring: kit cell sky130_fd_sc_hd__buf_2 not found")
+    """The kit's input buffer that the pins' bench drivers use (macro.digital_input), into the run folder."""
     with open(path, "w") as f:
-        f.write(text[i:text.find(".ends", i)] + ".ends\n")
+        f.write(macro.kit_cells(("sky130_fd_sc_hd__buf_1",)))
     return path
 
 
@@ -211,7 +209,7 @@ def run_point(work, process, vdd, temp, step, cells=None, code=CODE):
     data = os.path.join(work, name + ".dat")
     if os.path.exists(data):
         os.remove(data)
-    deck(sp, data, os.path.join(work, "buf_2.spice"), process, vdd, temp, step, code=code, cells=cells)
+    deck(sp, data, os.path.join(work, "bench_kit_cells.spice"), process, vdd, temp, step, code=code, cells=cells)
     log = os.path.join(work, name + ".log")
     with open(log, "w") as out:
         rc = subprocess.run(["ngspice", "-b", sp], stdout=out, stderr=subprocess.STDOUT, cwd=work).returncode
@@ -336,7 +334,7 @@ def main():
         raise SystemExit("ring: --cells is for single points; the table names the commit of cells/")
     work = os.path.join(ROOT, "build", "ring")
     os.makedirs(work, exist_ok=True)
-    kit_buffer(os.path.join(work, "buf_2.spice"))
+    kit_buffer(os.path.join(work, "bench_kit_cells.spice"))
     # the kit's models need ngspice's HSPICE compatibility; one thread a run
     with open(os.path.join(work, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")

@@ -100,7 +100,7 @@ def write_table(results, path, commit):
 
 def main():
     commit = records.cells_commit()
-    drawn = records.drawn_netlist(merged_in=WORK)
+    drawn = records.drawn_netlist(os.path.join(WORK, "drawn"), merged=True)
     jobs = [(corner, cap, drawn) for corner in CORNERS for cap in CAPS]
     results = records.each_in_process(run_case, jobs, 2)
     if not write_table(results, RESULT, commit):

@@ -125,25 +125,26 @@ def sample(name, wd, write_inputs, body, expected=()):
 DRAWN = {"vco": "signoff/vco.toml", "cp": "signoff/cp.toml"}
 
 
-def drawn_netlist(merged_in=None):
-    """Magic's netlists of the drawn blocks as `signoff extract` writes them (every finger a device,
-    each with its own mismatch draw), or, with a folder for it, the VCO's fingers merged into that
-    folder as the macro benches take it (for nominal runs only). Fails when a netlist is not
-    written."""
+def drawn_netlist(folder, merged=False):
+    """Magic's netlists of the drawn blocks, extracted by `signoff extract` into the run's own folder
+    (its logs and CELL.spice there, so no run reads another's extraction): every finger a device,
+    each with its own mismatch draw, or, with merged, the VCO's fingers merged as the macro benches
+    take it (for nominal runs only). Fails when a netlist is not written."""
     texts = []
+    os.makedirs(folder, exist_ok=True)
     for cell, config in DRAWN.items():
-        path = os.path.join(ROOT, "build", "extracted", "%s.spice" % cell)
-        done = subprocess.run(["signoff", "extract", config, cell], cwd=ROOT, capture_output=True, text=True)
+        path = os.path.join(folder, "%s.spice" % cell)
+        done = subprocess.run(["signoff", "extract", config, cell, "--out", os.path.join(folder, "extract_" + cell),
+                               "--to", folder], cwd=ROOT, capture_output=True, text=True)
         if done.returncode:
             raise RecordError("signoff extract %s failed: %s" % (cell, (done.stdout + done.stderr).strip()[-400:]))
-        if merged_in and cell == "vco":
-            merged = os.path.join(merged_in, "vco.merged.spice")
-            os.makedirs(merged_in, exist_ok=True)
-            done = subprocess.run([sys.executable, "-m", "tools.merge_fingers", path, merged], cwd=ROOT,
+        if merged and cell == "vco":
+            merged_path = os.path.join(folder, "vco.merged.spice")
+            done = subprocess.run([sys.executable, "-m", "tools.merge_fingers", path, merged_path], cwd=ROOT,
                                   capture_output=True, text=True)
             if done.returncode:
                 raise RecordError("merge_fingers failed: %s" % done.stderr.strip()[-400:])
-            path = merged
+            path = merged_path
         text = open(path).read()
         if not re.search(r"^\.subckt %s\b" % cell, text, re.M):
             raise RecordError("the extraction of %s holds no subcircuit %s" % (cell, cell))
@@ -307,8 +308,9 @@ def read_columns(path, count):
 def cp_start():
     shared = os.path.join(WORK, "cp_start", "netlist.spice")
     os.makedirs(os.path.dirname(shared), exist_ok=True)
+    drawn = drawn_netlist(os.path.join(os.path.dirname(shared), "drawn"), merged=True)
     with open(shared, "w") as f:
-        f.write(netlist([], kit_cells=["sky130_fd_sc_hd__inv_1"]) + drawn_netlist(merged_in=os.path.dirname(shared)))
+        f.write(netlist([], kit_cells=["sky130_fd_sc_hd__inv_1"]) + drawn)
     jobs = []
     cases = [(corner, together) for corner in ALL_CORNERS for together in (False, True)]
     for corner, together in cases:
