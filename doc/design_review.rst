@@ -133,7 +133,7 @@ result is in doc/.
      - major
      - A slew boost keyed by a 16-finger replica of the pass device pulls the pass gate through the 1 V it falls before the pass device conducts (doc/notes/vco-vi-start-boost.md).
      - start deck at every corner (``make cp_start``).
-     - open: on the cell with its drawn wiring estimated, 93.3 to 143.5 ns (doc/records/cp_start.md, commit 1410bfe); on the drawn VCO's extracted netlist 103.5 to 172.7 ns; a preset of the pass drain in power-down gave 67.5 to 98.4 ns extracted and is not merged (branch vistart, doc/notes/vco-vi-start-drawn-loads.md; pending vi_start)
+     - open: on the extracted VCO and pump, 110.8 to 187.7 ns (doc/records/cp_start.md, ``make cp_start``, cells and layouts of commit 13e8db7); a preset of the pass drain in power-down gave 67.5 to 98.4 ns in scratch decks on its extraction and is not in the cells (doc/notes/vco-vi-start-drawn-loads.md; pending vi_start)
    * - C6
      - The pump's follower has no stability figure, and the stability bench loaded the pass gate with half the pump's units.
      - minor
@@ -151,7 +151,7 @@ result is in doc/.
      - major
      - I_up and the reference of the down mirror from adjacent stacked units on the pass gate (27 legs of two fingers each); the down mirror, 1.5/6 um a side drawn as two 0.75 um fingers interleaved ABBA, runs whenever the VCO runs.
      - ``make cp_match``.
-     - answered: worst |mean| + 3 sigma 7.68 % at tt, 8.93 % at ss_cold, 6.78 % at ff_hot against 10 %, with the mirror's fingers in the cell as drawn (doc/records/cp_match.md, commit 8d60e7a's cells); on single 1.5 um devices it had been 6.76, 7.96 and 5.82 %
+     - answered: worst mean magnitude + 3 sigma 7.68 % at tt, 8.93 % at ss_cold, 6.78 % at ff_hot against 10 %, with the mirror's fingers in the cell as drawn (doc/records/cp_match.md, commit 8d60e7a's cells); on single 1.5 um devices it had been 6.76, 7.96 and 5.82 %
    * - C9
      - The cells open with port headers and ruled lines.
      - minor
@@ -193,7 +193,7 @@ result is in doc/.
      - major
      - acquire and wake search at the macro's own cap, now 0.1 ns (at 0.2 ns the data sampler misread a 250 mV eye at ff_cold, doc/notes/ff-cold-step-cap.md); the trim rows keep the converged search.
      - acquire at every corner; a converged acquisition at tt.
-     - answered in the benches (acquire and wake search at 0.1 ns); at ff_cold the acquisition at 0.1 ns and at 0.05 ns agreed (0 errors, lock at 15 UI, scratch runs); at tt the acquisition at the converged setting (50 ps, bypass off) and at the macro's (0.1 ns, bypass on) found the same code (35) and both made 0 errors, lock at 5 and 8 UI (doc/records/converged_step.md, ``make converged_step``, cells of commit 1833de0)
+     - answered in the benches (acquire and wake search at 0.1 ns); at ff_cold the acquisition at 0.1 ns and at 0.05 ns agreed (0 errors, lock at 15 UI, scratch runs); with bypass off, at tt and ff_cold, the 0.1 ns cap and its half found the same code (32 and 14), both made 0 errors with the same lock (11 and 10 UI), and the ring moved +0.057 and +0.055 % (doc/records/step_convergence.md, ``make step_convergence``, cells and layouts of commit 8dfdb83)
    * - D5
      - The CI table counted half the work.
      - minor
@@ -215,7 +215,7 @@ result is in doc/.
    * - E1
      - The ring's drift comes from its trip levels (an overlap of 0.30 V at ss, 1.8 V, 27 C growing to 0.47 V at ss, 1.62 V, -40 C carries +14 of the -14.3 %), and the drawn tile's 3 fF ring capacitors made the extracted trim_drift -18.7 % at ss_hot.
      - major
-     - The analysis is written down (doc/notes/ring-analysis.md): the cell must trip at one level in both directions, hand a sharp edge on, copy I_osc at the reference's drain voltage and keep its bias nodes light. Two of the review's terms were run again on the present cell with the drawn tile's ring wiring (the overlap growing when cold, the falling edges 156 ps longer at tt, 1.98 V, 85 C). The ring table is now taken on the drawn tile (``make ring`` with the extracted wire loads of the ring nodes, cells of commit 614c922): -9.05 % at tt, -14.29 % at ss, -8.04 % at ff, worst of each. No new cell in this round.
+     - The analysis is written down (doc/notes/ring-analysis.md): the cell must trip at one level in both directions, hand a sharp edge on, copy I_osc at the reference's drain voltage and keep its bias nodes light. Two of the review's terms were run again on the present cell with the drawn tile's ring wiring (the overlap growing when cold, the falling edges 156 ps longer at tt, 1.98 V, 85 C). The ring table is now taken on the drawn tile (``make ring`` with the extracted wire loads of the ring nodes, cells and layout of commit 9d8ff42): -9.09 % at tt, -14.34 % at ss, -8.05 % at ff, worst of each. No new cell in this round.
      - ``make ring`` (doc/ring-ratio.md); trim bench; acquire at ss_cold.
      - open: the ring's redesign follows the model and logic (pending trim_drift, ring_ratio)
    * - E2
@@ -247,7 +247,7 @@ result is in doc/.
      - major
      - None in this round. The start record now runs on the extracted VCO and pump and takes the currents at their ports (doc/records/cp_start.md): I_vi settles in 110.8 to 187.7 ns after an enable, I_dn follows I_up within 5 % in 112.8 to 189.9 ns (not at ss_cold), and after rx_on with the VCO running in 41.7 to 267.5 ns, because the up path's nodes discharge from vdd into vctrl and kick the pass gate (doc/notes/cp-start-extracted.md).
      - ``make cp_start``; wake.
-     - open (pending vi_start, cp_start)
+     - open (pending vi_start, cp_start_enable)
    * - E7
      - The stability row has one degree to spare, and its deck drove vctrl from an ideal source with the phase reference at 1 kHz.
      - major

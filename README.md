@@ -24,7 +24,7 @@ stability row unchanged (61.04 deg) and cuts the simulation time. The other bloc
  (50 ohm a leg)   +--> SAMPLER (edge, clk falling) -->   | dout, rclk          ^ icp_up, icp_ref      |
                                                           v                     |  hold/preset       v
  ibias --> BIAS --> RX tail, OTA tail                   retimed data            +-- VCO: V-to-I (OTA + R_vi)
- en, rst_n, test --> CTRL (kit cells): vco_on, rx_on, preset, hold, clamp     unit arrays on the pass gate:
+ en, rst_n, test --> CTRL (static CMOS): vco_on, rx_on, preset, hold, clamp   unit arrays on the pass gate:
  trim[5:0] --> CTRL decode: bin0, bin1, seg1..seg15 ------------------------>  DAC, I_up, I_dn reference
                                                                                5-stage ring --> clk, clkb
 ```
@@ -41,8 +41,8 @@ stability row unchanged (61.04 deg) and cuts the simulation time. The other bloc
 | ctrl | cells/ctrl.spice | mode decode, clamp sequencing, 16-cycle preset counter, warm latch, thermometer decode of the trim code (hand-written static CMOS, 222 MOS) |
 | vitaclock | cells/vitaclock.spice | the top subcircuit, included by the benches |
 
-The trim-search logic (tck, tcode[5:0], tdone), the VCO's sign-off as drawn, the real-number model, the datasheet
-and the production trim procedure are not built yet; `signoff/pending` lists them.
+The trim-search logic (tck, tcode[5:0], tdone), the real-number model, the datasheet and the
+production trim procedure are not built yet; `signoff/pending` lists them.
 
 ## Pins
 
@@ -154,7 +154,7 @@ merged (`make layout`); signoff/vco.toml signs off Magic's own netlist, where th
 61.0 deg.
 
 Figures of the blocks from the records (each names its run): the first-cut ring's ratio
-f*vdd/I_osc moves -9.05 % (tt), -14.29 % (ss) and -8.04 % (ff) over supply and temperature against
+f*vdd/I_osc moves -9.09 % (tt), -14.34 % (ss) and -8.05 % (ff) over supply and temperature against
 its 1.8 V, 27 C value, on the schematic with the drawn tile's extracted ring wiring (doc/ring-ratio.md,
 analysis in doc/notes/ring-analysis.md); attempts 2 and 3 at a ramp cell held -2.0, -3.1 and -2.3 %
 and +2.90, -4.36 and +2.10 % but did not hold in the macro, and attempt 3 finished with bypass off
@@ -162,12 +162,13 @@ and the tile's wiring missed trim_drift at ss_hot (-7.68 %) and the acquisition 
 13 errors) (doc/notes/ring-attempt-2.md, doc/notes/ring-attempt-3.md); the trim DAC is monotonic in 30 of 30
 mismatch samples with a worst-step sigma of 0.197 LSB (doc/records/dac_mismatch.md); I_up and I_dn
 match within 7.7 %, 8.9 % and 6.8 % (|mean| + 3 sigma) at tt, ss_cold and ff_hot with the down
-mirror's fingers as drawn (doc/records/cp_match.md); I_vi settles to 1 % 93.3 to 143.5 ns after
-vco_on on the cell with its drawn wiring estimated, and I_dn follows I_up within 5 % 5.7 to 11.3 ns
-after rx_on with the VCO running (doc/records/cp_start.md); the offset over 300 mismatch samples at
-tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV; doc/records/offset_300.md); at tt the
-acquisition at the converged step and at the macro's agree (same code, 0 errors, lock at 5 and 8 UI;
-doc/records/converged_step.md); a pulse of rst_n after 3 us of enabled idle leaves 0 errors
+mirror's fingers as drawn (doc/records/cp_match.md); on the extracted VCO and pump, I_vi settles to 1 %
+110.8 to 187.7 ns after vco_on, and I_dn follows I_up within 5 % 41.7 to 48.3 ns after rx_on with
+the VCO running at tt, ff_cold and ff_hot, 64.6 ns at ss_hot and 267.5 ns at ss_cold
+(doc/records/cp_start.md); the offset over 300 mismatch samples at
+tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV; doc/records/offset_300.md); at tt and
+ff_cold the macro's 0.1 ns step cap and its half give the same code, 0 errors and the same lock
+time, and move the ring +0.057 and +0.055 % (doc/records/step_convergence.md); a pulse of rst_n after 3 us of enabled idle leaves 0 errors
 (doc/records/idle_represet.md); the acquisition at tt over 10 mismatch samples, the VCO and the pump
 extracted, makes 0 errors in every sample with lock at 10 to 16 UI (doc/records/acquire_mismatch.md). At the crossed corners (doc/crossed-corners.md) the acquisition
 misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold.

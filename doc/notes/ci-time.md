@@ -59,7 +59,8 @@ After the fix, the clean-clone CI run of commit c480126 ended in SIGNOFF OPEN in
 
 Seen: with the VCO's extracted netlist in the macro benches, one `signoff sim` acquire run at tt
 took 34 minutes (trim search 9 minutes, from 05:43 to 06:17 with about eight other simulations on
-the machine), where the schematic's took about 17 (doc/records/converged_step.md, macro setting).
+the machine), where the schematic's took about 17 (the converged-step record of that time, macro
+setting, since replaced by doc/records/step_convergence.md).
 Cause: Magic writes each finger of the VCO's unit arrays as a device of its own, 576 MOS lines where
 the cell has 126, and the device models take the time: the VCO-alone windows of the search ran
 three times slower.

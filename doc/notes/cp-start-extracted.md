@@ -14,5 +14,5 @@ the device currents of the schematic record carried neither. At ss_cold it wande
 I_up for 200 ns (+0.21 uA at 40 ns, -0.08 uA at 250 ns, with I_up at 1.5 uA).
 
 Fix: none yet. A precharge of the up path to its working voltage while rx_on is low, and a start
-of the V-to-I within its 50 ns, are the candidates; both stand with the V-to-I start in the pending
-list (cp_start).
+of the V-to-I within its 50 ns, are the candidates; both stand in the pending
+list (cp_start_enable, vi_start).
