@@ -55,7 +55,7 @@ result is in doc/.
      - major
      - Transition-gated detector (cells/bbpd.spice).
      - wake bench (16 UI of enabled idle); ``make idle_walk`` for the walk rate.
-     - open: on an enabled idle line the loop walks +21 mV/us at tt and -3 to +19 mV/us over 10 mismatch samples (doc/idle-walk.md); the contract of the 16 UI idle stands in (second review, case 1)
+     - open: on an enabled idle line the loop walks -5.16 mV/us at tt and -0.27 to +0.00 mV/us over 10 mismatch samples (doc/idle-walk.md, ``make idle_walk``, extracted VCO and pump, commit 7eeaf46; +21 mV/us on the cells before the pump moved into the VCO); the contract of the 16 UI idle stands in (second review, case 1)
    * - R7
      - A held control voltage is trusted after any sleep, and after a long one the loop cannot recover.
      - major
@@ -259,7 +259,7 @@ result is in doc/.
      - minor
      - Rerun on the present cells, each naming its commit: the idle walk (doc/idle-walk.md), the start record (doc/records/cp_start.md), the ring table on the drawn tile (doc/ring-ratio.md), the crossed corners (doc/crossed-corners.md). The pending list and README cite the records' figures.
      - a reading of the records against the commits.
-     - answered
+     - answered: the idle walk (cells and layouts of commit 7eeaf46), the ring table (cells and layout of commit 9d8ff42), the start record (commit 13e8db7) and the crossed corners (commit ee34e16) were made on the VCO, pump and layouts as they stand (git diff of cells/ and layout/ since each: none, or ctrl alone, which neither the start deck nor the ring bench holds); the pending list, the README and this table were read against them
    * - E9
      - The plan's trim budget cannot be met: 63 steps of at most 1.2 % span 75.6 %, short of -38 % to +38 %.
      - minor

@@ -185,8 +185,8 @@ signoff/vco.toml SIGNOFF PASS; 114 unit tests passed). The 30-minute aim is not 
   the datasheet will give the value measured at ff_hot), pulse rst_n low so that the next enable
   presets the control voltage to mid-range.
 - Lower en within 16 UI of a burst's last bit. On an idle line the samplers decide on kickback,
-  offset and noise, and the enabled loop walks (+21 mV/us at tt, -3 to +19 mV/us over 10 mismatch
-  samples, doc/idle-walk.md). When en stays high longer than 16 UI, pulse rst_n low as the next
+  offset and noise, and the enabled loop walks (-5.2 mV/us at tt, -0.27 to +0.00 mV/us over 10
+  mismatch samples, extracted VCO and pump, doc/idle-walk.md). When en stays high longer than 16 UI, pulse rst_n low as the next
   burst begins: with en high this clears warm and presets the control voltage for 16 VCO cycles.
 - Trim: in test mode (en=0, test=1) the VCO runs at mid-range; the code that puts it nearest
   100 MHz at 1.8 V and 27 C is stored in the trim register and drives trim[5:0].
@@ -217,7 +217,7 @@ or not:
 | `make dac_mismatch` | trim DAC over 30 mismatch samples at tt: monotonicity, worst step (doc/records/dac_mismatch.md) |
 | `make cp_match` | I_up against I_dn over 30 mismatch samples at tt, ss_cold and ff_hot (doc/records/cp_match.md) |
 | `make cp_start` | I_dn against I_up after rx_on and after an enable from power-down, and I_vi after vco_on, five corners, the VCO and the pump extracted (doc/records/cp_start.md) |
-| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples, the VCO and the pump extracted; the record in doc/idle-walk.md is older (schematic, bypass on, cells of commit b4d0e3b) and has not been made again with this bench |
+| `make idle_walk` | the control voltage's walk on an enabled idle line at tt, nominal and 10 mismatch samples, the VCO and the pump extracted (doc/idle-walk.md) |
 | `make crossed` | the benches once at four crossed corners, the VCO and the pump extracted (doc/crossed-corners.md) |
 | `make offset_300` | the offset deck over 300 mismatch samples at tt (doc/records/offset_300.md) |
 | `make step_convergence` | the macro's 0.1 ns step cap against half of it at tt and ff_cold: the ring at the searched code, errors and lock time (doc/records/step_convergence.md) |

@@ -1,36 +1,19 @@
 # Control voltage walk on an enabled idle line
 
-The loop walks when the macro stays enabled on an idle line (0 V differential), because the
-samplers then decide on kickback, offset and noise and the detector still pumps. The walk rate
-below is the least-squares slope of the voltage on C_lf from 0.2 us into the idle to its end
-(1.5 us of idle), after the macro has locked from the field condition on a burst of 100 preamble
-bits and two 8b/10b bytes. Each sample searches its own trim code at the macro's step setting
-(0.2 ns cap, device bypass on). Mismatch samples use the kit's mismatch switch (MC_MM_SWITCH) with
-`.option seed` 1 to 10. All figures are schematic, tt, 1.8 V, 27 C, on the cells of commit b4d0e3b (the first-cut DAC and pump, before the trim DAC of 0.5/2 um units and the pump units moved into the VCO).
+Written by `make idle_walk` (benches/idle_walk.py) from the cells and layouts of commit 7eeaf46; the VCO and the pump extracted by Magic (fingers merged in the nominal run, every finger a device under mismatch), the other blocks schematic; tt, 1.8 V, 27 C, at the macro's step cap (0.1n, device bypass off). Each sample searches its own trim code, locks from the field condition on a burst of 100 preamble bits and 2 8b/10b bytes (errors counted over bits 80 to 130), then idles at 0 V differential with en high for 1.5 us. The rate is the least-squares slope of the voltage on C_lf from 0.2 us into the idle to its end. Mismatch samples use the kit's mismatch switch (MC_MM_SWITCH) with `.option seed` 1 to 10.
 
-The record is made by `make idle_walk` (benches/idle_walk.py), which runs every sample and writes
-this table. The figures here come from four invocations of the same script on a shared machine
-(`benches/idle_walk.py 1 0`, `1 1 2 3 4 5`, `1 6 7 8` and `1 9 10`, one sample at a time), whose
-tables are merged below as they were printed.
+| sample | code | lock errors | C_lf at idle start (V) | walk (mV/us) | minutes (one core) |
+|---|---|---|---|---|---|
+| nominal | 32 | 0 | 0.7920 | -5.16 | 11.9 |
+| s01 | 31 | 0 | 0.8057 | -0.27 | 21.4 |
+| s02 | 33 | 0 | 0.7762 | +0.00 | 21.2 |
+| s03 | 27 | 0 | 0.8424 | -0.06 | 22.4 |
+| s04 | 36 | 0 | 0.7580 | +0.00 | 24.4 |
+| s05 | 34 | 0 | 0.7963 | +0.00 | 28.4 |
+| s06 | 37 | 0 | 0.7974 | +0.00 | 28.4 |
+| s07 | 31 | 0 | 0.7661 | +0.00 | 28.5 |
+| s08 | 33 | 0 | 0.8217 | +0.00 | 29.5 |
+| s09 | 26 | 0 | 0.8370 | +0.00 | 30.1 |
+| s10 | 30 | 0 | 0.7961 | +0.00 | 29.9 |
 
-| sample | code | lock errors (bits 80-130) | C_lf at idle start (V) | walk (mV/us) |
-|---|---|---|---|---|
-| nominal | 34 | 0 | 0.7870 | +21.15 |
-| seed 1 | 41 | 0 | 0.7795 | +6.32 |
-| seed 2 | 39 | 0 | 0.7595 | -0.84 |
-| seed 3 | 27 | 3 | 0.8258 | -3.00 |
-| seed 4 | 33 | 0 | 0.7979 | +3.81 |
-| seed 5 | 35 | 3 | 0.7547 | +0.03 |
-| seed 6 | 41 | 7 | 0.7870 | +1.59 |
-| seed 7 | 42 | 0 | 0.7847 | +12.79 |
-| seed 8 | 34 | 5 | 0.8021 | +2.95 |
-| seed 9 | 38 | 0 | 0.7457 | -2.44 |
-| seed 10 | 38 | 0 | 0.7474 | +18.98 |
-
-Over the ten mismatch samples the walk runs from -3.00 to +18.98 mV/us, with a mean of +4.02 mV/us
-and a standard deviation of 7.02 mV/us. The nominal run, with no offset at all, walks fastest,
-because its decisions follow the receiver's kickback pattern. With mismatch, the samplers'
-offsets decide instead and the walk varies from part to part in size and sign, as the first cut's
-review expected. Note that four samples (seeds 3, 5, 6 and 8) still made 3 to 7 errors over bits
-80 to 130 of the short burst, so they entered the idle not fully settled. At +21 mV/us, the 16 UI
-of enabled idle that the integration contract allows move C_lf by about 3 mV.
+Mismatch samples: 10 run, walk -0.27 to +0.00 mV/us, mean -0.03 mV/us, largest magnitude -0.27 mV/us.
