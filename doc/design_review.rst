@@ -25,7 +25,7 @@ result is in doc/.
      - major
      - A seventh window at code+1 keeps the nearer code (tools/macro.py).
      - trim bench, residue_pct at tt, ss_hot and ff_hot; the logic bench's cases wait for the trim logic.
-     - answered by the search (tests/test_search.py, the nearer code chosen both ways) and by the trim rows: residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 877f3fa, extracted VCO)
+     - answered by the search (tests/test_search.py, the nearer code chosen both ways) and by the trim rows: residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 3969f52, extracted VCO and pump)
    * - R2
      - R_vi's temperature coefficient moves the frequency 3.3 % from 27 to 85 C.
      - major
@@ -37,19 +37,19 @@ result is in doc/.
      - major
      - Clamps pull every ring node to a rail before the bias is cut (cells/vco.spice, cells/ctrl.spice).
      - sleep bench at five ring phases, worst; wake bench restart.
-     - answered: 1.57 uA worst at ff_hot, 0.87 uA at ss_hot, 0.37 uA at tt, worst of five ring phases (CI of commit 877f3fa, extracted VCO and pump)
+     - answered: 1.58 uA worst at ff_hot, 0.09 uA at ss_hot, 0.38 uA at tt, worst of five ring phases (CI of commit 3969f52, extracted VCO and pump)
    * - R4
      - The residual frequency error after phase lock shrinks slowly and the late swing closes the eye.
      - major
      - Detector latency 1.05 bits, integral slew 0.1 %/bit, preset of 16 VCO cycles (doc/notes/loop-latency.md).
      - acquire bench, residual_pct and lock_ui at every corner.
-     - answered at tt (lock at 11 UI, 0 errors at both rates, CI of commit 877f3fa, extracted VCO and pump); the steered-ramp ring showed the cost of latency (doc/notes/ring-bias-latency.md); the other corners follow trim_drift (pending acquire)
+     - answered at tt (lock at 11 UI, 0 errors at both rates, CI of commit 3969f52, extracted VCO and pump); the steered-ramp ring showed the cost of latency (doc/notes/ring-bias-latency.md); the other corners follow trim_drift (pending acquire)
    * - R5
      - With test=1 and en=0 the ring is off, the count is zero and the search returns code 63.
      - major
      - ctrl decodes vco_on = en or test and rx_on = en and not test.
      - trim bench drives the macro with en=0, test=1 and fails on a zero count (test_count).
-     - answered (20 rclk edges in 0.2 us at tt, 19 at ss_hot, 18 at ff_hot, test_count of the trim bench, CI of commit 877f3fa)
+     - answered (20 rclk edges in 0.2 us at tt, 19 at ss_hot, 17 at ff_hot, test_count of the trim bench, CI of commit 3969f52)
    * - R6
      - Plain XORs pump on an idle line where the two samplers disagree.
      - major
@@ -79,13 +79,13 @@ result is in doc/.
      - major
      - Search on the VCO alone in one ngspice process, from a short window a code; KLU; whole-macro transients at a 0.2 ns cap, the wake's power-down at 20 ns.
      - CI wall time with each landing.
-     - open: the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
+     - open: the clean-clone CI run of commit 3969f52 took 2,929 s on 8 cores (SIGNOFF OPEN); its runs add up to 303.9 minutes of one core, longest 26.0 (the wake at ff_cold), over the 200-minute budget and the 30-minute aim. The same benches on the same netlists took 1,525 s and 148.8 minutes, longest 15.9, in the CI run of commit 3aa4b91, so the budget holds only on a machine of that speed (doc/notes/ci-time.md)
    * - R minor 1
      - Hold droop at the cap-low corner.
      - minor
      - Hold switches sized for leakage (cells/lf.spice).
      - wake bench, held_move_mv.
-     - answered: the voltage on C_lf moved -0.07 to +0.17 mV over the 100 us power-down at the four corners that reached it (wake bench, CI of commit 877f3fa; budget 9 mV)
+     - answered: the voltage on C_lf moved -0.07 to +0.00 mV over the 100 us power-down at the five corners (wake bench, CI of commit 3969f52; budget 9 mV)
    * - R minor 2
      - A same-edge hold race in the retimers.
      - minor
@@ -97,13 +97,13 @@ result is in doc/.
      - major
      - Integration contract: en falls within 16 UI of a burst's last bit; after a longer enabled idle, rst_n is pulsed as the next burst begins (README, Integration). A signal detect that stops the pump is later work.
      - wake bench idles exactly 16 UI with en high; ``make idle_walk``.
-     - answered for the contract of 16 UI (wake bench, 0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition); the re-preset by rst_n after 3 us of enabled idle made 0 errors at tt, nominal and one mismatch sample (doc/records/idle_represet.md), but the idle walked C_lf only 1.6 to 2.7 mV there, so a recovery from a walked-off state is not shown (pending review2_idle_represet)
+     - answered for the contract of 16 UI (wake bench, 0 errors at tt, ss_hot, ff_cold and ff_hot; ss_cold misses with the acquisition); the re-preset by rst_n after 3 us of enabled idle made 0 errors at tt, nominal and one mismatch sample (doc/records/idle_represet.md), but the idle walked C_lf only 1.6 to 2.7 mV there, so a recovery from a walked-off state is not shown (pending review2_idle_represet)
    * - second review, case 2
      - The wake stalls when the data sampler starts on the preamble's crossings with offset.
      - major
      - See C7.
      - wake bench at the worst phase.
-     - 0 errors at the worst phase at tt, ff_cold and ff_hot without a circuit change (wake at 5 to 10 UI), 25 errors at ss_cold, where the acquisition itself misses, and no figure at ss_hot, where the first clock edges after enable hold no common phase and the worst phase cannot be set (CI of commit 877f3fa); the up-pump while D equals Dp after enable is not built (pending review2_wake_dead_zone)
+     - 0 errors at the worst phase at tt, ss_hot, ff_cold and ff_hot without a circuit change (wake at 9 to 14 UI), 21 errors at ss_cold, where the acquisition itself misses (CI of commit 3969f52); the up-pump while D equals Dp after enable is not built (pending review2_wake_dead_zone)
    * - C1
      - The ring's period follows the switch thresholds: f*vdd/I_osc falls 9 % (tt, 1.62 V, -40 C) and 27 % (ss, 1.62 V, -40 C).
      - major
@@ -115,19 +115,19 @@ result is in doc/.
      - major
      - Trim DAC of 0.5/2 um units on the pass gate: 53 base units, two binary bits, 15 thermometer segments of four units decoded in ctrl; LSB 1.19 % of the mid-code current, range -36.9 % to +38.1 % about code 31 (doc/notes/vco-dac-range.md).
      - trim bench, residue_pct; ``make dac_mismatch``.
-     - answered for the range on the slow process (residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 877f3fa, extracted VCO)); 30 of 30 samples monotonic, worst-step sigma 0.197 LSB (doc/records/dac_mismatch.md); the -38 % end is 1.1 points short by arithmetic (pending dac_range)
+     - answered for the range on the slow process (residue +0.48 % at tt (code 32), -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) (CI of commit 3969f52, extracted VCO and pump)); 30 of 30 samples monotonic, worst-step sigma 0.197 LSB (doc/records/dac_mismatch.md); the range's budget is E9's
    * - C3
      - A stored search result is a cache: one bench's figure came from another bench's simulation.
      - major
      - The store is gone; every run searches for itself from a short window a code.
      - CI wall time; tests/test_search.py.
-     - answered: every run searches for itself; the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
+     - answered: every run searches for itself; for the CI time see R10
    * - C4
      - The loop walks on an enabled idle line (22 mV/us at tt in the first cut).
      - major
      - Contract of the 16 UI idle (second review, case 1); a signal detect is later work.
      - wake bench; ``make idle_walk``.
-     - answered by the contract in the wake bench (0 errors at tt, ss_hot and ff_hot; ss_cold and ff_cold miss with the acquisition) and recorded (doc/idle-walk.md); a signal detect is later work
+     - answered by the contract in the wake bench (0 errors at tt, ss_hot, ff_cold and ff_hot; ss_cold misses with the acquisition) and recorded (doc/idle-walk.md); a signal detect is later work
    * - C5
      - The V-to-I settles in 172-234 ns after vco_on, against 50 ns.
      - major
@@ -145,7 +145,7 @@ result is in doc/.
      - major
      - The wake bench wakes at the nominal and the worst phase; no circuit change yet.
      - wake bench at the nominal and the worst phase.
-     - 0 errors at the worst phase at tt, ff_cold and ff_hot without a circuit change (wake at 5 to 10 UI), 25 errors at ss_cold, where the acquisition itself misses, and no figure at ss_hot, where the first clock edges after enable hold no common phase and the worst phase cannot be set (CI of commit 877f3fa)
+     - answered at tt, ss_hot, ff_cold and ff_hot: 0 errors at the worst phase without a circuit change (wake at 9 to 14 UI); 21 errors at ss_cold, where the acquisition itself misses (CI of commit 3969f52)
    * - C8
      - Pump match under mismatch and corners is unknown.
      - major
@@ -199,7 +199,7 @@ result is in doc/.
      - minor
      - Re-budgeted; wake runs start first.
      - CI wall time.
-     - open: the clean-clone CI run of commit 877f3fa took 4,766 s on 8 cores (SIGNOFF OPEN) with the VCO and the pump simulated extracted, every run searching for itself, the macro's step at 0.1 ns and the wake runs starting about 35 minutes in; the VCO's extraction enters with its parallel fingers merged, which made an acquire run at tt take 20 minutes in place of 34 (doc/notes/ci-time.md); the 30-minute aim is not met (3,869 s for commit 859eac1 on the schematic VCO)
+     - open: see R10
    * - D6
      - The down current starts about 0.2 us after rx_on once its mirror is sized for match.
      - minor
@@ -235,13 +235,13 @@ result is in doc/.
      - major
      - ctrl in hand-written static CMOS (222 MOS in place of 434; a 0.3 us macro transient at tt takes 0.62 to 0.80 of the time, doc/notes/ctrl-static-cmos.md); the search from the logic's first two steps and a bracket (three to five windows in place of seven) of 12 periods after 40 ns in place of 16 after 100 ns; the acquire burst ends at 250 UI; the wake bench without retried wakes, with a shorter second burst; bench pins through buf_1. ``.ci/run`` prints the run times from signoff's logs (tools/ci_time.py) and fails when they cannot be read.
      - the run times that ``.ci/run`` prints; doc/notes/ci-time.md.
-     - @E4STATE@
+     - open: see R10; the run times by bench are in doc/notes/ci-time.md
    * - E5
      - The wake bench loses its figures when the phase cannot be set (ss_hot), and set the worst phase while I_vi was near twice its final value.
      - major
      - The nominal wake's figures print first; the worst phase comes from the nominal wake's data clock from 20 UI after enable, a line through eight edges (tools/phase.py, settled_edge); no retried wakes (doc/notes/wake-phase-first-edges.md).
      - wake bench at every corner; tests/test_phase.py.
-     - @E5STATE@
+     - answered: the wake bench printed its figures at every corner, nominal and worst phase: 0 and 0 errors at tt, ss_hot, ff_cold and ff_hot, 20 and 21 at ss_cold (CI of commit 3969f52); the phase code's tests (tests/test_phase.py) pass
    * - E6
      - The V-to-I and the pump start too slowly for the wake.
      - major
@@ -253,7 +253,7 @@ result is in doc/.
      - major
      - The decks drive vctrl through the loop filter and take the reference at 0.1 Hz; with them the V-to-I read 59.4 deg at ff_cold, and the zero branch was retuned (R_x 6.5 kOhm, C_x 340 fF, drawn): 63.1 deg worst on the extracted VCO (doc/notes/vi-stability-loop-filter.md). The 65 deg target is not reached by R_x and C_x alone.
      - stability rows; ``make stability_mismatch`` (doc/records/stability_mismatch.md).
-     - open: the rows are met (@E7CI@), but over 30 mismatch samples at ibias 9 and 11 uA at ff_cold 15 of 60 samples fall under 60 deg, worst 53.0 deg, and at the crossed corner ff, 1.62 V, 85 C the V-to-I holds 38.5 deg (doc/crossed-corners.md); the V-to-I's retune goes with the ring's redesign (pending stability_margin)
+     - open: the rows are met (63.1 deg worst in the macro at ff_hot and on the VCO's extraction at ss_cold, CI of commit 3969f52), but over 30 mismatch samples at ibias 9 and 11 uA at ff_cold 15 of 60 samples fall under 60 deg, worst 53.0 deg, and at the crossed corner ff, 1.62 V, 85 C the V-to-I holds 38.5 deg (doc/crossed-corners.md); the V-to-I's retune goes with the ring's redesign (pending stability_margin)
    * - E8
      - Records and claims describe older cells (idle walk, ring table, start record, crossed corners, -27 % in the pending list).
      - minor
@@ -265,7 +265,7 @@ result is in doc/.
      - minor
      - The budget is a span of at least 74 % with the LSB at most 1.2 % and 4 codes spare at each process's searched code. The DAC spans -36.9 to +38.1 % (75.0 %) with an LSB of 1.19 % (doc/notes/vco-dac-range.md).
      - trim rows.
-     - @E9STATE@
+     - answered: span 75.0 %, LSB 1.19 %; the searched codes run from 14 (ff) to 54 (ss) (CI of commit 3969f52), 9 or more spare at each end, and from 13 to 55 at the crossed corners (doc/crossed-corners.md), 8 or more spare; the pending row on the range is gone
    * - F1
      - The documents placed the acquisition's miss at ss_cold alone; it also fails at typical transistors, 1.62 V, -40 C.
      - minor

@@ -130,28 +130,28 @@ stability deck places the Tian probe between them, so the cell holds no ideal so
 The charge pump and the VCO are simulated from their extracted layouts (capacitance), the other
 blocks from their schematics (transistor netlists with junction areas and estimated wire loads),
 in the benches of `benches/` through `signoff`. CI is the whole `signoff run` of `.ci/run` on a
-clean clone of commit 877f3fa (8 cores, empty HOME). The table gives each row at its worst corner.
+clean clone of commit 3969f52 (8 cores, empty HOME). The table gives each row at its worst corner.
 
 | row (limit) | worst figure | at | margin | source | run |
 |---|---|---|---|---|---|
 | function_tt (0 errors, +-3000 ppm) | 0 errors, lock at 11 UI | tt | met | extracted VCO and pump | CI |
-| acquire (0 errors, every corner) | 28 errors (-3000 ppm; residual -20.1 % at 160 UI) | ss_cold | not met at ss_cold and at typical transistors at 1.62 V, -40 C; met at the tt corner (1.8 V, 27 C) (lock at 11 UI), ss_hot (13 to 14 UI), ff_cold (6 to 11 UI) and ff_hot (25 to 35 UI) | extracted VCO and pump | CI |
-| power (1.2 mW) | 0.513 mW, locked on data | tt, +3000 ppm | 0.69 mW | extracted VCO and pump | CI |
+| acquire (0 errors, every corner) | 33 errors (+3000 ppm; residual -20.6 % at 160 UI) | ss_cold | not met at ss_cold and at typical transistors at 1.62 V, -40 C; met at the tt corner (1.8 V, 27 C) (lock at 11 UI), ss_hot (17 to 20 UI), ff_cold (10 UI) and ff_hot (22 to 31 UI) | extracted VCO and pump | CI |
+| power (1.2 mW) | 0.511 mW, locked on data | tt, +3000 ppm | 0.69 mW | extracted VCO and pump | CI |
 | trim_residue (+-1.5 %) | +0.48 % (code 32); -0.27 % at ss_hot (code 54), +0.08 % at ff_hot (code 14) | tt, 1.8 V, 27 C | 1.02 points | extracted VCO | CI |
 | trim_drift (+-5 %) | -18.7 % (code 54) | ss_hot process, 1.62 V, -40 C | not met after three recorded attempts at the ring; -11.0 % at tt, -10.2 % at ff_hot | extracted VCO | CI |
-| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 25 errors (worst phase; 20 nominal); no figure at ss_hot | ss_cold | not met; 0 errors at tt (10 to 12 UI), ff_cold (7 to 10 UI) and ff_hot (5 to 9 UI); at ss_hot the first clock edges after enable hold no common phase, so the worst phase cannot be set | extracted VCO and pump | CI |
+| wake (0 errors 40 to 100 UI after enable, nominal and worst phase) | 21 errors (worst phase; 20 nominal) | ss_cold | not met; 0 errors at both phases at tt (12 to 13 UI), ss_hot (14 to 15 UI), ff_cold (8 to 9 UI) and ff_hot (9 to 10 UI) | extracted VCO and pump | CI |
 | offset_data (+-25 mV, mean +- 3 sigma) | -8.04 to 8.36 mV, 30 samples | tt | 16.6 mV | schematic | CI |
 | offset_edge (+-25 mV, mean +- 3 sigma) | -8.61 to 8.75 mV, 30 samples | tt | 16.3 mV | schematic | CI |
-| sleep (5 uA at 85 C) | 1.57 uA, worst of five ring phases | ff_hot | 3.43 uA | extracted VCO and pump | CI |
-| stability (60 deg) | 61.3 deg (V-to-I, vctrl 1.10 V) | ff_cold | 1.3 deg; the pump follower holds 81.8 deg or more | extracted VCO and pump | CI |
-| VCO stability (60 deg, signoff/vco.toml) | 61.0 deg, the V-to-I | ff_cold | 1.0 deg | extracted | CI |
-| cp stability (60 deg, signoff/cp.toml) | 77.3 deg, the follower | ff_hot | 17.3 deg | extracted | CI |
+| sleep (5 uA at 85 C) | 1.58 uA, worst of five ring phases | ff_hot | 3.42 uA | extracted VCO and pump | CI |
+| stability (60 deg) | 63.1 deg (V-to-I, vctrl 0.55 V) | ff_hot | 3.1 deg; the pump follower holds 80.7 deg or more | extracted VCO and pump | CI |
+| VCO stability (60 deg, signoff/vco.toml) | 63.1 deg, the V-to-I | ss_cold | 3.1 deg | extracted | CI |
+| cp stability (60 deg, signoff/cp.toml) | 73.4 deg, the follower | ff_hot | 13.4 deg | extracted | CI |
 | model_lock, jitter rows, logic and flow rows | not built | | | | |
 
-The V-to-I's unity gain is 28.6 MHz (ss_hot) to 90.0 MHz in the macro's stability deck, under the
+The V-to-I's unity gain is 27.5 MHz (ff_hot) to 98.2 MHz in the macro's stability deck, under the
 50 MHz aim at the hot corners (CI). The macro's VCO is Magic's extraction with its parallel fingers
 merged (`make layout`); signoff/vco.toml signs off Magic's own netlist, where the same row reads
-61.0 deg.
+63.1 deg (ss_cold).
 
 Figures of the blocks from the records (each names its run): the first-cut ring's ratio
 f*vdd/I_osc moves -9.09 % (tt), -14.34 % (ss) and -8.05 % (ff) over supply and temperature against
@@ -176,8 +176,12 @@ misses at ss, 1.62 V, -40 C with low passives as it does at ss_cold.
 Rows that are not met, and parts not built, stand in `signoff/pending` with their reasons; CI prints
 that list.
 
-CI time on 8 cores: 4,766 s for the run of commit 877f3fa (SIGNOFF OPEN, exit 0; signoff/cp.toml and
-signoff/vco.toml SIGNOFF PASS; 114 unit tests passed). The 30-minute aim is not met.
+CI time on 8 cores: 2,929 s for the run of commit 3969f52 (SIGNOFF OPEN, exit 0; signoff/cp.toml and
+signoff/vco.toml SIGNOFF PASS; 173 unit tests passed; the planted OTA fault caught). Its runs add up
+to 303.9 minutes of one core, the longest 26.0 (the wake at ff_cold): over the 200-minute budget
+and the 30-minute aim. The same benches on the same netlists took 1,525 s and 148.8 minutes
+(longest 15.9) in the CI run of commit 3aa4b91, so the budget holds only on a machine of that
+speed (doc/notes/ci-time.md).
 
 ## Integration
 

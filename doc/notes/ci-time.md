@@ -72,3 +72,35 @@ against the schematic. The block's stability row reads the same 61.04 deg on bot
 run at tt then took 20 minutes (search 3 minutes) under a similar load, with the same code (30),
 0 errors and lock at 11 to 12 UI at both rates (`signoff sim` acquire, cells and layout as in
 commit d0ddb7d for both runs).
+
+## Fourth: the budget on a slower day
+
+Seen: the clean-clone CI run of commit 3969f52 (8 cores, empty HOME, nothing else running) took
+2,929 s, and its runs, as `.ci/run` prints them from signoff's logs, add up to 303.9 minutes of one
+core over 94 runs, the longest 26.0 (the wake at ff_cold), against the 200-minute budget and the
+30-minute limit on a run:
+
+| bench | runs | minutes |
+|---|---|---|
+| vitaclock acquire | 10 | 146.4 |
+| vitaclock wake | 5 | 102.5 |
+| vitaclock trim | 3 | 23.1 |
+| vitaclock sleep | 3 | 16.8 |
+| vitaclock offset | 30 | 11.2 |
+| vco stability | 5 | 1.4 |
+| vitaclock fault ota_output_mirror | 12 | 1.0 |
+| the rest (stability, DRC, cells, the pump's fault), by difference | 26 | 1.5 |
+
+The CI run of commit 3aa4b91 gave 148.8 minutes, longest 15.9, and 1,525 s. Between the two only
+records, documents and the Makefile's extraction folder changed; the merged VCO netlist that the
+benches read is the same but for its comment line, and the figures came out the same (acquire 33
+errors at ss_cold, trim_drift -18.687 %, wake 21 errors). The wake bench's own CPU times (the ngspice
+process's) add up to the same minutes as its run times, so the runs were not waiting: each did the
+same work more slowly. One ring point (tt, 1.8 V, 27 C, 260 ns at a 20 ps cap) took 63 s through
+the ring bench at 03:05 and 37 s as a bare ngspice run at 05:25 on the same machine, alone both times, and eight copies at once took 1.28
+times as long as one.
+Cause: the speed of the machine that each run had, of the same kind, which differed by about a factor
+of 2 between the two runs.
+Fix: none in this round. The budget is met only on the faster machine, so the benches' cost has to
+come down by about a third before it holds on a slow day: the acquire runs at ff_cold (21 minutes
+each) and the wake runs (18 to 26) are the places to look.
