@@ -166,7 +166,8 @@ mirror's fingers as drawn (doc/records/cp_match.md); on the extracted VCO and pu
 110.8 to 187.7 ns after vco_on, and I_dn follows I_up within 5 % 41.7 to 48.3 ns after rx_on with
 the VCO running at tt, ff_cold and ff_hot, 64.6 ns at ss_hot and 267.5 ns at ss_cold
 (doc/records/cp_start.md); the offset over 300 mismatch samples at
-tt is within -9.0 to 9.4 mV (mean +- 3 sigma, sigma 3.1 mV; doc/records/offset_300.md); at tt and
+tt is within -8.98 to 9.41 mV (data) and -9.41 to 9.31 mV (edge) (mean +- 3 sigma, sigma 3.06 and
+3.12 mV; doc/records/offset_300.md); at tt and
 ff_cold the macro's 0.1 ns step cap and its half give the same code, 0 errors and the same lock
 time, and move the ring +0.057 and +0.055 % (doc/records/step_convergence.md); a pulse of rst_n after 3 us of enabled idle leaves 0 errors
 (doc/records/idle_represet.md); the acquisition at tt over 10 mismatch samples, the VCO and the pump
