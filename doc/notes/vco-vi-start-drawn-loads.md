@@ -20,7 +20,8 @@ that phase: 93.3 to 143.5 ns (`make cp_start`, schematic). The start stays open 
 ## Pass drain preset
 
 A preset of the pass drain in power-down, so that the pass device finds it near its working
-voltage at enable, was drawn and signed off on the block (branch vistart, commit 716a2e8). It is not
+voltage at enable, was drawn and signed off on the block (branch vistart, commit 716a2e8; the branch
+did not land, so this repository does not hold it, and the table below is its record). It is not
 in the macro's cells: it still misses 50 ns, its preset voltage is set by leakage, and the macro
 benches have not been run on it. Four devices were added and one was replaced:
 
