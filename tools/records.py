@@ -134,6 +134,8 @@ def drawn_netlist(folder, merged=False):
     os.makedirs(folder, exist_ok=True)
     for cell, config in DRAWN.items():
         path = os.path.join(folder, "%s.spice" % cell)
+        if os.path.exists(path):
+            os.remove(path)
         done = subprocess.run(["signoff", "extract", config, cell, "--out", os.path.join(folder, "extract_" + cell),
                                "--to", folder], cwd=ROOT, capture_output=True, text=True)
         if done.returncode:
