@@ -79,7 +79,7 @@ result is in doc/.
      - major
      - Search on the VCO alone in one ngspice process, from a short window a code; KLU; whole-macro transients at a 0.2 ns cap, the wake's power-down at 20 ns.
      - CI wall time with each landing.
-     - open: the clean-clone CI run of commit 3969f52 took 2,929 s on 8 cores (SIGNOFF OPEN); its runs add up to 303.9 minutes of one core, longest 26.0 (the wake at ff_cold), over the 200-minute budget and the 30-minute aim. The same benches on the same netlists took 1,525 s and 148.8 minutes, longest 15.9, in the CI run of commit 3aa4b91, so the budget holds only on a machine of that speed (doc/notes/ci-time.md)
+     - open: the clean-clone CI run of commit 3969f52 took 2,929 s on 8 cores (SIGNOFF OPEN); its runs add up to 303.9 minutes of one core, longest 26.0 (the wake at ff_cold), over the 200-minute budget and the 30-minute aim. The same benches on the same netlists took 1,525 s and 148.8 minutes, longest 15.9, in the CI run of commit 3aa4b91, so the budget holds only on a machine of that speed; a second run, of commit 5274a94, took 285.0 minutes, longest 29.5 (the wake at ff_cold) (doc/notes/ci-time.md)
    * - R minor 1
      - Hold droop at the cap-low corner.
      - minor

@@ -182,7 +182,9 @@ signoff/vco.toml SIGNOFF PASS; 173 unit tests passed; the planted OTA fault caug
 to 303.9 minutes of one core, the longest 26.0 (the wake at ff_cold): over the 200-minute budget
 and the 30-minute aim. The same benches on the same netlists took 1,525 s and 148.8 minutes
 (longest 15.9) in the CI run of commit 3aa4b91, so the budget holds only on a machine of that
-speed (doc/notes/ci-time.md).
+speed. A second clean-clone run, of commit 5274a94 (record scripts and documents changed since),
+took 2,911 s and 285.0 minutes, the wake at ff_cold 29.5 of them, half a minute inside the limit on
+a run (doc/notes/ci-time.md).
 
 ## Integration
 

@@ -99,6 +99,9 @@ process's) add up to the same minutes as its run times, so the runs were not wai
 same work more slowly. One ring point (tt, 1.8 V, 27 C, 260 ns at a 20 ps cap) took 63 s through
 the ring bench at 03:05 and 37 s as a bare ngspice run at 05:25 on the same machine, alone both times, and eight copies at once took 1.28
 times as long as one.
+A second clean-clone run, of commit 5274a94 (record scripts and documents changed since 3969f52),
+took 2,911 s and 285.0 minutes, with the same figures; its longest run, the wake at ff_cold, took
+29.5 minutes, half a minute inside the limit on a run.
 Cause: the speed of the machine that each run had, of the same kind, which differed by about a factor
 of 2 between the two runs.
 Fix: none in this round. The budget is met only on the faster machine, so the benches' cost has to
